@@ -1,0 +1,29 @@
+megring power: supply current of the analog blocks and samplers at vd = 0, from a transient
+.include spice/megring_ring.spice
+.include spice/megring_sampler.spice
+.include spice/megring_core.spice
+.include spice/megring_analog.spice
+.include spice/megring_adc.spice
+.include benches/harness.spi
+.include benches/wavefront_adc.spi
+
+* STIMULUS
+* The reference current is drawn from the same supply, so it is counted.
+vsup vsupply 0 {vdd}
+vinsrc vinsrc 0 0.7
+vclk clksrc 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)
+vrst rstsrc 0 PWL(0 0 3n 0 3.1n {vdd})
+
+.control
+set num_threads=1
+save i(vsup) v(vsupply)
+tran 20p 300n
+rusage time
+let supply_power = -i(vsup) * v(vsupply)
+meas tran power_w avg supply_power from=100n to=300n
+let power_mw = power_w * 1e3
+echo "power_mw = $&power_mw"
+let steps = length(time)
+echo "time_steps = $&steps"
+.endc
+.end

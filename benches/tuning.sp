@@ -1,0 +1,38 @@
+megring tuning: vd stepped -0.1 to +0.1 V in 11 steps, ring frequencies from crossing times
+.include spice/megring_ring.spice
+.include spice/megring_core.spice
+.include spice/megring_analog.spice
+.include benches/harness_analog.spi
+.include benches/wavefront_analog.spi
+
+* STIMULUS
+* A first step below full scale gives every measured step the same history. 100 ns a step.
+vsup vsupply 0 {vdd}
+vinsrc vinsrc 0 PWL(0n 0.58 100n 0.58 100.1n 0.60 200n 0.60 200.1n 0.62 300n 0.62 300.1n 0.64 400n 0.64 400.1n
++ 0.66 500n 0.66 500.1n 0.68 600n 0.68 600.1n 0.70 700n 0.70 700.1n 0.72 800n 0.72 800.1n 0.74 900n 0.74 900.1n
++ 0.76 1000n 0.76 1000.1n 0.78 1100n 0.78 1100.1n 0.80 1200n 0.80)
+vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
+
+.control
+set num_threads=1
+save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd)
++ v(xanalog.xcore.xringp.n0) v(xanalog.xcore.xringp.n1) v(xanalog.xcore.xringp.n2) v(xanalog.xcore.xringp.n3) v(xanalog.xcore.xringp.n4) v(xanalog.xcore.xringp.n5) v(xanalog.xcore.xringp.n6) v(xanalog.xcore.xringp.n7) v(xanalog.xcore.xringp.n8) v(xanalog.xcore.xringp.n9) v(xanalog.xcore.xringp.n10) v(xanalog.xcore.xringp.n11) v(xanalog.xcore.xringp.n12) v(xanalog.xcore.xringp.n13) v(xanalog.xcore.xringp.n14)
++ v(xanalog.xcore.xringn.n0) v(xanalog.xcore.xringn.n1) v(xanalog.xcore.xringn.n2) v(xanalog.xcore.xringn.n3) v(xanalog.xcore.xringn.n4) v(xanalog.xcore.xringn.n5) v(xanalog.xcore.xringn.n6) v(xanalog.xcore.xringn.n7) v(xanalog.xcore.xringn.n8) v(xanalog.xcore.xringn.n9) v(xanalog.xcore.xringn.n10) v(xanalog.xcore.xringn.n11) v(xanalog.xcore.xringn.n12) v(xanalog.xcore.xringn.n13) v(xanalog.xcore.xringn.n14)
+tran 20p 1200n
+rusage time
+let vstep = v(vinsrc) - v(vrefsrc)
+let vd = v(vin) - v(vref)
+foreach stage 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let rp$stage = v(xanalog.xcore.xringp.n$stage)
+  let rn$stage = v(xanalog.xcore.xringn.n$stage)
+end
+let vdd = v(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata tuning.dat vstep vd vdd
++ rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14
++ rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14
+let steps = length(time)
+echo "time_steps = $&steps"
+.endc
+.end

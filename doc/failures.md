@@ -1,0 +1,33 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix. Figures are schematic simulations unless a note says otherwise.
+
+## Front end
+
+- **Differential transconductance 85 uA/V instead of 140.** The first mirror source device IF (440/4) sat 0.14 V into triode with 0.12 V across it, and its output conductance of 0.8 mS took 37% of the pair current at x. IF became a weak-inversion device (1470/1), its degeneration was cut to 25 mV, the cascode was widened to 400/0.5, and the bias replica of IF was placed under its own cascode.
+- **Ring current 113 uA instead of 100.** The bias pull-down that sets vbp ran 10% high from channel-length modulation, because its drain sits at 0.6 to 1.0 V against 0.3 V in the reference. The IF replica was given 11 fingers instead of 10.
+- **Front-end linearity 0.06% of span at ss_cold.** The vin-side tail's drain follows vin, and its output conductance adds a curved current to one side only. The tail length went from 5 to 10 um and the degeneration resistor from 12.3 to 11.2 kOhm. This brought it to 0.049% (DC, front end alone), which is only a partial fix.
+- **Pair margin at ss, 1.08 V, 100 C 11 mV short.** The vbpc resistor was cut from 12 to 10.8 kOhm, which raises x by about 10 mV.
+- **Tail margin at ss_cold 3 mV short.** The tail degeneration was cut from 40 to 37 mV.
+
+## Ring
+
+- **Ring gain 0.32 MHz/uA at 69 MHz.** Starve devices at the ring-bias diode's current density (one 20/5 diode, 1 uA/um2) put triode channel charge of about ten times the ring node's on their drains, and charge sharing set the edges. The diode and the vsp branch became series stacks of L = 1 um (NMOS) and 0.5 um (PMOS) units, and each starve device is one unit.
+- **Ring gain 0.60 MHz/uA at ss_cold.** A PMOS diode at Vsg 0.80 V pushed the PMOS starve device out of saturation. A wider PMOS stack (0.65 V at ss_cold) raised it to 0.71 MHz/uA.
+- **Start device too weak to hold node 0 during the supply ramp.** With 1/0.13 um the ring runs under reset up to about 70% of the supply at tt, 60% at ff and almost 90% at ss_cold, where node 0 dips to 0.49 V before 0.9 us. The start-up row still passes. A 2 um device is the proposed fix, not yet simulated.
+
+## Converter
+
+- **Tuning gain 96.2 MHz/V at ss_cold, under the 98 MHz/V floor (tuning bench, schematic).** The ring's df/diin is 0.71 MHz/uA at ss_cold against 0.86 at tt, and the front end loses 5% there too, while the typical gain sat at 118.8 MHz/V instead of the planned 135. The resistor between the pair's sources was cut from 11.2 to 9.8 kOhm (attempt 1) to raise the gain at every corner by about 11%.
+
+## Logic and its check
+
+- **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state.
+- **The convert check refused a real ngspice record.** wrdata prints nine digits, so close time points repeat. Equal times are now accepted and only decreasing time fails.
+- **An inverted sampling clock went almost unseen by the check's tests (9 errors).** The dither of the synthetic rings was too small. It was widened to +-4 states, which gives 37 errors.
+- **Removing the step window went unnoticed by the check's tests.** A case with steps of 15 to 16 states after the first word was added.
+
+## Benches
+
+- **A whole-converter bench cost 2,170 CPU-seconds a simulated microsecond at tt.** ngspice spent 12 ms an iteration loading about 1,350 PSP devices, 71% of them in the 30 sampler flip-flops, at about 52,000 time points a microsecond and 3.6 iterations a point. Looser tolerances (reltol 1e-3, vntol 1e-5, trap) saved at most 15%. The tuning, offset and start-up benches now hold megring_analog, the converter less its samplers, with each tap loaded by its flip-flop's D-pin capacitance. The power and convert benches keep the real samplers.
+- **A tuning sweep with input steps through 10 kOhm read settling as curvature.** The pair's gate capacitance and the source resistance give a tail that the first step, settled at the operating point, did not share. The sweep now starts one step below full scale, vd is read at the pins over the same whole ring periods as each frequency, and each ring gets its own line.
