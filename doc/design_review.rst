@@ -20,14 +20,16 @@ test belongs to a part that is not built yet, the row says so, and that part is 
        the top of the sweep by 0.07% of span at 0 C and 0.3% at 100 C.
      - The pair drain joins megring_mirror at the cascode's source (node x, near 0.95 V). The vin-side branch is
        sized as one stack at both ends of vin and at 0 C and 100 C.
-     - tuning bench at ss_cold (linearity row) with the headroom margins printed. The ss, 1.08 V, 100 C crossing
-       is not run yet (listed as crossings in signoff/pending).
+     - tuning bench at every corner (linearity row), which prints pair_margin_v, tail_margin_v and the mirror
+       margins (Vds beyond the saturation edge). The ss, 1.08 V, 100 C crossing is not run yet (crossings in
+       signoff/pending).
    * - 2
      - high
      - Linearity at ff_hot. gm R falls to about 7.4 with rppd at its low corner, and the pair cubic alone reaches
        0.045 to 0.06% of span.
      - The pair swings only +-0.15 of its 47 uA tail.
-     - linearity row at ff_hot (tuning bench).
+     - linearity row at ff_hot (tuning bench). It is not met yet (0.064% of span, schematic), and the row is in
+       signoff/pending with its attempts in doc/failures.md.
    * - 3
      - high
      - The ring-bias diode and vsp branch were missing from the noise and power budgets.
@@ -47,13 +49,15 @@ test belongs to a part that is not built yet, the row says so, and that part is 
        CPU-minutes or more.
      - Steps per microsecond measured on 50 ns of megring_adc. Every bench but startup starts from an .ic with one
        wavefront and settled bias.
-     - The CPU table in the README, from the benches' own runs.
+     - The CPU table in the README, from the benches' own runs. The samplers hold 71% of the devices, so the
+       tuning, offset and start-up benches hold megring_analog with D-pin loads.
    * - 6
      - high
      - The mod-30 step wraps at 182 MHz/V, +21 mV offset and vd = +0.1 V (about 1% of clocks read -15).
      - The step is taken mod 30 into a window centred on the last word's mean step, and over marks words past
        14 states.
-     - RTL in megring_dsp. The logic bench case at +0.1 V, 182 MHz/V, +21 mV is not built yet.
+     - RTL in megring_dsp, and the convert bench's check, which forms the reference steps through the same
+       window. The logic bench case at +0.1 V, 182 MHz/V, +21 mV is not built yet.
    * - 7
      - medium
      - Counting ones folds states 16 to 29 onto 14 to 1.

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 """Input-referred offset from the rings' frequency difference at two input steps."""
 
-import os
-import sys
-
-from ringmeas import RecordError, read_record, report, ring_points, run, signoff_dir
+from ringmeas import RecordError, report_record, ring_points
 
 WINDOW_S = 65e-9
 
@@ -29,12 +26,5 @@ def measure(record, window=WINDOW_S):
     }
 
 
-def main():
-    folder = signoff_dir(sys.argv)
-    figures = measure(read_record(os.path.join(folder, "offset.dat")))
-    for name, value in figures.items():
-        report(name, value)
-
-
 if __name__ == "__main__":
-    run(main)
+    report_record(measure, "offset.dat")

@@ -156,3 +156,12 @@ def signoff_dir(argv):
     if len(argv) > 1:
         return argv[1]
     return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def report_record(measure, record_name):
+    """Run a measurement on the record in the bench's folder and print its figures."""
+    def main():
+        folder = signoff_dir(sys.argv)
+        for name, value in measure(read_record(os.path.join(folder, record_name))).items():
+            report(name, value)
+    run(main)

@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """Tuning gain and straight-line deviation of the two rings' frequency difference."""
 
-import os
-import sys
-
 import numpy as np
 
-from ringmeas import RecordError, line_fit, read_record, report, ring_points, run, signoff_dir
+from ringmeas import RecordError, line_fit, report_record, ring_points
 
 FULL_SCALE_V = 0.2      # span of vd, -0.1 to +0.1 V
 WINDOW_S = 65e-9        # whole periods at the end of each step
@@ -34,12 +31,5 @@ def measure(record, window=WINDOW_S):
     }
 
 
-def main():
-    folder = signoff_dir(sys.argv)
-    figures = measure(read_record(os.path.join(folder, "tuning.dat")))
-    for name, value in figures.items():
-        report(name, value)
-
-
 if __name__ == "__main__":
-    run(main)
+    report_record(measure, "tuning.dat")

@@ -1,5 +1,3 @@
-* megring_ring: ring bias, 15 starved stages and their tap buffers
-
 .subckt megring_ring iin rst_n
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + vdd vss

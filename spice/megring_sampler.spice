@@ -1,5 +1,3 @@
-* megring_sampler: 15 kit flip-flops and their clock buffer
-
 .subckt megring_sampler clk rst_n
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0

@@ -77,8 +77,9 @@ The leaf schematics are written by xschem/frontend_sheets.py and xschem/ring_she
 - **Ring bias.** The starve devices are single units of the bias stacks, not devices at the diode's current
   density, because starve devices at that density put about ten times the ring node's charge on their drains.
 - **Bias.** megring_bias has no self-bias loop, so it has one operating point and no start-up circuit.
-- **Degeneration.** The resistor between the pair's sources is 9.8 kOhm instead of about 14 kOhm, to centre the
-  tuning gain over the corners (see doc/failures.md).
+- **Degeneration and tails.** The resistor between the pair's sources is 9.8 kOhm, so gm R is near 9 at tt, to
+  keep the tuning gain above its floor at ss_cold. The tails are half the planned gate area, so the 10 uA
+  reference brings vbn up within the start-up time. Both trade linearity and matching (see doc/failures.md).
 - **Convert bench length.** Three levels of 21 clocks (1.3 us) instead of three of 32, so the slowest corner
   stays within CI's time. It still gives two whole words.
 

@@ -18,7 +18,10 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 ## Converter
 
-- **Tuning gain 96.2 MHz/V at ss_cold, under the 98 MHz/V floor (tuning bench, schematic).** The ring's df/diin is 0.71 MHz/uA at ss_cold against 0.86 at tt, and the front end loses 5% there too, while the typical gain sat at 118.8 MHz/V instead of the planned 135. The resistor between the pair's sources was cut from 11.2 to 9.8 kOhm (attempt 1) to raise the gain at every corner by about 11%.
+- **Tuning gain 96.2 MHz/V at ss_cold, under the 98 MHz/V floor (tuning bench, schematic).** The ring's df/diin is 0.71 MHz/uA at ss_cold against 0.86 at tt, and the front end loses 5% there too, while the typical gain sat at 118.8 MHz/V instead of the planned 135. The resistor between the pair's sources was cut from 11.2 to 9.8 kOhm to raise the gain at every corner by about 11%. The gain is now 107.8 MHz/V at ss_cold, 132.6 at tt and 131.2 at ff_hot (tuning bench, schematic).
+- **Linearity 0.064% of span at ff_hot (tuning bench, schematic), against 0.05%.** The front end's cubic grows as gm R falls at 100 C with rppd at its low corner, and the lower resistor above made it worse. With 11.2 kOhm it was 0.0499% at ff_hot, with 9.8 kOhm 0.069%, and with the narrower tails below 0.064%. Not fixed. A larger tail current (higher gm at the same resistor) is the next step, but the tail margin at ss_cold has no room for the extra pair Vgs.
+- **Start-up 0.342 us at ss_cold (startup bench, schematic), against 0.3 us.** vbn carried about 50 pF of tail gate that only the 10 uA reference charges at power-up, so the mirrors and the rings stayed starved until 1.15 to 1.24 us. The tail fingers were narrowed from 8 to 4 um at the same length, which halves that gate, and start-up at ss_cold became 0.183 us. The tails' matching area halves with it, and the vin-side tail's margin at vin = 0.6 V, ss_cold, fell to 0.134 V against the 0.15 V budget (tuning bench, schematic).
+- **Mirror source devices slightly in triode at ss_cold.** IF reads -0.010 V beyond its saturation edge at ss_cold (tuning bench, schematic), because 0.13 V of mirror drop cannot hold 147 uA in saturation by the model's Vdsat. The cascode keeps x fixed, so the ring currents still follow the pair, but the gain and the output conductance at x move with corner. Not fixed.
 
 ## Logic and its check
 
