@@ -12,7 +12,7 @@ RTL := rtl/megring_decode.sv rtl/megring_sinc2.sv rtl/megring_dsp.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sheets netlists rtl test signoff check clean
+.PHONY: all sheets netlists rtl test cpu signoff check clean
 
 # MAIN JOB
 # The whole converter on transistors with its logic, at the typical corner.
@@ -39,6 +39,11 @@ rtl: build/rtl/megring_dsp.vvp
 build/rtl/megring_dsp.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s megring_dsp $(RTL)
+
+# CPU COST
+# Time steps a simulated microsecond of the whole converter, for the CPU table.
+cpu: netlists
+	signoff sim signoff/megring.toml cpu --corner tt
 
 # MEASUREMENT SCRIPT TESTS
 test:

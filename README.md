@@ -21,7 +21,33 @@ iref ──► bias┴──────────────────┘ 
 
 ## Results
 
-RESULTS_TABLE
+| Row (limit) | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| tuning_gain, 98 to 182 MHz/V | 132.6 | 107.8 | 131.2 | schematic, tuning bench |
+| linearity, at most 0.05% of span | 0.039 | 0.031 | **0.064, unmet** | schematic, tuning bench (the row asks for the extracted core) |
+| offset_sigma, at most 7 mV | 5.61 (30 samples, mean 1.39) | | | schematic with kit mismatch, offset bench |
+| startup, at most 0.3 us | 0.090 | 0.183 | 0 (clean before 90%) | schematic, startup bench |
+| power, at most 1.2 mW | 0.865 | | | schematic, power bench |
+| function, 0 clocks off by more than 2 states | 0 of 61 | 0 of 61 | 0 of 61 | schematic, convert bench |
+| function_typical, at most 0.5% of full scale | 0.0116 (one word) | (0.0291) | (0.0116) | schematic, convert bench, judged at tt only |
+| sndr, sndr_typical, model_agreement | | | | model not built yet |
+| logic_bench, logic_coverage, logic_reset | | | | logic bench not built yet |
+| flow_violations, flow_setup, flow_hold | | | | flow not built yet |
+
+The figures come from the CI run of this revision (`make check`, `signoff run signoff/megring.toml`, report in
+build/signoff/megring/report.json), which ends with SIGNOFF OPEN. The tuning bench also prints the headroom
+below (V beyond each device's saturation edge, from the PSP operating point).
+
+| Margin | Budget | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| vin-side pair at vin = 0.8 V | 8 Ut (0.19 V at 0 C, 0.26 V at 100 C) | 0.427 | 0.360 | 0.451 |
+| vin-side tail at vin = 0.6 V | 0.15 V | 0.174 | **0.134** | 0.219 |
+| mirror source IF, worst over the sweep | none set | **-0.024** | **-0.011** | **-0.054** |
+| mirror cascode, worst over the sweep | none set | 0.381 | 0.229 | 0.503 |
+
+With rst_n tied high both rings still start with exactly one wavefront at every corner (0.010 and 0.091 us at
+tt, 0.112 and 0.187 us at ss_cold, before 90% at ff_hot). The planted fault (the mirror's degeneration resistor
+drawn ten times too short) raises the power to 1.37 mW and fails the power row.
 
 Every figure above is from the transistor schematics in ngspice, with the kit's junction areas and our estimated
 wire loads. No layout exists yet, so no figure is extracted, and no figure comes from the model, which is not
@@ -81,11 +107,29 @@ The leaf schematics are written by xschem/frontend_sheets.py and xschem/ring_she
   keep the tuning gain above its floor at ss_cold. The tails are half the planned gate area, so the 10 uA
   reference brings vbn up within the start-up time. Both trade linearity and matching (see doc/failures.md).
 - **Convert bench length.** Three levels of 21 clocks (1.3 us) instead of three of 32, so the slowest corner
-  stays within CI's time. It still gives two whole words.
+  stays within CI's time. It compares 61 clocks and one whole word.
+- **Measurement.** The tuning and offset benches take each ring's frequency from every rising and falling edge
+  of its 15 nodes over whole periods, with vd averaged at the pins over the same periods. One tap edge alone
+  left about 5 kHz of time-step noise, a third of the linearity limit.
 
 ## CPU
 
-CPU_TABLE
+The whole converter (megring_adc, about 1,350 PSP devices) takes 52,600 time steps a simulated microsecond and
+about 2,090 CPU-seconds a simulated microsecond at tt (`make cpu`, 50 ns from the .ic). ngspice spends about
+12 ms an iteration loading the devices, with 3.3 to 3.6 iterations a step. CPU-seconds below are ngspice's own
+analysis time from the same CI run, with all eight cores busy, so they run about 30% above a quiet machine.
+
+| Bench | Holds | Simulated | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| tuning | megring_analog | 1.2 us | 630 s | 580 s | 558 s |
+| offset | megring_analog | 0.2 us a sample | 76 to 119 s a sample, 30 samples | | |
+| startup | megring_analog | 2 x 1.4 us | 853 s | 859 s | 839 s |
+| power | megring_adc | 0.3 us | 829 s | | |
+| convert | megring_adc with megring_dsp | 1.3 us | 2,865 s | 2,846 s | 3,071 s |
+
+The whole of `.ci/run` took 73 minutes on eight cores from a clean clone, 62 of them in the specification rows
+and 8 in the planted fault. On a machine with two cores it would take about three times as long, well over two
+hours, so the convert bench is the first to shorten if the machine shrinks.
 
 ## Documents
 
