@@ -34,7 +34,7 @@ iref ──► bias┴──────────────────┘ 
 | logic_bench, logic_coverage, logic_reset | | | | logic bench not built yet |
 | flow_violations, flow_setup, flow_hold | | | | flow not built yet |
 
-The figures come from the CI run of this revision (`make check`, `signoff run signoff/megring.toml`, report in
+The figures come from the clean-clone CI run of commit dd18627 (`make check`, `signoff run signoff/megring.toml`, report in
 build/signoff/megring/report.json), which ends with SIGNOFF OPEN. The tuning bench also prints the headroom
 below (V beyond each device's saturation edge, from the PSP operating point).
 
