@@ -6,9 +6,8 @@ import sys
 
 import numpy as np
 
-from ringmeas import RecordError, column, crossings, read_record, report, run, signoff_dir
+from ringmeas import STAGES, RecordError, column, crossings, read_record, report, run, signoff_dir
 
-STAGES = 15
 ALIVE_WINDOW_S = 50e-9
 ALIVE_EDGES = 3
 
