@@ -12,17 +12,12 @@ RTL := rtl/megring_decode.sv rtl/megring_sinc2.sv rtl/megring_dsp.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sheets netlists rtl test cpu signoff check clean
+.PHONY: all netlists rtl test cpu signoff check clean
 
 # MAIN JOB
 # The whole converter on transistors with its logic, at the typical corner.
 all: netlists rtl
 	signoff sim signoff/megring.toml convert --corner tt
-
-# LEAF SHEETS
-# The leaf schematics are written by these scripts and committed. Rerun after a size change.
-sheets:
-	cd xschem && $(PYTHON) frontend_sheets.py && $(PYTHON) ring_sheets.py
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)

@@ -4,50 +4,62 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -300 -400 0 0 {name=p1 lab=vin}
-C {ipin.sym} -300 -370 0 0 {name=p2 lab=vref}
-C {ipin.sym} -300 -340 0 0 {name=p3 lab=vbn}
-C {opin.sym} -300 -310 0 0 {name=p4 lab=xp}
-C {opin.sym} -300 -280 0 0 {name=p5 lab=xn}
-C {iopin.sym} -300 -250 0 0 {name=p6 lab=vss}
-T {INPUT PAIR} 0 -470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -380 0 0 {name=M1 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 -410 0 1 {name=l7 sig_type=std_logic lab=xn}
-C {lab_pin.sym} -20 -380 0 0 {name=l8 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 20 -350 0 1 {name=l9 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 20 -380 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {W/L 80 in weak inversion, so Vgs stays near 0.30 V at ss and
-the tail keeps its margin at vin 0.6 V. Large area for 1/f.} -60 -320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=M2 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 420 -410 0 1 {name=l11 sig_type=std_logic lab=xp}
-C {lab_pin.sym} 380 -380 0 0 {name=l12 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 420 -350 0 1 {name=l13 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 420 -380 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R1 w=2e-6 l=75.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -230 0 1 {name=l15 sig_type=std_logic lab=sn}
-C {lab_pin.sym} 200 -170 0 1 {name=l16 sig_type=std_logic lab=sp}
-T {9.8 kohm sets about 78 uA/V a side
-with gm R near 9 at tt, to centre the gain over corners.} 140 -140 0 0 0.2 0.2 {}
-T {SPLIT TAILS} 0 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3 l=10u w=188u ng=47 m=1 model=sg13_lv_nmos spiceprefix=X ad=36.32p as=36.32p pd=210.2u ps=210.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 20 -30 0 1 {name=l17 sig_type=std_logic lab=sn}
-C {lab_pin.sym} -20 0 0 0 {name=l18 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 30 0 1 {name=l19 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 20 0 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {47 fingers against 10 in the bias reference, so 4.7 x 10 uA.
-L of 10 um because the vin-side drain follows vin.
-Narrow 4 um fingers halve the gate on vbn, which only
-the 10 uA reference charges at power-up.} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M4 l=10u w=188u ng=47 m=1 model=sg13_lv_nmos spiceprefix=X ad=36.32p as=36.32p pd=210.2u ps=210.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 420 -30 0 1 {name=l21 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 380 0 0 0 {name=l22 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 420 30 0 1 {name=l23 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 420 0 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 0 170 0 0 {name=R2 w=4e-6 l=11.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 140 0 1 {name=l25 sig_type=std_logic lab=tn}
-C {lab_pin.sym} 0 200 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {About 37 mV of degeneration.} -60 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 170 0 0 {name=R3 w=4e-6 l=11.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 140 0 1 {name=l27 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 400 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Written by xschem/frontend_sheets.py from its parameter table. Edit the script and rerun it.} -300 -520 0 0 0.2 0.2 {}
+T {SPLIT-TAIL V-TO-I} -160 -330 0 0 0.4 0.4 {}
+T {vd = vin - vref moves a current through R1 from one side to the other.
+xp is the vref side's drain and feeds ring P, so ring P speeds up as vin rises.} -160 -290 0 0 0.2 0.2 {}
+N 0 -200 0 -130 {lab=xn}
+N 320 -200 320 -130 {lab=xp}
+N -160 -100 -40 -100 {lab=vin}
+N 360 -100 480 -100 {lab=vref}
+N 0 -70 0 -10 {lab=sn}
+N 0 -10 0 30 {lab=sn}
+N 320 -70 320 -10 {lab=sp}
+N 320 -10 320 30 {lab=sp}
+N 0 -10 130 -10 {lab=sn}
+N 190 -10 320 -10 {lab=sp}
+N -160 60 -40 60 {lab=vbn}
+N 360 60 420 60 {lab=vbn}
+N 0 90 0 120 {lab=tn}
+N 320 90 320 120 {lab=tp}
+N 0 180 0 220 {lab=vss}
+N 320 180 320 220 {lab=vss}
+N -160 220 0 220 {lab=vss}
+N 0 220 320 220 {lab=vss}
+N 0 -100 40 -100 {lab=vss}
+N 280 -100 320 -100 {lab=vss}
+N 0 60 40 60 {lab=vss}
+N 280 60 320 60 {lab=vss}
+C {ipin.sym} -160 -100 0 0 {name=p1 lab=vin}
+C {ipin.sym} 480 -100 0 1 {name=p2 lab=vref}
+C {ipin.sym} -160 60 0 0 {name=p3 lab=vbn}
+C {opin.sym} 320 -200 0 0 {name=p4 lab=xp}
+C {opin.sym} 0 -200 0 0 {name=p5 lab=xn}
+C {iopin.sym} -160 220 0 1 {name=p6 lab=vss}
+C {lab_pin.sym} 420 60 0 1 {name=l1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 0 -40 0 0 {name=l2 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 320 -40 0 1 {name=l3 sig_type=std_logic lab=sp}
+C {lab_pin.sym} 0 105 0 0 {name=l4 sig_type=std_logic lab=tn}
+C {lab_pin.sym} 320 105 0 1 {name=l5 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 40 -100 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 -100 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 40 60 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 60 0 0 {name=l9 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M1 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -100 0 1 {name=M2 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {Pair, W/L 80 in 32 fingers of 10/4.
+Weak inversion keeps Vgs near 0.3 V at ss,
+so the tail keeps its margin at vin = 0.6 V.
+4 um length for 1/f and Vth match.} 520 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 160 -10 3 0 {name=R1 w=2e-6 l=75.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {9.8 kohm between the sources. It sets the
+transconductance, since gm R is large, and the
+gain over corners follows rppd.} 520 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M3 l=10u w=188u ng=47 m=1 model=sg13_lv_nmos spiceprefix=X ad=36.32p as=36.32p pd=210.2u ps=210.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 60 0 1 {name=M4 l=10u w=188u ng=47 m=1 model=sg13_lv_nmos spiceprefix=X ad=36.32p as=36.32p pd=210.2u ps=210.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {Tails, 47 fingers of 4/10 against 10 in the
+bias reference, so 47 uA each. 10 um length
+because the vin-side drain follows vin. Narrow
+fingers keep the gate on vbn small for start-up.} 520 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=4e-6 l=11.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R3 w=4e-6 l=11.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {780 ohm, 37 mV of tail degeneration.} 520 140 0 0 0.2 0.2 {}

@@ -89,8 +89,8 @@ under /opt/pdk. `.ci/run` installs pytest and numpy from PyPI and make from Debi
 | megring_sinc2 | rtl/megring_sinc2.sv | clk rst_n step[5:0] data[15:0] valid |
 | megring_dsp | rtl/megring_dsp.sv | clk rst_n qp[14:0] qn[14:0] step[5:0] data[15:0] valid over |
 
-The leaf schematics are written by xschem/frontend_sheets.py and xschem/ring_sheets.py from their size tables
-(`make sheets`), and each sheet says so. The sheets are committed, and the Makefile netlists them into build/.
+The leaf schematics are the sources, drawn and kept by hand in xschem with the reason for each size beside its
+device. The Makefile netlists them into build/.
 
 ## Changes from the plan
 
