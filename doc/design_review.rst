@@ -1,9 +1,10 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below keeps its
-failing case, its severity, the fix taken into the design and the test or run that covers it. Where the covering
-test belongs to a part that is not built yet, the row says so, and that part is listed in signoff/pending.
+The plan was reviewed before any design work by reviewers who had no part in it, and the first cut was reviewed
+again from its netlists, benches and CI records. Each finding below keeps its failing case, its severity, the fix
+taken into the design and the test or run that covers it. Where the covering test belongs to a part that is not
+built yet, the row says so, and that part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -18,18 +19,16 @@ test belongs to a part that is not built yet, the row says so, and that part is 
      - high
      - Pair headroom at vin = 0.8 V, ss, 1.08 V. A diode-input PMOS mirror leaves the pair 0.11 V of Vds and bends
        the top of the sweep by 0.07% of span at 0 C and 0.3% at 100 C.
-     - The pair drain joins megring_mirror at the cascode's source (node x, near 0.95 V). The vin-side branch is
-       sized as one stack at both ends of vin and at 0 C and 100 C.
-     - tuning bench at every corner (linearity row), which prints pair_margin_v, tail_margin_v and the mirror
-       margins (Vds beyond the saturation edge). The ss, 1.08 V, 100 C crossing is not run yet (crossings in
-       signoff/pending).
+     - The pair drain joins megring_mirror at the cascode's source x. The vin-side branch is sized as one stack at
+       both ends of vin and at 0 C and 100 C.
+     - margin_pair and margin_tail rows (frontend bench) at every corner, and the linearity row (tuning bench).
+       The ss, 1.08 V, 100 C crossing is in the crossings table.
    * - 2
      - high
      - Linearity at ff_hot. gm R falls to about 7.4 with rppd at its low corner, and the pair cubic alone reaches
        0.045 to 0.06% of span.
-     - The pair swings only +-0.15 of its 47 uA tail.
-     - linearity row at ff_hot (tuning bench). It is not met yet (0.064% of span, schematic), and the row is in
-       signoff/pending with its attempts in doc/failures.md.
+     - The pair swings only a small share of its tail current.
+     - linearity row at ff_hot (tuning bench, extracted core). Its state is in the README's results table.
    * - 3
      - high
      - The ring-bias diode and vsp branch were missing from the noise and power budgets.
@@ -40,30 +39,27 @@ test belongs to a part that is not built yet, the row says so, and that part is 
      - high
      - Tuning gain at the crossings. A short-channel ring reaches 187 to 199 MHz/V at ss, 1.08 V, 0 C with rppd
        low, and 93 MHz/V at ff, 1.32 V, 100 C with rppd high.
-     - Long-channel, low-threshold inverters (elasticity near 1.3), no MIM on ring nodes, typical gain centred
-       near 135 MHz/V.
-     - tuning_gain row at every corner (tuning bench). The two passive crossings are not run yet.
+     - Long-channel, low-threshold inverters, no MIM on ring nodes, typical gain centred near 135 MHz/V.
+     - tuning_gain row at every corner (tuning bench), and the two passive crossings in the crossings table.
    * - 5
      - high
      - CPU. 40,000 steps a simulated microsecond was assumed, not measured, and the benches came to 350
        CPU-minutes or more.
-     - Steps per microsecond measured on 50 ns of megring_adc. Every bench but startup starts from an .ic with one
-       wavefront and settled bias.
-     - The CPU table in the README, from the benches' own runs. The samplers hold 71% of the devices, so the
-       tuning, offset and start-up benches hold megring_analog with D-pin loads.
+     - Steps a microsecond measured on 50 ns of megring_adc (`make cpu`). Every bench but startup starts from an
+       .ic with one wavefront and settled bias.
+     - The CPU table in the README, from the final CI run.
    * - 6
      - high
      - The mod-30 step wraps at 182 MHz/V, +21 mV offset and vd = +0.1 V (about 1% of clocks read -15).
-     - The step is taken mod 30 into a window centred on the last word's mean step, and over marks words past
-       14 states.
-     - RTL in megring_dsp, and the convert bench's check, which forms the reference steps through the same
-       window. The logic bench case at +0.1 V, 182 MHz/V, +21 mV is not built yet.
+     - Superseded by finding 19: the step is taken into the fixed window -15 to +14 with a residue of 15 read by
+       the previous step's sign, so every step from -15 to +15 decodes exactly. over marks words past 14 states.
+     - rtl bench (steps of +-15 after steps of the same sign, full-scale steps), and the convert check, whose
+       reference goes through the same window.
    * - 7
      - medium
      - Counting ones folds states 16 to 29 onto 14 to 1.
      - state = n when tap 0 reads one, else (30 - n) mod 30.
-     - function and function_typical rows (convert bench). The logic bench over all 30 states with single-bit
-       bubbles is not built yet.
+     - rtl bench over all 30 states of each ring with one wrong tap, and the function rows (convert bench).
    * - 8
      - medium
      - The first words after reset carry a half-filled sinc2 window and are marked valid.
@@ -72,7 +68,7 @@ test belongs to a part that is not built yet, the row says so, and that part is 
    * - 9
      - medium
      - The rings' offset line had no device plan, and the ring-bias diode is not averaged over the stages.
-     - Ring-bias diode of about 100 um2 with L of 2 um or more, starve devices at its current density.
+     - Ring-bias diode as a 100 um2 series stack, small per-stage starve devices.
      - offset_sigma row (offset bench, 30 samples at tt).
    * - 10
      - low
@@ -83,7 +79,7 @@ test belongs to a part that is not built yet, the row says so, and that part is 
      - low
      - No bench can see a lock dead band at the clock's second harmonic.
      - A make target with package inductance steps vd by 0.1 mV over +-2 mV.
-     - Not built yet. It comes with the drawn core.
+     - Not built yet (dead_band in signoff/pending).
    * - 12
      - low
      - The function row's reference was undefined.
@@ -100,3 +96,87 @@ test belongs to a part that is not built yet, the row says so, and that part is 
      - Two separately quantized rings give 71.3 to 71.8 dB, not 73, and 0.05% of span is about 66 dB HD3.
      - Budget table restated.
      - Not built yet. The model bench with its noise terms off checks the quantization figure.
+   * - 15
+     - high
+     - Mirror headroom. The first cut's IF sat 11 to 54 mV inside triode at every corner while the pair kept
+       0.36 to 0.45 V beyond its edge.
+     - x moved down by about 0.15 V through the cascode gate bias, and IF, its replica and the tails were
+       resized (doc/failures.md).
+     - margin_if_p, margin_if_n, margin_cascode_p, margin_cascode_n, margin_tail (at least 0.05 V) and margin_pair
+       (at least 8 Ut) rows at every corner, from the frontend bench.
+   * - 16
+     - high
+     - Linearity at ff_hot was 0.064% of span, with a compressive differential cubic left between the rings.
+     - The error was split first: the front end's differential current against vd (frontend bench) and each
+       ring's frequency against its own current (`make split`). The fix went into the part that bent
+       (doc/failures.md).
+     - linearity row at every corner (tuning bench, extracted core), the frontend bench's linearity figure, and
+       `make split`.
+   * - 17
+     - medium
+     - The 1/0.13 um start device let the ring run under reset up to 70 to 90% of the ramp.
+     - The start device was widened so that node 0 holds through the ramp.
+     - reset_edges row (startup bench) at every corner, at most 0 ring edges while rst_n is low.
+   * - 18
+     - medium
+     - The leaf schematics were written by Python scripts, and a sheet claimed what the netlist did not.
+     - The scripts are gone. The six .sch files are the sources, drawn by hand with wires and labels, and each
+       device's size has its reason beside it.
+     - Reading the sheets, rendered with xschem's print png under xvfb-run. Their netlists were compared line for
+       line with the scripts' last output when they were redrawn.
+   * - 19
+     - high
+     - Step window aliasing. From vin = 0.6 V a jump to 0.8 V decoded as -23 to -20 states a clock, and the window
+       centred on the last word's mean followed it.
+     - Fixed window -15 to +14, a residue of 15 read as +15 after a positive step and as -15 otherwise, in
+       megring_dsp and in the convert check's reference.
+     - rtl bench (logic_bench and logic_coverage rows) with full-scale steps in both directions and steps of
+       +-15 after steps of the same sign.
+   * - 20
+     - medium
+     - Starve devices at the ring-bias diode's current density carry 100 um2 of gate each and draw 45 to 75 fC
+       into their drains on every edge, while shorter devices at the same current cost the diode its area and
+       the offset budget.
+     - Already met by the first cut, and the suggested shared starve device was not needed. The diode is a series
+       stack of 25/1 units with 100 um2 of gate, while each stage has its own small starve pair (NMOS 5/1 with
+       5 um2, PMOS 17.6/0.5), far above the diode's current density. The first cut measured this in three places.
+       With one 20/5 diode and starve devices at its density the ring gave 0.32 MHz/uA at 69 MHz, which is the
+       charge sharing of the case (doc/failures.md, first cut). After the change it gave 0.86 MHz/uA at tt, and
+       the offset sigma with the rings included was 5.61 mV in 30 samples against 7 mV (offset bench, schematic).
+     - offset_sigma row and the ring gain in the tuning bench.
+   * - 21
+     - high
+     - The fixed window folds overrange. A true step of +16 reads as -14 and the sign rule holds the fold, and
+       vin = 0 V before the rail is up reads as about +12 a clock with over low.
+     - Exact decoding is guaranteed for vin within 0.6 to 0.8 V, and rst_n must stay low until the rail is in
+       range. A ring cycle counter for trusted overrange comes after the specification is built.
+     - rtl bench overrange cases (vd ramped past +0.1 V at 182 MHz/V and +21 mV, and vin = 0 V from reset),
+       printed as their own figures and not judged. trusted_overrange is in signoff/pending.
+   * - 22
+     - high
+     - Headroom at the ff, 1.08 V, 100 C crossing. The pair's margin moves one for one with vdd, and no split of the
+       stack holds 8 Ut there.
+     - The 8 Ut rule holds at the three corners. That crossing is judged on its measured linearity and gain, with
+       the margins printed beside them.
+     - tuning and frontend benches at the ff, 1.08 V, 100 C crossing (`make crossings`), in the crossings table.
+   * - 23
+     - medium
+     - Start-up was set by iref charging about 5,000 um2 of gate on vbn from the start of the ramp, so a ramp under
+       about 0.9 us missed 0.3 us at ss_cold. The bench's ideal iref drove 10 uA into the bias at vdd = 0.
+     - megring_bias has a start-up path that charges the bias lines while the reference is starved and carries
+       no current once it is biased. The startup bench ramps the supply to 90% in 0.2 us, and its iref complies
+       only up to its supply.
+     - startup row at every corner with the 0.2 us ramp, with rst_n released at 90% and with rst_n tied high.
+   * - 24
+     - high
+     - CPU. The benches, the model bench, the core row and four faults came to 17,500 CPU-seconds or more before
+       extraction, and no transistor run reaches valid.
+     - convert as one 32-clock word from reset, power over 0.15 us, offset samples of 0.15 us, a shorter tuning
+       sweep, each checked against its longer run. valid is left to the RTL reset test.
+     - The README's CPU table from the final CI run.
+   * - 25
+     - medium
+     - IF noise. At 147 uA with 25 mV of degeneration each IF refers 38 to 42 nV/rtHz to the input against 25
+       budgeted.
+     - IF line re-budgeted at 45 nV/rtHz with about 0.1 V of degeneration.
+     - Not built yet. The model bench's .noise of vi, mirrors and ring bias at ff_hot checks it, with the sndr row.
