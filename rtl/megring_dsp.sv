@@ -18,9 +18,6 @@ module megring_dsp (
     logic [4:0]         state_p, state_n;
     logic [4:0]         phase_next, phase, last_phase;
     logic [4:0]         delta;
-    logic signed [6:0]  centre_raw;
-    logic signed [5:0]  centre, lower;
-    logic [4:0]         lower_mod, offset;
     logic signed [5:0]  step_next;
 
     // RETIMING
@@ -55,20 +52,16 @@ module megring_dsp (
     end
 
     // STEP WINDOW
-    // The first difference is taken mod 30 into centre-15 .. centre+14, with
-    // the centre at the last word's mean step. The window starts at zero.
+    // The first difference is taken mod 30 into -15 .. +14. A residue of 15
+    // follows the sign of the previous step, so a run of +15 steps at the top
+    // of the range still reads as +15.
     assign delta = (phase >= last_phase) ? phase - last_phase
                                          : phase + 5'd30 - last_phase;
 
-    assign centre_raw = 7'(($signed({data[15], data}) + 17'sd512) >>> 10);
-    assign centre     = (centre_raw > 7'sd15)  ? 6'sd15
-                      : (centre_raw < -7'sd15) ? -6'sd15
-                      : 6'(centre_raw);
-    assign lower      = centre - 6'sd15;
-    assign lower_mod  = (lower < 0) ? 5'(lower + 6'sd30) : 5'd0;
-    assign offset     = (delta >= lower_mod) ? delta - lower_mod
-                                             : delta + 5'd30 - lower_mod;
-    assign step_next  = $signed({1'b0, offset}) + lower;
+    assign step_next = (delta < 5'd15)  ? $signed({1'b0, delta})
+                     : (delta > 5'd15)  ? $signed({1'b0, delta}) - 6'sd30
+                     : (step > 6'sd0)   ? 6'sd15
+                     :                    -6'sd15;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

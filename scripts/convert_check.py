@@ -117,6 +117,13 @@ def wrap(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
+def step_window(residue, last_step):
+    """Step from its residue mod 30, in -15 .. +14 with 15 read by the last step's sign."""
+    if residue == STATES // 2:
+        return STATES // 2 if last_step > 0 else -(STATES // 2)
+    return residue if residue < STATES // 2 else residue - STATES
+
+
 def dsp_model(phases):
     """Step and data after each clock edge, register for register as megring_dsp.
 
@@ -128,9 +135,7 @@ def dsp_model(phases):
     integral1 = integral2 = last_integral2 = last_comb1 = data = 0
     steps, words = [], []
     for edge, phase_in in enumerate([0] + list(phases[:-1])):
-        centre = min(max((data + 512) >> 10, -15), 15)
-        lower = centre - 15
-        step_next = (phase - last_phase - lower) % STATES + lower
+        step_next = step_window((phase - last_phase) % STATES, step)
 
         if edge % WORD_CLOCKS == WORD_CLOCKS - 1:
             comb1 = wrap(integral2 - last_integral2, DATA_BITS)

@@ -193,8 +193,9 @@ def test_constant_step_gives_a_gain_of_1024(tmp_path):
     assert [words[edge] for edge in (95, 127)] == [6144, 6144]
 
 
+@pytest.mark.xfail(strict=True, reason="a true step of 16 is overrange and folds to -14 in the fixed window")
 def test_large_steps_follow_the_window(tmp_path):
-    # steps of 15 and 16 only read right once the window has moved off zero
+    # steps of 15 and 16 after the first word
     rng = np.random.default_rng(11)
     pattern = np.concatenate((10 + rng.integers(-2, 3, 40), 13 + rng.integers(-3, 4, 99)))
     truth = make_record(tmp_path, pattern=pattern)
@@ -203,6 +204,38 @@ def test_large_steps_follow_the_window(tmp_path):
     assert code == 0
     assert figures["state_errors"] == 0 and figures["word_error_pct"] == 0.0
     assert truth["data"][-1] > 12 * 1024
+
+
+@pytest.mark.parametrize("residue, last_step, step", [
+    (15, 1, 15), (15, 15, 15), (15, 0, -15), (15, -1, -15), (15, -15, -15),
+    (14, -15, 14), (16, 15, -14), (0, 15, 0), (29, 1, -1), (1, -1, 1)])
+def test_step_window(residue, last_step, step):
+    assert convert_check.step_window(residue, last_step) == step
+
+
+def test_full_scale_steps_in_both_directions(tmp_path):
+    # vin from 0.6 to 0.8 V and back; a window that follows the last word reads +8 as -22
+    rng = np.random.default_rng(17)
+    levels = np.repeat([-8, 8, -8], [64, 64, 71])
+    pattern = levels + rng.integers(-2, 3, len(levels))
+    truth = make_record(tmp_path, clocks=200, pattern=pattern)
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert figures["state_errors"] == 0 and figures["word_error_pct"] == 0.0
+    assert np.min(truth["data"]) < -7 * 1024 and np.max(truth["data"]) > 7 * 1024
+
+
+def test_fifteen_takes_the_sign_of_the_last_step(tmp_path):
+    pattern = np.tile([3, 15, 15, 9, 15, 0, -15, -15, -4, -15, 14, -14, 2, 12], 10)[:139]
+    truth = make_record(tmp_path, pattern=pattern)
+    record = convert_check.read_record(tmp_path / "convert.dat")
+    edges = convert_check.sampling_edges(record)
+    steps, _ = convert_check.dsp_model(convert_check.reference_phases(record, edges[:-1]))
+    assert steps[3:] == list(pattern[: len(steps) - 3])
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert figures["state_errors"] == 0 and figures["word_error_pct"] == 0.0
+    assert truth["edges"] > 130
 
 
 def test_supply_sets_the_threshold(tmp_path):
