@@ -17,10 +17,11 @@ vrst rstsrc 0 PWL(0 0 3n 0 3.1n {vdd})
 .control
 set num_threads=1
 save i(vsup) v(vsupply)
-tran 20p 300n
+* The supply current settles within 40 ns of the start at tt, so 0.15 us is averaged after that.
+tran 20p 190n
 rusage time
 let supply_power = -i(vsup) * v(vsupply)
-meas tran power_w avg supply_power from=100n to=300n
+meas tran power_w avg supply_power from=40n to=190n
 let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 let steps = length(time)
