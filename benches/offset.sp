@@ -7,7 +7,8 @@ megring offset: ring frequency difference at vd = 0 and +0.05 V, one mismatch sa
 
 * STIMULUS
 vsup vsupply 0 {vdd}
-vinsrc vinsrc 0 PWL(0 0.70 100n 0.70 100.1n 0.75 200n 0.75)
+* The step comes once the rings' difference has settled, and leaves 100 ns for the input to settle after it.
+vinsrc vinsrc 0 PWL(0 0.70 50n 0.70 50.1n 0.75 150n 0.75)
 vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 
 .control
@@ -15,7 +16,7 @@ set num_threads=1
 save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd)
 + v(xanalog.xcore.xringp.n0) v(xanalog.xcore.xringp.n1) v(xanalog.xcore.xringp.n2) v(xanalog.xcore.xringp.n3) v(xanalog.xcore.xringp.n4) v(xanalog.xcore.xringp.n5) v(xanalog.xcore.xringp.n6) v(xanalog.xcore.xringp.n7) v(xanalog.xcore.xringp.n8) v(xanalog.xcore.xringp.n9) v(xanalog.xcore.xringp.n10) v(xanalog.xcore.xringp.n11) v(xanalog.xcore.xringp.n12) v(xanalog.xcore.xringp.n13) v(xanalog.xcore.xringp.n14)
 + v(xanalog.xcore.xringn.n0) v(xanalog.xcore.xringn.n1) v(xanalog.xcore.xringn.n2) v(xanalog.xcore.xringn.n3) v(xanalog.xcore.xringn.n4) v(xanalog.xcore.xringn.n5) v(xanalog.xcore.xringn.n6) v(xanalog.xcore.xringn.n7) v(xanalog.xcore.xringn.n8) v(xanalog.xcore.xringn.n9) v(xanalog.xcore.xringn.n10) v(xanalog.xcore.xringn.n11) v(xanalog.xcore.xringn.n12) v(xanalog.xcore.xringn.n13) v(xanalog.xcore.xringn.n14)
-tran 20p 200n
+tran 20p 150n
 rusage time
 let vstep = v(vinsrc) - v(vrefsrc)
 let vd = v(vin) - v(vref)
