@@ -71,14 +71,14 @@ module rtl_tb;
     endfunction
 
     // TALLIES
-    bit     overrange;               // this case is outside the specified input range
-    int     failures, checked, unknown_outputs;
+    bit     apart;                   // misses of this case are known and counted on their own
+    int     failures, checked, checked_fifteens, unknown_outputs;
     int     case_steps, case_wrong_steps, case_words, case_wrong_words, case_over_words;
     longint case_step_sum;
     int     first_wrong_edge;
 
     task automatic miss(input string what, input longint expected, input longint seen);
-        if (!overrange) begin
+        if (!apart) begin
             if (failures < 20)
                 $display("MISS %s at edge %0d: expected %0d, read %0d", what, edge_number, expected, seen);
             failures++;
@@ -96,7 +96,7 @@ module rtl_tb;
     // RESET
     // The samplers' bits are unknown while rst_n is low and the rings sit
     // parked at the same phase. rst_n rises on a falling clock edge.
-    task automatic reset_case(input bit outside_range);
+    task automatic reset_case(input bit known_misses);
         @(posedge clk);
         #1;
         rst_n = 1'b0;
@@ -116,7 +116,7 @@ module rtl_tb;
 
         phase_p = 0.5;
         phase_n = 0.5;
-        overrange = outside_range;
+        apart = known_misses;
         edge_number = 0;
         difference = 0;
         last_difference = 0;
@@ -139,6 +139,9 @@ module rtl_tb;
     task automatic clock_once(input real advance_p, input real advance_n);
         longint word;
         bit     word_edge;
+
+        if (edge_number >= MAX_EDGES)
+            $fatal(1, "case longer than %0d clocks", MAX_EDGES);
 
         if (edge_number == 0) begin
             phase_p += 0.5 * advance_p;
@@ -171,8 +174,11 @@ module rtl_tb;
         if (edge_number >= 2) begin
             case_steps++;
             case_step_sum += step;
-            if (!overrange)
+            if (!apart) begin
                 checked++;
+                if (step_ref[edge_number] == 15 || step_ref[edge_number] == -15)
+                    checked_fifteens++;
+            end
         end
         if (step !== 6'(step_ref[edge_number]) || step_ref[edge_number] > 31 || step_ref[edge_number] < -32) begin
             case_wrong_steps++;
@@ -186,7 +192,7 @@ module rtl_tb;
             word = integral2_at(edge_number - 1) - 2 * integral2_at(edge_number - 1 - WORD_CLOCKS)
                  + integral2_at(edge_number - 1 - 2 * WORD_CLOCKS);
             case_words++;
-            if (!overrange)
+            if (!apart)
                 checked++;
             if (data !== 16'(word) || word > 32767 || word < -32768) begin
                 case_wrong_words++;
@@ -311,6 +317,7 @@ module rtl_tb;
         real first_fold_mv;
         failures = 0;
         checked = 0;
+        checked_fifteens = 0;
         unknown_outputs = 0;
 
         full_scale_steps();
@@ -345,6 +352,7 @@ module rtl_tb;
 
         $display("failures = %0d", failures);
         $display("checked = %0d", checked);
+        $display("checked_fifteens = %0d", checked_fifteens);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("rtl bench complete");
         $finish;
