@@ -8,10 +8,11 @@ megring convert: megring_adc on transistors with megring_dsp in d_cosim, vd = -0
 .include benches/wavefront_adc.spi
 
 * STIMULUS
-* Three levels of 21 clocks, enough for two whole words. rst_n rises between clock edges, with the clock
-* already running.
+* Three levels of about 11 clocks inside the first word after reset. rst_n rises between clock edges, with
+* the clock already running. The run stops just after clock edge 32 from rst_n, because the check reads the word of
+* edge 31 halfway to the next edge.
 vsup vsupply 0 {vdd}
-vinsrc vinsrc 0 PWL(0 0.61 432n 0.61 432.1n 0.70 852n 0.70 852.1n 0.79 1300n 0.79)
+vinsrc vinsrc 0 PWL(0 0.61 232n 0.61 232.1n 0.70 452n 0.70 452.1n 0.79 665n 0.79)
 vclk clksrc 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)
 vrst rstsrc 0 PWL(0 0 15n 0 15.1n {vdd})
 
@@ -47,7 +48,7 @@ save v(vdd) v(rst_n) v(xadc.xsampp.clkb)
 + v(step5) v(step4) v(step3) v(step2) v(step1) v(step0)
 + v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(valid) v(over)
-tran 20p 1300n
+tran 20p 665n
 rusage time
 
 * RECORD FOR convert_check.py
