@@ -31,6 +31,11 @@ module rtl_tb;
 
     always #(HALF_PERIOD) clk = ~clk;
 
+    logic [14:0] probe_taps;
+    logic [4:0]  probe_state;
+
+    megring_decode probe (.taps(probe_taps), .state(probe_state));
+
     // RINGS
     // Unwrapped phase of each ring in states, two states per ring cycle.
     real    phase_p, phase_n;
@@ -312,6 +317,38 @@ module rtl_tb;
             clock_once(states_per_clock(60.3e6), states_per_clock(140.1e6));
     endtask
 
+    // DECODER
+    // Every state reads exactly, and one wrong tap moves it by one state at
+    // most, except tap 0 away from its own transitions (states 0, 1, 15, 16),
+    // where a sampler cannot be metastable.
+    int decode_cases;
+
+    task automatic decoder_states();
+        int distance;
+        decode_cases = 0;
+        for (int state = 0; state < STATES; state++) begin
+            probe_taps = taps_of(state + 0.5);
+            #1;
+            decode_cases++;
+            if (probe_state !== 5'(state)) begin
+                $display("MISS decode of state %0d read %0d", state, probe_state);
+                failures++;
+            end
+            for (int tap = 0; tap < 15; tap++) begin
+                if (tap == 0 && state != 0 && state != 1 && state != 15 && state != 16)
+                    continue;
+                probe_taps = taps_of(state + 0.5) ^ (15'd1 << tap);
+                #1;
+                decode_cases++;
+                distance = (int'(probe_state) - state + STATES) % STATES;
+                if ($isunknown(probe_state) || (distance > 1 && distance < STATES - 1)) begin
+                    $display("MISS decode of state %0d with tap %0d wrong read %0d", state, tap, probe_state);
+                    failures++;
+                end
+            end
+        end
+    endtask
+
     // RUN
     initial begin
         real first_fold_mv;
@@ -320,6 +357,7 @@ module rtl_tb;
         checked_fifteens = 0;
         unknown_outputs = 0;
 
+        decoder_states();
         full_scale_steps();
         full_scale_sine();
         full_scale_ramp();
@@ -353,6 +391,7 @@ module rtl_tb;
         $display("failures = %0d", failures);
         $display("checked = %0d", checked);
         $display("checked_fifteens = %0d", checked_fifteens);
+        $display("decode_cases = %0d", decode_cases);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("rtl bench complete");
         $finish;
