@@ -169,136 +169,156 @@ proc tap_strip {kind x0 x1 y0 y1} {
     rect $cont [expr {$x0 + 0.1}] [expr {$y0 + 0.1}] [expr {$x1 - 0.1}] [expr {$y1 - 0.1}]
 }
 
-# STAGE WITH ITS TAP
+# ROWS
+# A row is a list of slots, each {P N}, with a device given as {kind w l nf gate net-of-each-column}.
 # PMOS sit bottom-aligned under vdd with their gate contacts below, NMOS top-aligned over vss with
-# theirs above, and M3 tracks run across three bands: N drains, gates, P drains.
+# theirs above. M3 tracks run across three bands (N contacts, gates, P contacts), and nets found in
+# two bands are joined by M2 links at the row's right end. Ports are the tracks' left ends.
 set track 0.7
 set wire 0.3
 
-proc unit_cell {} {
+proc row {cell slots} {
     global track wire
-    foreach v {msp_w msp_l msp_nf sp_w sp_l sp_nf sn_w sn_l msn_w msn_l msn_nf mst_w mst_l
-               tp1_w tp1_l tn1_w tn1_l tp2_w tp2_l tn2_w tn2_l} {global $v}
-    load megring_unit
+    load $cell
 
-    set dmsp [device sg13_lv_pmos $msp_w $msp_l $msp_nf bottom]
-    set dsp [device sg13_lv_pmos $sp_w $sp_l $sp_nf bottom]
-    set dmst [device sg13_lv_pmos $mst_w $mst_l 1 bottom]
-    set dtp1 [device sg13_lv_pmos $tp1_w $tp1_l 1 bottom]
-    set dtp2 [device sg13_lv_pmos $tp2_w $tp2_l 1 bottom]
-    set dmsn [device sg13_lv_nmos $msn_w $msn_l $msn_nf top]
-    set dsn [device sg13_lv_nmos $sn_w $sn_l 1 top]
-    set dtn1 [device sg13_lv_nmos $tn1_w $tn1_l 1 top]
-    set dtn2 [device sg13_lv_nmos $tn2_w $tn2_l 1 top]
-
-    # rows of tracks, from the bottom
-    set nt {t mid nn out}
-    set gt {vsn in out mid rst vsp}
-    set pt {np out mid t}
-    set y 1.5
-    foreach n $nt {set ny($n) $y; set y [expr {$y + $track}]}
-    set ntop [expr {$y + 1.2}]
-    set y [expr {$ntop + 1.0}]
-    foreach n $gt {set gy($n) $y; set y [expr {$y + $track}]}
-    set pbot [expr {$y + 0.7}]
-    set y [expr {$pbot + 0.6}]
-    foreach n $pt {set py($n) $y; set y [expr {$y + $track}]}
-    set ptop $pbot
-    foreach d [list $dmsp $dsp $dmst $dtp1 $dtp2] {
-        set h [expr {[lindex [dict get $::geometry($d) columns] 0 3] - [lindex [dict get $::geometry($d) columns] 0 1]}]
-        set ptop [expr {max($ptop, $pbot + $h)}]
+    # nets of each band
+    set nnets {}; set pnets {}; set gn {}; set gp {}
+    foreach slot $slots {
+        foreach dev $slot side {p n} {
+            if {$dev eq ""} continue
+            lassign $dev kind w l nf gate
+            set cell_of($dev) [device $kind $w $l $nf [expr {$side eq "p" ? "bottom" : "top"}]]
+            lappend g$side $gate
+            foreach net [lrange $dev 5 end] {
+                if {$net ne "vdd" && $net ne "vss"} {lappend ${side}nets $net}
+            }
+        }
     }
-    set vdd0 [expr {max($y, $ptop + 0.8)}]
+    set nnets [lsort -unique $nnets]
+    set pnets [lsort -unique $pnets]
+    set gboth {}
+    foreach net [lsort -unique $gn] {if {$net in $gp} {lappend gboth $net}}
+    set gnets {}
+    foreach net [lsort -unique $gn] {if {$net ni $gboth} {lappend gnets $net}}
+    lappend gnets {*}$gboth
+    foreach net [lsort -unique $gp] {if {$net ni $gboth} {lappend gnets $net}}
+    set has_n [expr {[llength $gn] > 0}]
+
+    # heights
+    set nh 0; set ph 0
+    foreach {dev c} [array get cell_of] {
+        set col [lindex [dict get $::geometry($c) columns] 0]
+        set h [expr {[lindex $col 3] - [lindex $col 1]}]
+        if {[string match *nmos* $c]} {set nh [expr {max($nh, $h)}]} else {set ph [expr {max($ph, $h)}]}
+    }
+    set y [expr {$has_n ? 1.5 : 0.0}]
+    foreach net $nnets {set ny($net) $y; set y [expr {$y + $track}]}
+    set ntop [expr {$has_n ? max($y + 0.5, 1.1 + $nh) : 0.0}]
+    set y [expr {$ntop + 1.2}]
+    foreach net $gnets {set gy($net) $y; set y [expr {$y + $track}]}
+    set pbot [expr {$y + 0.5}]
+    set y [expr {$pbot + 0.6}]
+    foreach net $pnets {set py($net) $y; set y [expr {$y + $track}]}
+    set vdd0 [expr {max($y, $pbot + $ph + 0.8)}]
+    set vdd [expr {$vdd0 + 0.4}]
     set height [expr {$vdd0 + 0.8}]
 
-    # Devices are placed by their contact edge: N tops at ntop, P bottoms at pbot.
+    # devices, with an N device's first gate under its P device's first gate
     set x 1.2
-    set p(msp) [place_edge $dmsp [expr {$x + [span $dmsp] / 2.0}] $pbot bottom]
-    set p(msn) [place_edge $dmsn [expr {$x + [span $dmsn] / 2.0}] $ntop top]
-    set x [expr {$x + max([span $dmsp], [span $dmsn]) + 1.6}]
-    set p(sp) [place_edge $dsp [expr {$x + [span $dsp] / 2.0}] $pbot bottom]
-    set p(sn) [place_edge $dsn [lindex [dict get $p(sp) gates] 0 0] $ntop top]
-    set x [expr {$x + [span $dsp] + 1.3}]
-    set p(mst) [place_edge $dmst $x $pbot bottom]
-    set x [expr {$x + 1.3}]
-    set link(out) $x
-    set link(mid) [expr {$x + $track}]
-    set link(t) [expr {$x + 2 * $track}]
-    set x [expr {$x + 2 * $track + 1.3}]
-    set p(tp1) [place_edge $dtp1 $x $pbot bottom]
-    set p(tn1) [place_edge $dtn1 $x $ntop top]
-    set x [expr {$x + 1.6}]
-    set p(tp2) [place_edge $dtp2 $x $pbot bottom]
-    set p(tn2) [place_edge $dtn2 $x $ntop top]
-    set width [expr {$x + 1.5}]
+    foreach slot $slots {
+        lassign $slot pdev ndev
+        set sw 0
+        if {$pdev ne ""} {
+            set c $cell_of($pdev)
+            set placed [place_edge $c [expr {$x + [span $c] / 2.0}] $pbot bottom]
+            route_device $placed [lindex $pdev 4] [lrange $pdev 5 end] py gy $vdd
+            set sw [span $c]
+            set gx [lindex [dict get $placed gates] 0 0]
+        }
+        if {$ndev ne ""} {
+            set c $cell_of($ndev)
+            set g0 [lindex [dict get $::geometry($c) gates] 0]
+            set c0 [lindex [dict get $::geometry($c) columns] 0]
+            set cend [lindex [dict get $::geometry($c) columns] end]
+            if {$pdev ne ""} {
+                set centre [expr {$gx - ([lindex $g0 0] + [lindex $g0 2]) / 2.0 + ([lindex $c0 0] + [lindex $cend 2]) / 2.0}]
+                set sw [expr {max($sw, [span $c] + ($centre - $x - [span $c] / 2.0))}]
+            } else {
+                set centre [expr {$x + [span $c] / 2.0}]
+                set sw [span $c]
+            }
+            set placed [place_edge $c $centre $ntop top]
+            route_device $placed [lindex $ndev 4] [lrange $ndev 5 end] ny gy 0.4
+        }
+        set x [expr {$x + $sw + 1.3}]
+    }
 
-    # rails and their taps
-    hwire metal1 0 $width 0.4 0.8
-    tap_strip p 0.3 [expr {$width - 0.3}] 0.15 0.65
-    hwire metal1 0 $width [expr {$vdd0 + 0.4}] 0.8
+    # links between the bands, and dummy gates down to their rails
+    set links {}
+    foreach net [lsort -unique [concat $nnets $gnets $pnets]] {
+        set ys {}
+        foreach band {ny gy py} {if {[info exists ${band}($net)]} {lappend ys [set ${band}($net)]}}
+        if {$net eq "vss"} {lappend ys 0.4}
+        if {$net eq "vdd"} {lappend ys $vdd}
+        if {[llength $ys] < 2} continue
+        set ys [lsort -real $ys]
+        vwire metal2 $x [lindex $ys 0] [lindex $ys end] $wire
+        foreach y $ys {
+            if {($net eq "vss" && $y == 0.4) || ($net eq "vdd" && $y == $vdd)} {via via1 $x $y} else {via via2 $x $y}
+        }
+        lappend links $net $x
+        set x [expr {$x + $track}]
+    }
+    set xend $x
+    set width [expr {$x + 0.9}]
+
+    # tracks, rails and their taps
+    foreach band {ny gy py} {
+        foreach {net y} [array get $band] {hwire metal3 0 $xend $y $wire}
+    }
+    if {$has_n} {
+        hwire metal1 0 $width 0.4 0.8
+        tap_strip p 0.3 [expr {$width - 0.3}] 0.15 0.65
+    }
+    hwire metal1 0 $width $vdd 0.8
     tap_strip n 0.3 [expr {$width - 0.3}] [expr {$vdd0 + 0.15}] [expr {$vdd0 + 0.65}]
     rect nwell 0 [expr {$pbot - 0.9}] $width [expr {$height + 0.1}]
+    save $cell
 
-    # tracks
-    foreach n $nt {hwire metal3 0.6 [expr {$width - 0.6}] $ny($n) $wire}
-    foreach n $gt {hwire metal3 0 [expr {$width - 0.6}] $gy($n) $wire}
-    foreach n $pt {hwire metal3 0 [expr {$width - 0.6}] $py($n) $wire}
-    hwire metal3 0.6 $width $py(t) $wire
+    set ports [dict create width $width height $height vdd $vdd vss 0.4 xend $xend]
+    foreach band {ny gy py} {foreach {net y} [array get $band] {dict set ports $band.$net $y}}
+    return $ports
+}
 
-    # vsp starve: drains np, sources vdd
-    foreach c [dict get $p(msp) columns] i [iota [llength [dict get $p(msp) columns]]] {
-        if {$i % 2 == 0} {column_to $c $py(np)} else {column_rail $c [expr {$vdd0 + 0.4}]}
+# Columns go to their tracks or rails, gates to their gate track.
+proc route_device {placed gate nets tracks gates rail} {
+    upvar $tracks ty $gates gy
+    foreach column [dict get $placed columns] net $nets {
+        if {$net eq "vdd" || $net eq "vss"} {column_rail $column $rail} else {column_to $column $ty($net)}
     }
-    foreach g [dict get $p(msp) gates] {gate_to $g $gy(vsp)}
+    foreach g [dict get $placed gates] {gate_to $g $gy($gate)}
+}
 
-    # inverter PMOS: drains out, source np
-    foreach c [dict get $p(sp) columns] i [iota [llength [dict get $p(sp) columns]]] {
-        if {$i % 2 == 0} {column_to $c $py(out)} else {column_to $c $py(np)}
-    }
-    foreach g [dict get $p(sp) gates] {gate_to $g $gy(in)}
+# STAGE WITH ITS TAP
+proc unit_cell {} {
+    foreach v {msp_w msp_l msp_nf sp_w sp_l sp_nf sn_w sn_l msn_w msn_l msn_nf mst_w mst_l
+               tp1_w tp1_l tn1_w tn1_l tp2_w tp2_l tn2_w tn2_l} {global $v}
+    set slots [list \
+        [list [concat sg13_lv_pmos $msp_w $msp_l $msp_nf vsp [alternate np vdd $msp_nf]] \
+              [concat sg13_lv_nmos $msn_w $msn_l $msn_nf vsn [alternate nn vss $msn_nf]]] \
+        [list [concat sg13_lv_pmos $sp_w $sp_l $sp_nf in [alternate out np $sp_nf]] \
+              [list sg13_lv_nmos $sn_w $sn_l 1 in out nn]] \
+        [list [list sg13_lv_pmos $mst_w $mst_l 1 rst out vdd] ""] \
+        [list [list sg13_lv_pmos $tp1_w $tp1_l 1 out mid vdd] [list sg13_lv_nmos $tn1_w $tn1_l 1 out mid vss]] \
+        [list [list sg13_lv_pmos $tp2_w $tp2_l 1 mid t vdd] [list sg13_lv_nmos $tn2_w $tn2_l 1 mid t vss]]]
+    set ::unit [row megring_unit $slots]
+}
 
-    # start device: drain out, source vdd
-    column_to [lindex [dict get $p(mst) columns] 0] $py(out)
-    column_rail [lindex [dict get $p(mst) columns] 1] [expr {$vdd0 + 0.4}]
-    gate_to [lindex [dict get $p(mst) gates] 0] $gy(rst)
-
-    # inverter NMOS: drain out, source nn
-    column_to [lindex [dict get $p(sn) columns] 0] $ny(out)
-    column_to [lindex [dict get $p(sn) columns] 1] $ny(nn)
-    gate_to [lindex [dict get $p(sn) gates] 0] $gy(in)
-
-    # vsn starve: drains nn, sources vss
-    foreach c [dict get $p(msn) columns] i [iota [llength [dict get $p(msn) columns]]] {
-        if {$i % 2 == 0} {column_to $c $ny(nn)} else {column_rail $c 0.4}
-    }
-    foreach g [dict get $p(msn) gates] {gate_to $g $gy(vsn)}
-
-    # tap buffer
-    column_to [lindex [dict get $p(tp1) columns] 0] $py(mid)
-    column_rail [lindex [dict get $p(tp1) columns] 1] [expr {$vdd0 + 0.4}]
-    column_to [lindex [dict get $p(tn1) columns] 0] $ny(mid)
-    column_rail [lindex [dict get $p(tn1) columns] 1] 0.4
-    gate_to [lindex [dict get $p(tp1) gates] 0] $gy(out)
-    gate_to [lindex [dict get $p(tn1) gates] 0] $gy(out)
-    column_to [lindex [dict get $p(tp2) columns] 0] $py(t)
-    column_rail [lindex [dict get $p(tp2) columns] 1] [expr {$vdd0 + 0.4}]
-    column_to [lindex [dict get $p(tn2) columns] 0] $ny(t)
-    column_rail [lindex [dict get $p(tn2) columns] 1] 0.4
-    gate_to [lindex [dict get $p(tp2) gates] 0] $gy(mid)
-    gate_to [lindex [dict get $p(tn2) gates] 0] $gy(mid)
-
-    # links between the bands
-    foreach n {out mid t} {
-        vwire metal2 $link($n) $ny($n) $py($n) 0.3
-        via via2 $link($n) $ny($n)
-        via via2 $link($n) $py($n)
-        if {[info exists gy($n)]} {via via2 $link($n) $gy($n)}
-    }
-
-    save megring_unit
-    set ::unit [dict create width $width height $height \
-        in $gy(in) out $py(out) rst $gy(rst) vsp $gy(vsp) vsn $gy(vsn) t $py(t) \
-        vss 0.4 vdd [expr {$vdd0 + 0.4}]]
+# Drain and source nets of a multi-finger device, drain first.
+proc alternate {drain source nf} {
+    set nets {}
+    for {set i 0} {$i <= $nf} {incr i} {lappend nets [expr {$i % 2 ? $source : $drain}]}
+    return $nets
 }
 
 proc iota {n} {
@@ -333,8 +353,8 @@ proc finish {cell} {
 if {$top eq "megring_unit"} {
     unit_cell
     load megring_unit
-    foreach n {in out rst vsp vsn} {pin $n metal3 0.2 [dict get $unit $n]}
-    pin t metal3 [expr {[dict get $unit width] - 0.2}] [dict get $unit t]
+    foreach n {in out rst vsp vsn} {pin $n metal3 0.2 [dict get $unit gy.$n]}
+    pin t metal3 0.2 [dict get $unit py.t]
     pin vdd metal1 0.2 [dict get $unit vdd]
     pin vss metal1 0.2 [dict get $unit vss]
     finish megring_unit
