@@ -337,6 +337,85 @@ proc place_edge {cell x y edge} {
     return [place $cell $xo $yo]
 }
 
+# RING
+# The stages are stacked in folded order (0, 14, 1, 13, ... from the bottom), so every node spans two
+# rows. Node wires run on M4 left of the stages, alternating between two tracks in each direction,
+# and each is drawn to the same length. Bias lines sit further left; the supply straps sit right.
+proc ring_column {cell} {
+    global track wire
+    set u $::unit
+    set w [dict get $u width]
+    set pitch [expr {[dict get $u height] + 0.6}]
+    set yi [dict get $u gy.in]
+    set yo [dict get $u gy.out]
+    for {set i 0} {$i < 15} {incr i} {set pos($i) [expr {$i <= 7 ? 2 * $i : 2 * (14 - $i) + 1}]}
+    foreach k {0 1 2 3 4} {set tx($k) [expr {-1.0 - 0.8 * $k}]}
+    set xrst -5.2; set xvsp -6.0; set xvsn -6.8; set xleft -7.6
+    set xvdd [expr {$w + 1.6}]; set xvss [expr {$w + 4.2}]
+    set length [expr {2 * $pitch + abs($yo - $yi)}]
+    load $cell
+
+    for {set i 0} {$i < 15} {incr i} {
+        set y0 [expr {$pos($i) * $pitch}]
+        box values 0 $y0 0 $y0
+        getcell megring_unit child 0 0
+        identify xstage$i
+
+        # in and out reach the farthest node track, so every stub has the same length
+        foreach n {in out} {hwire metal3 [expr {$tx(4) - 0.15}] 0 [expr {$y0 + [dict get $u gy.$n]}] $wire}
+        hwire metal3 $xvsp 0 [expr {$y0 + [dict get $u gy.vsp]}] $wire
+        via via3 $xvsp [expr {$y0 + [dict get $u gy.vsp]}]
+        hwire metal3 $xvsn 0 [expr {$y0 + [dict get $u gy.vsn]}] $wire
+        via via3 $xvsn [expr {$y0 + [dict get $u gy.vsn]}]
+        hwire metal3 $xleft 0 [expr {$y0 + [dict get $u py.t]}] $wire
+        set yr [expr {$y0 + [dict get $u gy.rst]}]
+        if {$i == 0} {
+            hwire metal3 $xrst 0 $yr $wire
+            via via3 $xrst $yr
+        } else {
+            hwire metal3 [dict get $u xend] $xvdd $yr $wire
+            via via3 $xvdd $yr
+        }
+
+        # rails to the straps
+        foreach net {vdd vss} x [list $xvdd $xvss] {
+            set y [expr {$y0 + [dict get $u $net]}]
+            hwire metal1 $w [expr {$x + 0.6}] $y 0.8
+            via via1 [expr {$x - 0.6}] $y
+            hwire metal2 [expr {$x - 0.75}] [expr {$x + 0.15}] $y $wire
+            via via2 $x $y
+            hwire metal3 [expr {$x - 0.15}] [expr {$x + 0.75}] $y $wire
+            via via3 [expr {$x + 0.6}] $y
+        }
+    }
+
+    # node wires
+    for {set i 0} {$i < 15} {incr i} {
+        set a $pos($i)
+        set b $pos([expr {($i + 1) % 15}])
+        set yout [expr {$a * $pitch + $yo}]
+        set yin [expr {$b * $pitch + $yi}]
+        if {$i == 7 || $i == 14} {set k 4} elseif {$i < 7} {set k [expr {$i % 2}]} else {set k [expr {2 + $i % 2}]}
+        set lo [expr {min($yout, $yin)}]
+        set hi [expr {max($yout, $yin)}]
+        if {$i == 7} {set lo [expr {$hi - $length}]} else {set hi [expr {$lo + $length}]}
+        vwire metal4 $tx($k) $lo $hi $wire
+        via via3 $tx($k) $yout
+        via via3 $tx($k) $yin
+        box values $tx($k) [expr {($yout + $yin) / 2.0}] $tx($k) [expr {($yout + $yin) / 2.0}]
+        label n$i c metal4
+    }
+
+    # bias lines and straps
+    set top [expr {15 * $pitch}]
+    foreach x [list $xrst $xvsp $xvsn] {vwire metal4 $x -1.0 $top $wire}
+    foreach x [list $xvdd $xvss] {vwire metal4 $x -1.0 $top 2.0}
+    save $cell
+    set ::ring [dict create width [expr {$xvss + 1.0 - $xleft}] height $top left $xleft \
+        rst $xrst vsp $xvsp vsn $xvsn vdd $xvdd vss $xvss pitch $pitch \
+        t [lmap i [iota 15] {expr {$pos($i) * $pitch + [dict get $u py.t]}}]]
+}
+
 # SCRATCH TOPS
 proc finish {cell} {
     load $cell
@@ -358,5 +437,15 @@ if {$top eq "megring_unit"} {
     pin vdd metal1 0.2 [dict get $unit vdd]
     pin vss metal1 0.2 [dict get $unit vss]
     finish megring_unit
+    quit -noprompt
+}
+
+if {$top eq "megring_column"} {
+    unit_cell
+    ring_column megring_column
+    load megring_column
+    foreach n {rst vsp vsn vdd vss} {pin $n metal4 [dict get $ring $n] -0.8}
+    foreach y [dict get $ring t] i [iota 15] {pin t$i metal3 [expr {[dict get $ring left] + 0.2}] $y}
+    finish megring_column
     quit -noprompt
 }
