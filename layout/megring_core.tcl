@@ -177,7 +177,7 @@ proc tap_strip {kind x0 x1 y0 y1} {
 set track 0.7
 set wire 0.3
 
-proc row {cell slots} {
+proc row {cell slots {gap 1.3}} {
     global track wire
     load $cell
 
@@ -250,8 +250,9 @@ proc row {cell slots} {
             set placed [place_edge $c $centre $ntop top]
             route_device $placed [lindex $ndev 4] [lrange $ndev 5 end] ny gy 0.4
         }
-        set x [expr {$x + $sw + 1.3}]
+        set x [expr {$x + $sw + $gap}]
     }
+    set x [expr {$x - $gap + 1.3}]
 
     # links between the bands, and dummy gates down to their rails
     set links {}
@@ -416,6 +417,156 @@ proc ring_column {cell} {
         t [lmap i [iota 15] {expr {$pos($i) * $pitch + [dict get $u py.t]}}]]
 }
 
+# BLOCK WIRING
+# A row placed at x0 y0 reaches a vertical M4 line from its track's left end (or right end, past
+# its links), and its rails reach a strap through a staggered via1, via2, via3.
+proc track_to {ports key x0 y0 xline {side left}} {
+    set y [expr {$y0 + [dict get $ports $key]}]
+    if {$side eq "left"} {
+        hwire metal3 [expr {$xline - 0.15}] $x0 $y $::wire
+    } else {
+        hwire metal3 [expr {$x0 + [dict get $ports xend] - 0.2}] [expr {$xline + 0.15}] $y $::wire
+    }
+    via via3 $xline $y
+}
+
+proc rail_to {ports net x0 y0 xstrap} {
+    set y [expr {$y0 + [dict get $ports $net]}]
+    if {$xstrap < $x0} {set xa [expr {$xstrap - 0.6}]; set xb $x0; set d 1} else {set xa [expr {$x0 + [dict get $ports width]}]; set xb [expr {$xstrap + 0.6}]; set d -1}
+    hwire metal1 $xa $xb $y 0.8
+    via via1 [expr {$xstrap + $d * 0.6}] $y
+    hwire metal2 [expr {$xstrap + $d * 0.75}] [expr {$xstrap - $d * 0.15}] $y $::wire
+    via via2 $xstrap $y
+    hwire metal3 [expr {$xstrap + $d * 0.15}] [expr {$xstrap - $d * 0.75}] $y $::wire
+    via via3 [expr {$xstrap - $d * 0.6}] $y
+}
+
+proc place_cell {cell x y {instance ""} {orient ""}} {
+    box values $x $y $x $y
+    if {$orient eq ""} {getcell $cell child 0 0} else {getcell $cell $orient child 0 0}
+    if {$instance ne ""} {identify $instance}
+}
+
+# One resistor cell from the kit's generator; returns its two terminal pads {x y0 y1 ... }.
+proc resistor {w l} {
+    set name [string map {. p} "rppd_w${w}_l${l}"]
+    if {![info exists ::geometry($name)]} {
+        set parent [cellname list self]
+        load $name
+        box values 0 0 0 0
+        sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [list w $w l $l guard 0 bar 0 doports 0]]
+        save $name
+        load $parent
+        set terminals {}
+        set section ""
+        set fh [open $name.mag]
+        foreach line [split [read $fh] \n] {
+            if {[regexp {^<< (\S+) >>} $line -> section]} continue
+            if {$section eq "polycont" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+                lappend terminals [list [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]
+            }
+        }
+        close $fh
+        set ::geometry($name) [lsort -real -index 1 $terminals]
+    }
+    return $name
+}
+
+# MIRRORS
+# IF units of mirror P and N alternate along each row and the next row starts with the other side,
+# so the two sources share one centroid. Cascodes are drawn the same way in their own rows.
+set if_per_row 42
+set cas_per_row 40
+
+proc unit_rows {prefix dev count per_row nets_p nets_n gate_p gate_n dummy} {
+    set sequence {}
+    for {set i 0} {$i < $count} {incr i} {lappend sequence p n}
+    set rows {}
+    set r 0
+    while {[llength $sequence] > 0} {
+        set units [lrange $sequence 0 [expr {$per_row - 1}]]
+        set sequence [lrange $sequence $per_row end]
+        if {$r % 2} {set units [lmap u $units {expr {$u eq "p" ? "n" : "p"}}]}
+        set slots [list [list $dummy ""]]
+        foreach u $units {
+            if {$u eq "p"} {lappend slots [list [concat $dev $gate_p $nets_p] ""]} else {lappend slots [list [concat $dev $gate_n $nets_n] ""]}
+        }
+        lappend slots [list $dummy ""]
+        set key [join $units ""]
+        if {![info exists cells($key)]} {
+            set cells($key) ${prefix}_row[array size cells]
+            set ports($key) [row $cells($key) $slots 0.6]
+        }
+        lappend rows $cells($key) $ports($key)
+        incr r
+    }
+    return $rows
+}
+
+proc mirror_block {cell} {
+    foreach v {if_w if_l if_fingers cas_w cas_l cas_fingers mir_r_w mir_r_l if_per_row cas_per_row} {global $v}
+    set ifdev [list sg13_lv_pmos $if_w $if_l 1]
+    set casdev [list sg13_lv_pmos $cas_w $cas_l 1]
+    set rows [concat \
+        [unit_rows mirror_if $ifdev $if_fingers $if_per_row {xp fsp} {xn fsn} vbp vbp [concat $ifdev vdd vdd vdd]] \
+        [unit_rows mirror_cas $casdev $cas_fingers $cas_per_row {irp xp} {irn xn} vbpc vbpc [concat $casdev vdd vdd vdd]]]
+    set rname [resistor $mir_r_w $mir_r_l]
+    load $cell
+
+    # lines left of the rows
+    set nets {xp xn fsp fsn vbp vbpc irp irn}
+    foreach net $nets k [iota [llength $nets]] {set line($net) [expr {-1.2 - 0.8 * $k}]}
+    set xvdd [expr {$line(irn) - 2.0}]
+
+    # degeneration resistors under the rows, fs terminal up
+    set rgeo $::geometry($rname)
+    set rh [expr {[lindex $rgeo 1 3] - [lindex $rgeo 0 1]}]
+    set y [expr {$rh + 3.0}]
+    set x 0
+    foreach side {p n} {
+        set xr [expr {$x + $mir_r_w / 2.0 + 1.0}]
+        set yr [expr {1.5 - [lindex $rgeo 0 1]}]
+        place_cell $rname $xr $yr xr1$side
+        foreach t $rgeo net [list vdd fs$side] {
+            set ty [expr {$yr + ([lindex $t 1] + [lindex $t 3]) / 2.0}]
+            foreach k {-1 0 1} {via via2 [expr {$xr + $k * $mir_r_w / 3.0}] $ty}
+            if {$net eq "fsn"} {
+                # Mirror N's terminal leaves to the right and comes back above both resistors.
+                set xj [expr {$xr + $mir_r_w / 2.0 + 1.0}]
+                hwire metal3 [expr {$xr - $mir_r_w / 3.0}] [expr {$xj + 0.15}] $ty $::wire
+                via via3 $xj $ty
+                vwire metal4 $xj $ty [expr {$rh + 2.0}] $::wire
+                via via3 $xj [expr {$rh + 2.0}]
+                hwire metal3 [expr {$line(fsn) - 0.15}] $xj [expr {$rh + 2.0}] $::wire
+                via via3 $line(fsn) [expr {$rh + 2.0}]
+                continue
+            }
+            set xl [expr {$net eq "vdd" ? $xvdd : $line($net)}]
+            hwire metal3 [expr {$xl - 0.15}] [expr {$xr + $mir_r_w / 3.0}] $ty $::wire
+            via via3 $xl $ty
+        }
+        set x [expr {$x + $mir_r_w + 3.0}]
+    }
+
+    # rows
+    set top $y
+    foreach {rcell ports} $rows {
+        place_cell $rcell 0 $y
+        foreach key [dict keys $ports] {
+            set net [lindex [split $key .] 1]
+            if {[info exists line($net)]} {track_to $ports $key 0 $y $line($net)}
+        }
+        rail_to $ports vdd 0 $y $xvdd
+        set y [expr {$y + [dict get $ports height] + 0.6}]
+        set width [expr {max($x, [dict get $ports width])}]
+    }
+    foreach net $nets {vwire metal4 $line($net) -1.0 $y $::wire}
+    vwire metal4 $xvdd -1.0 $y 2.0
+    save $cell
+    set lines [array get line]
+    set ::mirror [dict create width $width height $y lines $lines vdd $xvdd left [expr {$xvdd - 1.5}]]
+}
+
 # SCRATCH TOPS
 proc finish {cell} {
     load $cell
@@ -437,6 +588,15 @@ if {$top eq "megring_unit"} {
     pin vdd metal1 0.2 [dict get $unit vdd]
     pin vss metal1 0.2 [dict get $unit vss]
     finish megring_unit
+    quit -noprompt
+}
+
+if {$top eq "megring_mirrors"} {
+    mirror_block megring_mirrors
+    load megring_mirrors
+    foreach {net x} [dict get $mirror lines] {if {$net ni {fsp fsn}} {pin $net metal4 $x -0.8}}
+    pin vdd metal4 [dict get $mirror vdd] -0.8
+    finish megring_mirrors
     quit -noprompt
 }
 
