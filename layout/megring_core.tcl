@@ -567,6 +567,200 @@ proc mirror_block {cell} {
     set ::mirror [dict create width $width height $y lines $lines vdd $xvdd left [expr {$xvdd - 1.5}]]
 }
 
+# RING BIAS
+# The diode stacks of both rings alternate as P0 N0 N1 P1 P2 N2 N3 P3 between two dummies, and the
+# vsn and vsp branches follow in the same order.
+proc ringbias_row {cell} {
+    foreach v {md_w md_l md_nf mm_w mm_l mp_w mp_l mp_nf} {global $v}
+    set md [list sg13_lv_nmos $md_w $md_l $md_nf]
+    set mm [list sg13_lv_nmos $mm_w $mm_l 1]
+    set mp [list sg13_lv_pmos $mp_w $mp_l $mp_nf]
+    foreach r {p n} {
+        set chain [list vsn_$r md1_$r md2_$r md3_$r vss]
+        for {set k 0} {$k < 4} {incr k} {
+            set dev(md$r$k) [concat $md vsn_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $md_nf]]
+        }
+        set chain [list vsp_$r mm1_$r mm2_$r mm3_$r vss]
+        for {set k 0} {$k < 4} {incr k} {
+            set dev(mm$r$k) [concat $mm vsn_$r [lrange $chain $k $k+1]]
+        }
+        set chain [list vsp_$r mp1_$r mp2_$r vdd]
+        for {set k 0} {$k < 3} {incr k} {
+            set dev(mp$r$k) [concat $mp vsp_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $mp_nf]]
+        }
+    }
+    set dummy [concat $md vss [lrepeat [expr {$md_nf + 1}] vss]]
+    set order {p0 n0 n1 p1 p2 n2 n3 p3}
+    set slots [list [list "" $dummy]]
+    foreach o $order {lappend slots [list "" $dev(md$o)]}
+    lappend slots [list "" $dummy]
+    set porder {p0 n0 n1 p1 p2 n2}
+    foreach o $order k [iota 8] {
+        set pdev ""
+        if {$k < 6} {set pdev $dev(mp[lindex $porder $k])}
+        lappend slots [list $pdev $dev(mm$o)]
+    }
+    set ::ringbias [row $cell $slots]
+}
+
+# CORE
+# Mirrors at the bottom, the ring-bias row over them, and the two rings on top, ring N mirrored so
+# that their supply straps face each other across the grounded shield. Supplies and rst_n leave on
+# M5 bars along the top edge, taps on M3 at the sides, and the front-end nets on M4 at the bottom.
+# Stacked vias keep 0.6 um pads on the inner metals for their minimum area.
+proc via_stack {x y layers} {
+    foreach layer $layers {
+        foreach metal $::via_metals($layer) {rect $metal [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]}
+        via $layer $x $y
+    }
+}
+
+proc bar_via {x y w} {
+    for {set dx [expr {-$w / 2.0 + 0.4}]} {$dx <= $w / 2.0 - 0.4} {set dx [expr {$dx + 0.6}]} {via via4 [expr {$x + $dx}] $y}
+}
+
+proc core {} {
+    global wire rb_r_w rb_r_l
+    unit_cell
+    ring_column megring_ring
+    mirror_block megring_mirrors
+    ringbias_row megring_ringbias2
+    set rname [resistor $rb_r_w $rb_r_l]
+    set rg $::geometry($rname)
+    set m $::mirror; set b $::ringbias; set r $::ring
+    load megring_core
+
+    # floorplan
+    set xm [expr {5.0 - [dict get $m left]}]
+    set ym 4.0
+    set yb [expr {$ym + [dict get $m height] + 3.0}]
+    set xp [expr {$xm + 6.0 - [dict get $r left]}]
+    set xn [expr {$xp + 2 * ([dict get $r vss] + 1.0) + 5.0}]
+    set xb [expr {$xp + [dict get $r vsp] + 1.0}]
+    set yr [expr {$yb + [dict get $b height] + 3.0}]
+    set yt [expr {$yr + [dict get $r height]}]
+    set right [expr {max($xm + [dict get $m width], $xb + [dict get $b width], $xn - [dict get $r left]) + 6.0}]
+    set height [expr {$yt + 10.0}]
+
+    puts "FLOORPLAN mirrors $xm $ym ringbias $xb $yb rings $xp $xn $yr top $yt right $right"
+    place_cell megring_mirrors $xm $ym xmirrors
+    place_cell megring_ringbias2 $xb $yb xringbias
+    place_cell megring_ring $xp $yr xringp
+    place_cell megring_ring $xn $yr xringn h
+    foreach {net x} [dict get $m lines] {set mline($net) [expr {$xm + $x}]}
+
+    # front-end nets to the bottom edge
+    foreach net {xp xn vbp vbpc} {
+        vwire metal4 $mline($net) 0 $ym $wire
+        pin $net metal4 $mline($net) 0.3
+    }
+
+    # ring-bias resistors left of the row: iin at the bottom from the cascode, vsn at the top
+    set rh [expr {[lindex $rg 1 3] - [lindex $rg 0 1]}]
+    foreach side {p n} k {0 1} {
+        set net vsn_$side
+        set ytrack [expr {$yb + [dict get $b gy.$net]}]
+        set xr [expr {$xb - 2.5 - 3.5 * $k}]
+        set yr0 [expr {$yb + 2.0 + 4.0 * $k - [lindex $rg 0 1]}]
+        place_cell $rname $xr $yr0 xrb$side
+        set ybot [expr {$yr0 + ([lindex $rg 0 1] + [lindex $rg 0 3]) / 2.0}]
+        set ytop [expr {$yr0 + ([lindex $rg 1 1] + [lindex $rg 1 3]) / 2.0}]
+        via via2 $xr $ybot
+        hwire metal3 [expr {$mline(ir$side) - 0.15}] $xr $ybot $wire
+        via via3 $mline(ir$side) $ybot
+        vwire metal4 $mline(ir$side) [expr {$ym + [dict get $m height]}] $ybot $wire
+        vwire metal2 $xr $ytop $ytrack $wire
+        via via2 $xr $ytrack
+        hwire metal3 [expr {$xr - 0.15}] $xb $ytrack $wire
+    }
+
+    # bias lines from the row to the rings
+    foreach side {p n} x0 [list $xp $xn] sign {1 -1} {
+        foreach net {vsp vsn} {
+            set x [expr {$x0 + $sign * [dict get $r $net]}]
+            set y [expr {$yb + [dict get $b gy.${net}_$side]}]
+            vwire metal4 $x $y [expr {$yr - 1.0}] $wire
+            if {$x < $xb} {
+                hwire metal3 [expr {$x - 0.15}] $xb $y $wire
+            } elseif {$x > $xb + [dict get $b xend]} {
+                hwire metal3 [expr {$xb + [dict get $b xend] - 0.2}] [expr {$x + 0.15}] $y $wire
+            }
+            via via3 $x $y
+        }
+    }
+
+    # taps to the sides
+    foreach side {p n} x0 [list $xp $xn] sign {1 -1} edge [list 0 $right] {
+        foreach y [dict get $r t] i [iota 15] {
+            set xl [expr {$x0 + $sign * [dict get $r left]}]
+            hwire metal3 $edge $xl [expr {$yr + $y}] $wire
+            pin t$side$i metal3 [expr {$edge + $sign * 0.3}] [expr {$yr + $y}]
+        }
+    }
+
+    # top bars: vss, vdd, rst_n
+    set yvss [expr {$yt + 2.5}]
+    set yvdd [expr {$yt + 5.5}]
+    set yrst [expr {$yt + 8.5}]
+    hwire metal5 3.0 [expr {$right - 0.5}] $yvss 2.0
+    hwire metal5 3.0 [expr {$right - 3.0}] $yvdd 2.0
+    hwire metal5 3.0 [expr {$right - 3.0}] $yrst 1.0
+    pin vss metal5 [expr {$right / 2.0}] $yvss
+    pin vdd metal5 [expr {$right / 2.0}] $yvdd
+    pin rst_n metal5 [expr {$right / 2.0}] $yrst
+    foreach x0 [list $xp $xn] sign {1 -1} {
+        set x [expr {$x0 + $sign * [dict get $r rst]}]
+        vwire metal4 $x [expr {$yt - 0.5}] $yrst $wire
+        via via4 $x $yrst
+        foreach net {vss vdd} y [list $yvss $yvdd] {
+            set x [expr {$x0 + $sign * [dict get $r $net]}]
+            vwire metal4 $x [expr {$yt - 0.5}] [expr {$y + 1.0}] 2.0
+            bar_via $x $y 2.0
+        }
+    }
+
+    # mirror and ring-bias vdd: an M5 strap up the left side, under the vss bar on M4
+    set xv [expr {$xm + [dict get $m vdd]}]
+    vwire metal5 $xv [expr {$ym - 1.0}] [expr {$yvss - 2.0}] 2.0
+    for {set y [expr {$ym + 1.0}]} {$y < $ym + [dict get $m height] - 1.0} {set y [expr {$y + 8.0}]} {bar_via $xv $y 2.0}
+    vwire metal4 $xv [expr {$ym + [dict get $m height] - 1.0}] [expr {$yb + [dict get $b vdd] + 0.5}] 2.0
+    rail_to $b vdd $xb $yb [expr {$xv + 0.4}]
+    vwire metal4 $xv [expr {$yvss - 3.0}] [expr {$yvdd + 1.0}] 2.0
+    bar_via $xv [expr {$yvss - 2.5}] 2.0
+    bar_via $xv $yvdd 2.0
+
+    # ring-bias vss and the tap ring: an M5 strap up the ring's right side to the vss bar
+    set xs [expr {$right - 1.1}]
+    rail_to $b vss $xb $yb [expr {$xs - 0.4}]
+    vwire metal4 [expr {$xs - 0.4}] [expr {$yb - 0.4}] [expr {$yb + 1.2}] 2.0
+    bar_via $xs [expr {$yb + 0.4}] 1.2
+    vwire metal5 $xs 0.5 [expr {$yvss + 1.0}] 1.2
+    tap_ring 0.5 0.5 [expr {$right - 0.5}] [expr {$height - 0.5}]
+    for {set y 2.0} {$y < $yb - 2.0} {set y [expr {$y + 10.0}]} {via_stack $xs $y {via1 via2 via3 via4}}
+    set xsh [expr {($xp + $xn) / 2.0}]
+    rect psd [expr {$xsh - 0.6}] [expr {$yr - 1.5}] [expr {$xsh + 0.6}] [expr {$yt + 0.5}]
+    rect psc [expr {$xsh - 0.5}] [expr {$yr - 1.4}] [expr {$xsh + 0.5}] [expr {$yt + 0.4}]
+    foreach layer {metal1 metal2 metal3 metal4} {vwire $layer $xsh [expr {$yr - 1.5}] [expr {$yt + 0.5}] 2.0}
+    for {set y [expr {$yr - 1.0}]} {$y < $yt} {set y [expr {$y + 10.0}]} {via_stack $xsh $y {via1 via2 via3}}
+    vwire metal4 $xsh $yt [expr {$yvss + 1.0}] 2.0
+    bar_via $xsh $yvss 2.0
+
+    save megring_core
+    set ::core [dict create width $right height $height]
+}
+
+proc tap_ring {x0 y0 x1 y1} {
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + 1.2}] $x0 [expr {$y1 - 1.2}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0 + 1.2}] $y1 [expr {$x1 - 1.2}] $y0 $x1 $y1] {
+        rect psd $a $b $c $d
+        rect metal1 $a $b $c $d
+    }
+    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + 1.2}] $x0 [expr {$y1 - 1.2}] $x1 $y1 \
+                            $x0 $y0 [expr {$x0 + 1.2}] $y1 [expr {$x1 - 1.2}] $y0 $x1 $y1] {
+        rect psc [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    }
+}
+
 # SCRATCH TOPS
 proc finish {cell} {
     load $cell
@@ -600,6 +794,16 @@ if {$top eq "megring_mirrors"} {
     quit -noprompt
 }
 
+if {$top eq "megring_ringbias2"} {
+    ringbias_row megring_ringbias2
+    load megring_ringbias2
+    foreach n {vsp_p vsn_p vsp_n vsn_n} {pin $n metal3 0.2 [dict get $ringbias gy.$n]}
+    pin vdd metal1 0.2 [dict get $ringbias vdd]
+    pin vss metal1 0.2 [dict get $ringbias vss]
+    finish megring_ringbias2
+    quit -noprompt
+}
+
 if {$top eq "megring_column"} {
     unit_cell
     ring_column megring_column
@@ -609,3 +813,8 @@ if {$top eq "megring_column"} {
     finish megring_column
     quit -noprompt
 }
+
+# CORE TOP
+core
+finish megring_core
+quit -noprompt

@@ -39,40 +39,4 @@ xtap11 n11 t11 vdd vss megring_tap
 xtap12 n12 t12 vdd vss megring_tap
 xtap13 n13 t13 vdd vss megring_tap
 xtap14 n14 t14 vdd vss megring_tap
-
-* WIRE LOADS
-* Wire load, estimated. The stages are placed in folded order, so every ring node has the same wire.
-cwn0 n0 vss 5f
-cwn1 n1 vss 5f
-cwn2 n2 vss 5f
-cwn3 n3 vss 5f
-cwn4 n4 vss 5f
-cwn5 n5 vss 5f
-cwn6 n6 vss 5f
-cwn7 n7 vss 5f
-cwn8 n8 vss 5f
-cwn9 n9 vss 5f
-cwn10 n10 vss 5f
-cwn11 n11 vss 5f
-cwn12 n12 vss 5f
-cwn13 n13 vss 5f
-cwn14 n14 vss 5f
-cwvsn vsn vss 20f
-cwvsp vsp vss 20f
-* Wire load, estimated, for each tap wire to its sampler.
-cwt0 t0 vss 15f
-cwt1 t1 vss 15f
-cwt2 t2 vss 15f
-cwt3 t3 vss 15f
-cwt4 t4 vss 15f
-cwt5 t5 vss 15f
-cwt6 t6 vss 15f
-cwt7 t7 vss 15f
-cwt8 t8 vss 15f
-cwt9 t9 vss 15f
-cwt10 t10 vss 15f
-cwt11 t11 vss 15f
-cwt12 t12 vss 15f
-cwt13 t13 vss 15f
-cwt14 t14 vss 15f
 .ends megring_ring
