@@ -1,5 +1,4 @@
 megring convert: megring_adc on transistors with megring_dsp in d_cosim, vd = -0.09, 0 and +0.09 V
-.include spice/megring_ring.spice
 .include spice/megring_sampler.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice

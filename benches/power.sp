@@ -1,5 +1,4 @@
 megring power: supply current of the analog blocks and samplers at vd = 0, from a transient
-.include spice/megring_ring.spice
 .include spice/megring_sampler.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice

@@ -1,5 +1,4 @@
 megring startup: 1 us supply ramp, rst_n released at the supply's 90% point, then rst_n tied high
-.include spice/megring_ring.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice
 .include benches/harness_analog.spi

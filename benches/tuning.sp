@@ -1,5 +1,4 @@
 megring tuning: vd stepped -0.1 to +0.1 V in 11 steps, ring frequencies from crossing times
-.include spice/megring_ring.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice
 .include benches/harness_analog.spi
@@ -16,16 +15,16 @@ vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 .control
 set num_threads=1
 save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd)
-+ v(xanalog.xcore.xringp.n0) v(xanalog.xcore.xringp.n1) v(xanalog.xcore.xringp.n2) v(xanalog.xcore.xringp.n3) v(xanalog.xcore.xringp.n4) v(xanalog.xcore.xringp.n5) v(xanalog.xcore.xringp.n6) v(xanalog.xcore.xringp.n7) v(xanalog.xcore.xringp.n8) v(xanalog.xcore.xringp.n9) v(xanalog.xcore.xringp.n10) v(xanalog.xcore.xringp.n11) v(xanalog.xcore.xringp.n12) v(xanalog.xcore.xringp.n13) v(xanalog.xcore.xringp.n14)
-+ v(xanalog.xcore.xringn.n0) v(xanalog.xcore.xringn.n1) v(xanalog.xcore.xringn.n2) v(xanalog.xcore.xringn.n3) v(xanalog.xcore.xringn.n4) v(xanalog.xcore.xringn.n5) v(xanalog.xcore.xringn.n6) v(xanalog.xcore.xringn.n7) v(xanalog.xcore.xringn.n8) v(xanalog.xcore.xringn.n9) v(xanalog.xcore.xringn.n10) v(xanalog.xcore.xringn.n11) v(xanalog.xcore.xringn.n12) v(xanalog.xcore.xringn.n13) v(xanalog.xcore.xringn.n14)
++ v(xanalog.xcore.xringp_n0) v(xanalog.xcore.xringp_n1) v(xanalog.xcore.xringp_n2) v(xanalog.xcore.xringp_n3) v(xanalog.xcore.xringp_n4) v(xanalog.xcore.xringp_n5) v(xanalog.xcore.xringp_n6) v(xanalog.xcore.xringp_n7) v(xanalog.xcore.xringp_n8) v(xanalog.xcore.xringp_n9) v(xanalog.xcore.xringp_n10) v(xanalog.xcore.xringp_n11) v(xanalog.xcore.xringp_n12) v(xanalog.xcore.xringp_n13) v(xanalog.xcore.xringp_n14)
++ v(xanalog.xcore.xringn_n0) v(xanalog.xcore.xringn_n1) v(xanalog.xcore.xringn_n2) v(xanalog.xcore.xringn_n3) v(xanalog.xcore.xringn_n4) v(xanalog.xcore.xringn_n5) v(xanalog.xcore.xringn_n6) v(xanalog.xcore.xringn_n7) v(xanalog.xcore.xringn_n8) v(xanalog.xcore.xringn_n9) v(xanalog.xcore.xringn_n10) v(xanalog.xcore.xringn_n11) v(xanalog.xcore.xringn_n12) v(xanalog.xcore.xringn_n13) v(xanalog.xcore.xringn_n14)
 + @n.xanalog.xvi.xm1.nsg13_lv_nmos[vsat] @n.xanalog.xvi.xm3.nsg13_lv_nmos[vsat] @n.xanalog.xcore.xmirp.xm1.nsg13_lv_pmos[vsat] @n.xanalog.xcore.xmirn.xm1.nsg13_lv_pmos[vsat] @n.xanalog.xcore.xmirp.xm2.nsg13_lv_pmos[vsat] @n.xanalog.xcore.xmirn.xm2.nsg13_lv_pmos[vsat]
 tran 20p 1200n
 rusage time
 let vstep = v(vinsrc) - v(vrefsrc)
 let vd = v(vin) - v(vref)
 foreach stage 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let rp$stage = v(xanalog.xcore.xringp.n$stage)
-  let rn$stage = v(xanalog.xcore.xringn.n$stage)
+  let rp$stage = v(xanalog.xcore.xringp_n$stage)
+  let rn$stage = v(xanalog.xcore.xringn_n$stage)
 end
 let vdd = v(vdd)
 set wr_singlescale

@@ -136,6 +136,7 @@ proc column_to {column y} {
     lassign $column x y0 y1
     vwire metal2 $x [expr {min($y - 0.15, $y0)}] [expr {max($y + 0.15, $y1)}] 0.3
     via via2 $x $y
+    lappend ::points([format %.3f $y]) $x
     # A short column's M1 is under the minimum area: lengthen it toward the track.
     if {$y1 - $y0 < 0.4} {
         if {$y < $y0} {vwire metal1 $x [expr {$y0 - 0.2}] $y1 0.3} else {vwire metal1 $x $y0 [expr {$y1 + 0.2}] 0.3}
@@ -160,6 +161,7 @@ proc gate_to {gate y} {
     via via1 $x $vy
     vwire metal2 $x $vy $y 0.3
     via via2 $x $y
+    lappend ::points([format %.3f $y]) $x
 }
 
 # Taps under a rail: ptap in the substrate or ntap in the well.
@@ -177,13 +179,15 @@ proc tap_strip {kind x0 x1 y0 y1} {
 set track 0.7
 set wire 0.3
 
-proc row {cell slots {gap 1.3}} {
+proc row {cell slots {gap 1.3} {ports all}} {
     global track wire
+    array unset ::points
     load $cell
 
     # nets of each band
     set nnets {}; set pnets {}; set gn {}; set gp {}
     foreach slot $slots {
+        if {$slot eq "links"} continue
         foreach dev $slot side {p n} {
             if {$dev eq ""} continue
             lassign $dev kind w l nf gate
@@ -225,7 +229,13 @@ proc row {cell slots {gap 1.3}} {
 
     # devices, with an N device's first gate under its P device's first gate
     set x 1.2
+    set linked 0
     foreach slot $slots {
+        if {$slot eq "links"} {
+            set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd]
+            set linked 1
+            continue
+        }
         lassign $slot pdev ndev
         set sw 0
         if {$pdev ne ""} {
@@ -254,28 +264,19 @@ proc row {cell slots {gap 1.3}} {
     }
     set x [expr {$x - $gap + 1.3}]
 
-    # links between the bands, and dummy gates down to their rails
-    set links {}
-    foreach net [lsort -unique [concat $nnets $gnets $pnets]] {
-        set ys {}
-        foreach band {ny gy py} {if {[info exists ${band}($net)]} {lappend ys [set ${band}($net)]}}
-        if {$net eq "vss"} {lappend ys 0.4}
-        if {$net eq "vdd"} {lappend ys $vdd}
-        if {[llength $ys] < 2} continue
-        set ys [lsort -real $ys]
-        vwire metal2 $x [lindex $ys 0] [lindex $ys end] $wire
-        foreach y $ys {
-            if {($net eq "vss" && $y == 0.4) || ($net eq "vdd" && $y == $vdd)} {via via1 $x $y} else {via via2 $x $y}
-        }
-        lappend links $net $x
-        set x [expr {$x + $track}]
-    }
+    if {!$linked} {set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd]}
     set xend $x
     set width [expr {$x + 0.9}]
 
-    # tracks, rails and their taps
+    # Tracks run between their outermost vias; ports run on to the row's left edge.
     foreach band {ny gy py} {
-        foreach {net y} [array get $band] {hwire metal3 0 $xend $y $wire}
+        foreach {net y} [array get $band] {
+            set xs [lsort -real $::points([format %.3f $y])]
+            set x0 [expr {[lindex $xs 0] - 0.15}]
+            set x1 [expr {max([lindex $xs end] + 0.15, $x0 + 0.6)}]
+            if {$ports eq "all" || "$band.$net" in $ports} {set x0 0}
+            hwire metal3 $x0 $x1 $y $wire
+        }
     }
     if {$has_n} {
         hwire metal1 0 $width 0.4 0.8
@@ -289,6 +290,30 @@ proc row {cell slots {gap 1.3}} {
     set ports [dict create width $width height $height vdd $vdd vss 0.4 xend $xend]
     foreach band {ny gy py} {foreach {net y} [array get $band] {dict set ports $band.$net $y}}
     return $ports
+}
+
+# Nets found in two bands, and dummy gates, get an M2 link each; returns the x after the lane.
+proc links {x nets nband gband pband vdd} {
+    upvar $nband ny $gband gy $pband py
+    foreach net [lsort -unique $nets] {
+        set ys {}
+        foreach band {ny gy py} {if {[info exists ${band}($net)]} {lappend ys [set ${band}($net)]}}
+        if {$net eq "vss"} {lappend ys 0.4}
+        if {$net eq "vdd"} {lappend ys $vdd}
+        if {[llength $ys] < 2} continue
+        set ys [lsort -real $ys]
+        vwire metal2 $x [lindex $ys 0] [lindex $ys end] $::wire
+        foreach y $ys {
+            if {($net eq "vss" && $y == 0.4) || ($net eq "vdd" && $y == $vdd)} {
+                via via1 $x $y
+            } else {
+                via via2 $x $y
+                lappend ::points([format %.3f $y]) $x
+            }
+        }
+        set x [expr {$x + $::track}]
+    }
+    return [expr {$x - $::track + 1.3}]
 }
 
 # Columns go to their tracks or rails, gates to their gate track.
@@ -310,9 +335,10 @@ proc unit_cell {} {
         [list [concat sg13_lv_pmos $sp_w $sp_l $sp_nf in [alternate out np $sp_nf]] \
               [list sg13_lv_nmos $sn_w $sn_l 1 in out nn]] \
         [list [list sg13_lv_pmos $mst_w $mst_l 1 rst out vdd] ""] \
+        links \
         [list [list sg13_lv_pmos $tp1_w $tp1_l 1 out mid vdd] [list sg13_lv_nmos $tn1_w $tn1_l 1 out mid vss]] \
         [list [list sg13_lv_pmos $tp2_w $tp2_l 1 mid t vdd] [list sg13_lv_nmos $tn2_w $tn2_l 1 mid t vss]]]
-    set ::unit [row megring_unit $slots]
+    set ::unit [row megring_unit $slots 1.3 {gy.in gy.out gy.rst gy.vsp gy.vsn py.t}]
 }
 
 # Drain and source nets of a multi-finger device, drain first.
@@ -374,7 +400,7 @@ proc ring_column {cell} {
             hwire metal3 $xrst 0 $yr $wire
             via via3 $xrst $yr
         } else {
-            hwire metal3 [dict get $u xend] $xvdd $yr $wire
+            hwire metal3 0 $xvdd $yr $wire
             via via3 $xvdd $yr
         }
 
@@ -425,7 +451,7 @@ proc track_to {ports key x0 y0 xline {side left}} {
     if {$side eq "left"} {
         hwire metal3 [expr {$xline - 0.15}] $x0 $y $::wire
     } else {
-        hwire metal3 [expr {$x0 + [dict get $ports xend] - 0.2}] [expr {$xline + 0.15}] $y $::wire
+        hwire metal3 $x0 [expr {$xline + 0.15}] $y $::wire
     }
     via via3 $xline $y
 }
@@ -683,7 +709,7 @@ proc core {} {
             if {$x < $xb} {
                 hwire metal3 [expr {$x - 0.15}] $xb $y $wire
             } elseif {$x > $xb + [dict get $b xend]} {
-                hwire metal3 [expr {$xb + [dict get $b xend] - 0.2}] [expr {$x + 0.15}] $y $wire
+                hwire metal3 $xb [expr {$x + 0.15}] $y $wire
             }
             via via3 $x $y
         }
