@@ -62,19 +62,20 @@ ctapn14 tn14 0 1.42f
 .ic v(xcore.xringp_n8)={vdd} v(xcore.xringp_n9)={0} v(xcore.xringp_n10)={vdd} v(xcore.xringp_n11)={0} v(xcore.xringp_n12)={vdd} v(xcore.xringp_n13)={0} v(xcore.xringp_n14)={vdd}
 .ic v(xcore.xringn_n0)={vdd} v(xcore.xringn_n1)={0} v(xcore.xringn_n2)={vdd} v(xcore.xringn_n3)={0} v(xcore.xringn_n4)={vdd} v(xcore.xringn_n5)={0} v(xcore.xringn_n6)={vdd} v(xcore.xringn_n7)={0}
 .ic v(xcore.xringn_n8)={vdd} v(xcore.xringn_n9)={0} v(xcore.xringn_n10)={vdd} v(xcore.xringn_n11)={0} v(xcore.xringn_n12)={vdd} v(xcore.xringn_n13)={0} v(xcore.xringn_n14)={vdd}
-* Periods are taken rise to rise on tap 0 after the third edge, clear of the release.
-.meas tran p_start when v(tp0)=0.5 rise=3
-.meas tran p_stop when v(tp0)=0.5 rise=9
-.meas tran n_start when v(tn0)=0.5 rise=3
-.meas tran n_stop when v(tn0)=0.5 rise=9
 
 .control
 set num_threads=1
 save v(tp0) v(tn0)
 tran 20p 120n
 rusage time
-let ringp = 6 / (p_stop - p_start)
-let ringn = 6 / (n_stop - n_start)
+
+* Four periods rise to rise on tap 0, from the second edge after the release.
+meas tran p_begin when v(tp0)=0.5 rise=2
+meas tran p_end when v(tp0)=0.5 rise=6
+meas tran n_begin when v(tn0)=0.5 rise=2
+meas tran n_end when v(tn0)=0.5 rise=6
+let ringp = 4 / (p_end - p_begin)
+let ringn = 4 / (n_end - n_begin)
 let ringp_mhz = ringp / 1e6
 let ringn_mhz = ringn / 1e6
 let difference_pct = 200 * abs(ringp - ringn) / (ringp + ringn)

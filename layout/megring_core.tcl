@@ -376,8 +376,9 @@ proc ring_column {cell} {
     set yi [dict get $u gy.in]
     set yo [dict get $u gy.out]
     for {set i 0} {$i < 15} {incr i} {set pos($i) [expr {$i <= 7 ? 2 * $i : 2 * (14 - $i) + 1}]}
-    foreach k {0 1 2 3 4} {set tx($k) [expr {-1.0 - 0.8 * $k}]}
-    set xrst -5.2; set xvsp -6.0; set xvsn -6.8; set xleft -7.6
+    # Node tracks sit 1.2 um apart, and rst_n sits farthest out, to keep coupling between nodes low.
+    foreach k {0 1 2 3 4} {set tx($k) [expr {-1.0 - 1.2 * $k}]}
+    set xvsp -7.2; set xvsn -8.0; set xrst -8.8; set xleft -9.6
     set xvdd [expr {$w + 1.6}]; set xvss [expr {$w + 4.2}]
     set length [expr {2 * $pitch + abs($yo - $yi)}]
     load $cell

@@ -11,4 +11,8 @@ view.set_config("text-visible", "false")
 view.load_layout(gds, 0)
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 1200)
+
+# Image sized to the layout, long side 1800 pixels.
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 1800 / max(box.width(), box.height())
+view.save_image(png, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
