@@ -25,6 +25,6 @@ for cell in layout.each_cell():
     added += block.count()
 
 if added == 0:
-    raise SystemExit("gds_extblock: no rppd body found in " + gds)
+    raise RuntimeError("gds_extblock: no rppd body found in " + gds)
 layout.write(gds)
 print(f"gds_extblock: {added} EXTBlock shapes added to {gds}")
