@@ -1,5 +1,5 @@
 # SIZES
-# Device sizes follow the leaf schematics; w is per finger, l and spacing in um.
+# Device sizes follow the leaf schematics. Widths are per finger, and every length is in um.
 set mir_r_w 20.0                ;# mirror degeneration rppd
 set mir_r_l 12.81
 set if_w 10.0                   ;# mirror source IF
@@ -40,7 +40,7 @@ set tp2_l 0.13
 set tn2_w 0.5
 set tn2_l 0.13
 
-# DRAWING HELPERS
+# SET-UP
 set top [expr {[info exists env(MEGRING_TOP)] ? $env(MEGRING_TOP) : "megring_core"}]
 set outdir [expr {[info exists env(MEGRING_OUT)] ? $env(MEGRING_OUT) : "build/layout"}]
 file mkdir $outdir
@@ -48,6 +48,7 @@ cd $outdir
 # Cells are drawn afresh each run, so no old view may be read back.
 foreach view [glob -nocomplain *.mag *.ext] {file delete $view}
 
+# DRAWING HELPERS
 proc rect {layer x0 y0 x1 y1} {
     box values [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}]
     paint $layer
@@ -91,6 +92,7 @@ proc device {kind w l nf {contact top}} {
     save $name
     load $parent
 
+    # Magic's views hold 200 units to the um.
     set columns {}
     set gates {}
     set section ""
@@ -108,10 +110,9 @@ proc device {kind w l nf {contact top}} {
 }
 
 # Place a device with its origin at x y; returns the columns as {x y0 y1} and the gate contacts as {x y}.
-proc place {cell x y {instance ""}} {
+proc place {cell x y} {
     box values $x $y $x $y
     getcell $cell child 0 0
-    if {$instance ne ""} {identify $instance}
     set columns {}
     foreach c [dict get $::geometry($cell) columns] {
         lassign $c x0 y0 x1 y1
@@ -175,7 +176,8 @@ proc tap_strip {kind x0 x1 y0 y1} {
 # A row is a list of slots, each {P N}, with a device given as {kind w l nf gate net-of-each-column}.
 # PMOS sit bottom-aligned under vdd with their gate contacts below, NMOS top-aligned over vss with
 # theirs above. M3 tracks run across three bands (N contacts, gates, P contacts), and nets found in
-# two bands are joined by M2 links at the row's right end. Ports are the tracks' left ends.
+# two bands are joined by M2 links in one lane, at the row's right end or at a "links" slot.
+# Ports are the tracks' left ends.
 set track 0.7
 set wire 0.3
 
@@ -287,9 +289,9 @@ proc row {cell slots {gap 1.3} {ports all}} {
     rect nwell 0 [expr {$pbot - 0.9}] $width [expr {$height + 0.1}]
     save $cell
 
-    set ports [dict create width $width height $height vdd $vdd vss 0.4 xend $xend]
-    foreach band {ny gy py} {foreach {net y} [array get $band] {dict set ports $band.$net $y}}
-    return $ports
+    set result [dict create width $width height $height vdd $vdd vss 0.4 xend $xend]
+    foreach band {ny gy py} {foreach {net y} [array get $band] {dict set result $band.$net $y}}
+    return $result
 }
 
 # Nets found in two bands, and dummy gates, get an M2 link each; returns the x after the lane.
@@ -397,6 +399,7 @@ proc ring_column {cell} {
         via via3 $xvsn [expr {$y0 + [dict get $u gy.vsn]}]
         hwire metal3 $xleft 0 [expr {$y0 + [dict get $u py.t]}] $wire
         set yr [expr {$y0 + [dict get $u gy.rst]}]
+        # Only stage 0 takes rst_n. The other start devices are tied off to the vdd strap.
         if {$i == 0} {
             hwire metal3 $xrst 0 $yr $wire
             via via3 $xrst $yr
@@ -445,15 +448,11 @@ proc ring_column {cell} {
 }
 
 # BLOCK WIRING
-# A row placed at x0 y0 reaches a vertical M4 line from its track's left end (or right end, past
-# its links), and its rails reach a strap through a staggered via1, via2, via3.
-proc track_to {ports key x0 y0 xline {side left}} {
+# A row placed at x0 y0 reaches a vertical M4 line left of it from a track's left end, and its
+# rails reach a strap through a staggered via1, via2, via3.
+proc track_to {ports key x0 y0 xline} {
     set y [expr {$y0 + [dict get $ports $key]}]
-    if {$side eq "left"} {
-        hwire metal3 [expr {$xline - 0.15}] $x0 $y $::wire
-    } else {
-        hwire metal3 $x0 [expr {$xline + 0.15}] $y $::wire
-    }
+    hwire metal3 [expr {$xline - 0.15}] $x0 $y $::wire
     via via3 $xline $y
 }
 
@@ -474,7 +473,7 @@ proc place_cell {cell x y {instance ""} {orient ""}} {
     if {$instance ne ""} {identify $instance}
 }
 
-# One resistor cell from the kit's generator; returns its two terminal pads {x y0 y1 ... }.
+# One resistor cell from the kit's generator, with its two terminal contacts read back, bottom first.
 proc resistor {w l} {
     set name [string map {. p} "rppd_w${w}_l${l}"]
     if {![info exists ::geometry($name)]} {
@@ -669,7 +668,8 @@ proc core {} {
     set right [expr {max($xm + [dict get $m width], $xb + [dict get $b width], $xn - [dict get $r left]) + 6.0}]
     set height [expr {$yt + 10.0}]
 
-    puts "FLOORPLAN mirrors $xm $ym ringbias $xb $yb rings $xp $xn $yr top $yt right $right"
+    puts [format "Floorplan: mirrors at %.2f %.2f, ring bias at %.2f %.2f, rings at %.2f and %.2f, %.2f, core %.2f x %.2f um" \
+        $xm $ym $xb $yb $xp $xn $yr $right $height]
     place_cell megring_mirrors $xm $ym xmirrors
     place_cell megring_ringbias2 $xb $yb xringbias
     place_cell megring_ring $xp $yr xringp
