@@ -57,11 +57,10 @@ ctapn13 tn13 0 1.42f
 ctapn14 tn14 0 1.42f
 
 * One wavefront in each ring, parked at node 0 as the start device leaves it, and released at 5 ns.
-* Node names are those of the extracted core, which has no inner hierarchy.
-.ic v(xcore.xringp_n0)={vdd} v(xcore.xringp_n1)={0} v(xcore.xringp_n2)={vdd} v(xcore.xringp_n3)={0} v(xcore.xringp_n4)={vdd} v(xcore.xringp_n5)={0} v(xcore.xringp_n6)={vdd} v(xcore.xringp_n7)={0}
-.ic v(xcore.xringp_n8)={vdd} v(xcore.xringp_n9)={0} v(xcore.xringp_n10)={vdd} v(xcore.xringp_n11)={0} v(xcore.xringp_n12)={vdd} v(xcore.xringp_n13)={0} v(xcore.xringp_n14)={vdd}
-.ic v(xcore.xringn_n0)={vdd} v(xcore.xringn_n1)={0} v(xcore.xringn_n2)={vdd} v(xcore.xringn_n3)={0} v(xcore.xringn_n4)={vdd} v(xcore.xringn_n5)={0} v(xcore.xringn_n6)={vdd} v(xcore.xringn_n7)={0}
-.ic v(xcore.xringn_n8)={vdd} v(xcore.xringn_n9)={0} v(xcore.xringn_n10)={vdd} v(xcore.xringn_n11)={0} v(xcore.xringn_n12)={vdd} v(xcore.xringn_n13)={0} v(xcore.xringn_n14)={vdd}
+.ic v(xcore.xringp.n0)={vdd} v(xcore.xringp.n1)={0} v(xcore.xringp.n2)={vdd} v(xcore.xringp.n3)={0} v(xcore.xringp.n4)={vdd} v(xcore.xringp.n5)={0} v(xcore.xringp.n6)={vdd} v(xcore.xringp.n7)={0}
+.ic v(xcore.xringp.n8)={vdd} v(xcore.xringp.n9)={0} v(xcore.xringp.n10)={vdd} v(xcore.xringp.n11)={0} v(xcore.xringp.n12)={vdd} v(xcore.xringp.n13)={0} v(xcore.xringp.n14)={vdd}
+.ic v(xcore.xringn.n0)={vdd} v(xcore.xringn.n1)={0} v(xcore.xringn.n2)={vdd} v(xcore.xringn.n3)={0} v(xcore.xringn.n4)={vdd} v(xcore.xringn.n5)={0} v(xcore.xringn.n6)={vdd} v(xcore.xringn.n7)={0}
+.ic v(xcore.xringn.n8)={vdd} v(xcore.xringn.n9)={0} v(xcore.xringn.n10)={vdd} v(xcore.xringn.n11)={0} v(xcore.xringn.n12)={vdd} v(xcore.xringn.n13)={0} v(xcore.xringn.n14)={vdd}
 
 .control
 set num_threads=1
