@@ -26,4 +26,35 @@ cwvin vin vss 15f
 cwvref vref vss 15f
 cwrst rst_n vss 20f
 cwvbn vbn vss 30f
+* Estimated: each tap runs about 100 um from the core's edge to its sampler.
+cwtp0 tp0 vss 15f
+cwtp1 tp1 vss 15f
+cwtp2 tp2 vss 15f
+cwtp3 tp3 vss 15f
+cwtp4 tp4 vss 15f
+cwtp5 tp5 vss 15f
+cwtp6 tp6 vss 15f
+cwtp7 tp7 vss 15f
+cwtp8 tp8 vss 15f
+cwtp9 tp9 vss 15f
+cwtp10 tp10 vss 15f
+cwtp11 tp11 vss 15f
+cwtp12 tp12 vss 15f
+cwtp13 tp13 vss 15f
+cwtp14 tp14 vss 15f
+cwtn0 tn0 vss 15f
+cwtn1 tn1 vss 15f
+cwtn2 tn2 vss 15f
+cwtn3 tn3 vss 15f
+cwtn4 tn4 vss 15f
+cwtn5 tn5 vss 15f
+cwtn6 tn6 vss 15f
+cwtn7 tn7 vss 15f
+cwtn8 tn8 vss 15f
+cwtn9 tn9 vss 15f
+cwtn10 tn10 vss 15f
+cwtn11 tn11 vss 15f
+cwtn12 tn12 vss 15f
+cwtn13 tn13 vss 15f
+cwtn14 tn14 vss 15f
 .ends megring_analog
