@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists rtl rtl-bench layout layout-png core-netlist test cpu signoff check clean
+.PHONY: all netlists rtl rtl-bench layout layout-png core-netlist crossings test cpu signoff check clean
 
 # MAIN JOB
 # The whole converter on transistors with its logic, at the typical corner.
@@ -82,6 +82,25 @@ build/rtl/rtl_tb.vvp: $(RTL) benches/rtl_tb.sv
 # Time steps a simulated microsecond of the whole converter, for the CPU table.
 cpu: netlists
 	signoff sim signoff/megring.toml cpu --corner tt
+
+# CROSSINGS
+# Outside CI. Each block's shortest benches at the crossings of the specified ranges, and the tuning
+# bench on five mismatch samples at tt. doc/crossings.md is written from the runs.
+CROSSINGS := ss_hot_low ff_hot_low ss_cold_rbest ff_hot_rworst sf_typical fs_typical
+CROSSING_BENCHES := frontend tuning startup
+
+crossings: $(CROSSINGS:%=build/crossings/%/spec/values.csv) build/crossings/tt_mismatch/spec/values.csv
+	$(PYTHON) scripts/crossings_table.py build/crossings > doc/crossings.md
+
+build/crossings/%/spec/values.csv: netlists rtl layout core-netlist
+	@mkdir -p build/crossings
+	signoff sim crossings/megring_crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* -j 2 \
+	  > build/crossings/$*.log 2>&1 || { tail -20 build/crossings/$*.log; exit 1; }
+
+build/crossings/tt_mismatch/spec/values.csv: netlists rtl layout core-netlist
+	@mkdir -p build/crossings
+	signoff sim crossings/megring_crossings.toml tuning --corner tt --samples 5 --out build/crossings/tt_mismatch -j 2 \
+	  > build/crossings/tt_mismatch.log 2>&1 || { tail -20 build/crossings/tt_mismatch.log; exit 1; }
 
 # MEASUREMENT SCRIPT TESTS
 test:
