@@ -28,7 +28,20 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state.
 - **The convert check refused a real ngspice record.** wrdata prints nine digits, so close time points repeat. Equal times are now accepted and only decreasing time fails.
 - **An inverted sampling clock went almost unseen by the check's tests (9 errors).** The dither of the synthetic rings was too small. It was widened to +-4 states, which gives 37 errors.
-- **Removing the step window went unnoticed by the check's tests.** A case with steps of 15 to 16 states after the first word was added.
+- **Removing the step window went unnoticed by the check's tests.** A case with steps of 15 to 16 states after the first word was added. That case (a true step of 16) is overrange for the fixed window below and now folds to -14, so it stays in the tests as a listed expected failure. The full-scale and +-15 cases cover the window instead.
+- **The centred step window locked onto the wrong alias after a full-scale input step.** From vin = 0.6 V a jump to 0.8 V gave steps of +7 to +10 that decoded as -23 to -20, and the window, centred on the last word's mean step, followed them. The window is now fixed at -15 to +14, with a residue of 15 read by the sign of the previous step. The rtl bench gives 1,448 failures with the old RTL and 0 with the new one.
+- **A step of +15 right after a step of zero or less reads as -15.** The residue of 15 is then ambiguous on the taps alone. For the worst part (182 MHz/V, +21 mV) with full-scale input steps at random points in the clock, the rtl bench counts 2 wrong steps in 2,046 clocks (worst_step_wrong_steps), which spoil 4 words by up to 3.8% of span. Not fixed. The planned ring cycle counter resolves it, and the case is listed in signoff/pending.
+
+## Layout
+
+- **Stale Magic views were read back.** `load` picked up .mag files left by earlier runs. The layout script deletes them before drawing.
+- **Magic DRC on vias.** Too little metal around vias and wires under the minimum area. Vias got 0.3 um pads and short columns were lengthened.
+- **rppd vanished in LVS.** Magic writes rppd without its EXTBlock layer. scripts/gds_extblock.py adds it to the GDS after Magic, and fails on a layout without rppd.
+- **vss reached only through the substrate.** The Metal5 vss strap missed the vss bar, which signoff's LVS refused. The bar was extended.
+- **Ring nodes extracted at 29 fF of wire.** Node tracks now stop at their last via, the band links sit next to the taps, and the tracks are spaced out, which brought each node to 17.0 to 18.3 fF. The schematic had estimated 5 fF, and the extracted ring ran at 89.3 MHz with 119 MHz/V at tt against 132.6 MHz/V on the schematic (first-cut front end, tuning record read by tuning_fit.py, not a sign-off run). The estimate in the schematic ring was raised to 17.5 fF.
+- **An extracted bench cost three times the schematic one.** Every finger of the mirrors became its own device, 876 transistors against about 300. See the CPU notes below.
+- **Inner probes are not mapped through a level above the drawn core.** signoff maps schematic-style names such as xcore.xringp.n3 where a deck instantiates the core itself, but not through megring_analog, where ngspice stopped on the .ic lines. The benches name the extracted nets directly (xcore.xringp_n3).
+- **The planted mirror fault went unseen.** It shortens the mirror's resistor in its schematic, which the extracted core no longer reads, and LVS does not compare resistor bodies.
 
 ## Benches
 
