@@ -32,11 +32,13 @@ save v(vin) v(vref) v(xp) v(xn) i(vmeterp) i(vmetern)
 + @n.xmirp.xm1.nsg13_lv_pmos[vsat] @n.xmirn.xm1.nsg13_lv_pmos[vsat]
 + @n.xmirp.xm2.nsg13_lv_pmos[vsat] @n.xmirn.xm2.nsg13_lv_pmos[vsat]
 + @n.xvi.xm3.nsg13_lv_nmos[vsat] @n.xvi.xm1.nsg13_lv_nmos[vsat]
++ @n.xbias.xm8.nsg13_lv_nmos[ids] @n.xbias.xm9.nsg13_lv_nmos[ids]
 dc vinsrc 0.6 0.8 0.01
 rusage time
 
 * RECORD
-* Headroom is Vds beyond each device's saturation edge, from the PSP operating point.
+* Headroom is Vds beyond each device's saturation edge, from the PSP operating point. The start-up
+* devices M8 and M9 must carry nothing here.
 let vd = v(vin) - v(vref)
 let idiff = i(vmeterp) - i(vmetern)
 let if_p = @n.xmirp.xm1.nsg13_lv_pmos[vsat]
@@ -46,10 +48,11 @@ let cascode_n = @n.xmirn.xm2.nsg13_lv_pmos[vsat]
 let tail = @n.xvi.xm3.nsg13_lv_nmos[vsat]
 let pair = @n.xvi.xm1.nsg13_lv_nmos[vsat]
 let iring = i(vmeterp) + i(vmetern)
+let kick = abs(@n.xbias.xm8.nsg13_lv_nmos[ids]) + abs(@n.xbias.xm9.nsg13_lv_nmos[ids])
 let xp = v(xp)
 let xn = v(xn)
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.dat vd idiff iring if_p if_n cascode_p cascode_n tail pair xp xn
+wrdata frontend.dat vd idiff iring if_p if_n cascode_p cascode_n tail pair xp xn kick
 .endc
 .end

@@ -41,6 +41,7 @@ def measure(record, temperature_c):
         "pair_margin_ut": at_input(vd, column(record, "pair"), 0.5 * FULL_SCALE_V) / ut,
         "ring_current_ua": 0.5e6 * at_input(vd, column(record, "iring"), 0.0),
         "x_v": at_input(vd, 0.5 * (column(record, "xp") + column(record, "xn")), 0.0),
+        "startup_leak_na": float(np.max(column(record, "kick"))) * 1e9,
         "gm_ua_per_v": slope * 1e6,
         "linearity_pct": 100.0 * abs(worst) / (abs(slope) * FULL_SCALE_V),
     }

@@ -44,12 +44,15 @@ C {lab_pin.sym} 40 -100 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 -100 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 60 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 60 0 0 {name=l9 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M1 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -100 0 1 {name=M2 l=4u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {Pair, W/L 80 in 32 fingers of 10/4.
-Weak inversion keeps Vgs near 0.3 V at ss,
-so the tail keeps its margin at vin = 0.6 V.
-4 um length for 1/f and Vth match.} 520 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 -100 0 0 {name=M1 l=6u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -100 0 1 {name=M2 l=6u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X ad=60.8p as=63.8p pd=332.2u ps=352.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {Pair, W/L 53 in 32 fingers of 10/6.
+Weak inversion keeps Vgs near 0.3 V at ss.
+6 um rather than 4 lowers the pair's output
+conductance, which bent the top of the line
+once x moved down, and gives the vin-side
+pair 9 Ut at vin = 0.8 V against 12 mV less
+tail margin at vin = 0.6 V.} 520 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 160 -10 3 0 {name=R1 w=2e-6 l=75.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {9.8 kohm between the sources. It sets the
 transconductance, since gm R is large, and the
