@@ -12,7 +12,7 @@ RTL := rtl/megring_decode.sv rtl/megring_sinc2.sv rtl/megring_dsp.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl test cpu signoff check clean
+.PHONY: all netlists rtl test cpu split signoff check clean
 
 # MAIN JOB
 # The whole converter on transistors with its logic, at the typical corner.
@@ -39,6 +39,19 @@ build/rtl/megring_dsp.vvp: $(RTL)
 # Time steps a simulated microsecond of the whole converter, for the CPU table.
 cpu: netlists
 	signoff sim signoff/megring.toml cpu --corner tt
+
+# LINEARITY SPLIT
+# The front end's differential current and one ring's frequency against its current, at the three corners.
+# Outside CI. The figures are collected in build/split/figures.txt.
+SPLIT_CORNERS := tt ss_cold ff_hot
+
+split: netlists
+	@mkdir -p build/split
+	@rm -f build/split/figures.txt
+	@for corner in $(SPLIT_CORNERS); do for bench in frontend ringsplit; do \
+	  signoff sim signoff/megring.toml $$bench --corner $$corner --out build/split/$$bench-$$corner \
+	    > build/split/$$bench-$$corner.log || exit 1; \
+	  head -1 build/split/$$bench-$$corner.log | tee -a build/split/figures.txt; done; done
 
 # MEASUREMENT SCRIPT TESTS
 test:

@@ -18,7 +18,6 @@ set num_threads=1
 save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd)
 + v(xanalog.xcore.xringp.n0) v(xanalog.xcore.xringp.n1) v(xanalog.xcore.xringp.n2) v(xanalog.xcore.xringp.n3) v(xanalog.xcore.xringp.n4) v(xanalog.xcore.xringp.n5) v(xanalog.xcore.xringp.n6) v(xanalog.xcore.xringp.n7) v(xanalog.xcore.xringp.n8) v(xanalog.xcore.xringp.n9) v(xanalog.xcore.xringp.n10) v(xanalog.xcore.xringp.n11) v(xanalog.xcore.xringp.n12) v(xanalog.xcore.xringp.n13) v(xanalog.xcore.xringp.n14)
 + v(xanalog.xcore.xringn.n0) v(xanalog.xcore.xringn.n1) v(xanalog.xcore.xringn.n2) v(xanalog.xcore.xringn.n3) v(xanalog.xcore.xringn.n4) v(xanalog.xcore.xringn.n5) v(xanalog.xcore.xringn.n6) v(xanalog.xcore.xringn.n7) v(xanalog.xcore.xringn.n8) v(xanalog.xcore.xringn.n9) v(xanalog.xcore.xringn.n10) v(xanalog.xcore.xringn.n11) v(xanalog.xcore.xringn.n12) v(xanalog.xcore.xringn.n13) v(xanalog.xcore.xringn.n14)
-+ @n.xanalog.xvi.xm1.nsg13_lv_nmos[vsat] @n.xanalog.xvi.xm3.nsg13_lv_nmos[vsat] @n.xanalog.xcore.xmirp.xm1.nsg13_lv_pmos[vsat] @n.xanalog.xcore.xmirn.xm1.nsg13_lv_pmos[vsat] @n.xanalog.xcore.xmirp.xm2.nsg13_lv_pmos[vsat] @n.xanalog.xcore.xmirn.xm2.nsg13_lv_pmos[vsat]
 tran 20p 1200n
 rusage time
 let vstep = v(vinsrc) - v(vrefsrc)
@@ -33,16 +32,6 @@ set wr_vecnames
 wrdata tuning.dat vstep vd vdd
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14
-
-* HEADROOM
-* Vds beyond the saturation edge, vin-side pair at vin = 0.8 V and vin-side tail at vin = 0.6 V,
-* mirror devices at their worst over the sweep.
-meas tran pair_margin_v find @n.xanalog.xvi.xm1.nsg13_lv_nmos[vsat] at=1195n
-meas tran tail_margin_v find @n.xanalog.xvi.xm3.nsg13_lv_nmos[vsat] at=195n
-meas tran if_p_margin_v min @n.xanalog.xcore.xmirp.xm1.nsg13_lv_pmos[vsat] from=100n to=1200n
-meas tran if_n_margin_v min @n.xanalog.xcore.xmirn.xm1.nsg13_lv_pmos[vsat] from=100n to=1200n
-meas tran cascode_p_margin_v min @n.xanalog.xcore.xmirp.xm2.nsg13_lv_pmos[vsat] from=100n to=1200n
-meas tran cascode_n_margin_v min @n.xanalog.xcore.xmirn.xm2.nsg13_lv_pmos[vsat] from=100n to=1200n
 
 let steps = length(time)
 echo "time_steps = $&steps"

@@ -10,6 +10,7 @@ from ringmeas import STAGES, RecordError, column, crossings, read_record, report
 
 ALIVE_WINDOW_S = 50e-9
 ALIVE_EDGES = 3
+LOGIC_SUPPLY_V = 0.4    # taps are read as logic from this supply up
 
 
 def wavefronts(record, ring):
@@ -45,6 +46,21 @@ def supply_90(record):
     return time[reached[0]]
 
 
+def reset_edges(record):
+    """Tap edges of both rings while rst_n is low and the supply is high enough to read the taps."""
+    supply = column(record, "vdd")
+    reset = (column(record, "rst_n") < 0.5 * supply) & (supply >= LOGIC_SUPPLY_V)
+    if not np.any(reset):
+        raise RecordError("rst_n is never low once the supply is up")
+    judged = reset[1:] & reset[:-1]
+    edges = 0
+    for ring in ("tp", "tn"):
+        for stage in range(STAGES):
+            bits = column(record, f"{ring}{stage}") > 0.5 * supply
+            edges += int(np.sum((bits[1:] != bits[:-1]) & judged))
+    return edges
+
+
 def measure(record):
     start = supply_90(record)
     worst = 0.0
@@ -58,7 +74,9 @@ def measure(record):
 
 def main():
     folder = signoff_dir(sys.argv)
-    report("startup_us", measure(read_record(os.path.join(folder, "startup.dat"))))
+    record = read_record(os.path.join(folder, "startup.dat"))
+    report("startup_us", measure(record))
+    report("reset_edges", reset_edges(record))
 
     tied = os.path.join(folder, "startup_tied.dat")
     record = read_record(tied)

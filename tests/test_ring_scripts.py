@@ -6,7 +6,9 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
+import frontend_fit  # noqa: E402
 import offset_fit  # noqa: E402
+import ring_split  # noqa: E402
 import startup_check  # noqa: E402
 import tuning_fit  # noqa: E402
 from ringmeas import RecordError, line_fit, read_record  # noqa: E402
@@ -102,6 +104,108 @@ def test_worst_residual_in_both_orders():
         assert np.sign(worst) == -bump
 
 
+# FRONT END
+def frontend_record(gm, cubic, points=21):
+    vd = np.linspace(-0.1, 0.1, points)
+    ramp = np.linspace(0.0, 1.0, points)
+    return {
+        "v-sweep": vd + 0.7,
+        "vd": vd,
+        "idiff": gm * vd + cubic * vd ** 3,
+        "iring": np.full(points, 200e-6),
+        "if_p": 0.08 - 0.02 * ramp,
+        "if_n": 0.06 + 0.02 * ramp,
+        "cascode_p": np.full(points, 0.2),
+        "cascode_n": np.full(points, 0.3),
+        "tail": 0.1 + 0.1 * ramp,
+        "pair": 0.3 - 0.1 * ramp,
+        "xp": np.full(points, 0.9),
+        "xn": np.full(points, 0.9),
+        "kick": np.full(points, 1e-10),
+    }
+
+
+def test_frontend_known_answer():
+    figures = frontend_fit.measure(frontend_record(150e-6, -20e-6), 27.0)
+    assert figures["gm_ua_per_v"] == pytest.approx(150.0 - 20.0 * 7.12e-3, rel=1e-3)
+    vd = np.linspace(-0.1, 0.1, 21)
+    _, _, worst = line_fit(vd, 150e-6 * vd - 20e-6 * vd ** 3)
+    assert figures["linearity_pct"] == pytest.approx(100 * abs(worst) / (figures["gm_ua_per_v"] * 1e-6 * 0.2), rel=1e-3)
+    assert figures["tail_margin_v"] == pytest.approx(0.1)
+    assert figures["pair_margin_ut"] == pytest.approx(0.2 / 0.025865, rel=1e-3)
+    assert figures["ring_current_ua"] == pytest.approx(100.0)
+    assert figures["startup_leak_na"] == pytest.approx(0.1)
+
+
+def test_frontend_worst_margin_in_both_orders():
+    figures = frontend_fit.measure(frontend_record(150e-6, 0.0), 100.0)
+    assert figures["if_p_margin_v"] == pytest.approx(0.06)
+    assert figures["if_n_margin_v"] == pytest.approx(0.06)
+    assert figures["cascode_p_margin_v"] == pytest.approx(0.2)
+    assert figures["cascode_n_margin_v"] == pytest.approx(0.3)
+    assert figures["pair_margin_ut"] == pytest.approx(0.2 / 0.032157, rel=1e-3)
+
+
+def test_frontend_sign_and_factor_two():
+    straight = frontend_fit.measure(frontend_record(150e-6, 0.0), 27.0)
+    assert straight["linearity_pct"] < 1e-9
+    assert frontend_fit.measure(frontend_record(300e-6, 0.0), 27.0)["gm_ua_per_v"] == pytest.approx(300.0)
+    assert frontend_fit.measure(frontend_record(-150e-6, 0.0), 27.0)["gm_ua_per_v"] == pytest.approx(-150.0)
+
+
+def test_frontend_short_or_garbled_sweep_fails():
+    record = frontend_record(150e-6, 0.0)
+    short = {name: values[:15] for name, values in record.items()}
+    with pytest.raises(RecordError):
+        frontend_fit.measure(short, 27.0)
+    del record["pair"]
+    with pytest.raises(RecordError):
+        frontend_fit.measure(record, 27.0)
+
+
+# RING SPLIT
+def ring_split_record(gain_hz_per_a, cubic_hz, levels=(88e-6, 90e-6, 95e-6, 100e-6, 105e-6, 110e-6), dwell=100e-9):
+    time, current = stepped(levels, dwell)
+    offset = (current - 100e-6) / 10e-6
+    frequency = 100e6 + gain_hz_per_a * (current - 100e-6) + cubic_hz * offset ** 3 - 2e6 * offset ** 2
+    record = {"time": time, "iin": current, "vdd": np.full_like(time, SUPPLY)}
+    ring_nodes(record, "", time, frequency)
+    return record
+
+
+def expected_ring_linearity(gain_hz_per_a, cubic_hz):
+    swing = np.linspace(-7.5e-6, 7.5e-6, 11)
+    difference = 2 * (gain_hz_per_a * swing + cubic_hz * (swing / 10e-6) ** 3)
+    slope, _, worst = line_fit(swing, difference)
+    return 100.0 * abs(worst) / (abs(slope) * 15e-6)
+
+
+def test_ring_split_known_answer():
+    figures = ring_split.measure(ring_split_record(0.86e12, -20e3))
+    assert figures["levels"] == 5
+    assert figures["ring_idle_mhz"] == pytest.approx(100.0, abs=2e-3)
+    assert figures["ring_linearity_pct"] == pytest.approx(expected_ring_linearity(0.86e12, -20e3), rel=0.05)
+    assert figures["ring_line_pct"] > 5 * figures["ring_linearity_pct"]
+
+
+def test_ring_split_even_curvature_cancels():
+    figures = ring_split.measure(ring_split_record(0.86e12, 0.0))
+    assert figures["ring_linearity_pct"] < 1e-3
+    assert figures["ring_gain_mhz_per_ua"] == pytest.approx(0.86, rel=2e-3)
+
+
+def test_ring_split_factor_two_and_sign():
+    assert ring_split.measure(ring_split_record(1.72e12, 0.0))["ring_gain_mhz_per_ua"] == pytest.approx(1.72, rel=2e-3)
+    assert ring_split.measure(ring_split_record(-0.86e12, 0.0))["ring_gain_mhz_per_ua"] == pytest.approx(-0.86, rel=2e-3)
+
+
+def test_ring_split_needs_five_levels_across_the_swing():
+    with pytest.raises(RecordError):
+        ring_split.measure(ring_split_record(0.86e12, 0.0, levels=(88e-6, 95e-6, 100e-6, 105e-6)))
+    with pytest.raises(RecordError):
+        ring_split.measure(ring_split_record(0.86e12, 0.0, levels=(88e-6, 98e-6, 99e-6, 100e-6, 101e-6, 102e-6)))
+
+
 # OFFSET
 def test_offset_known_answer():
     record = tuning_record(140e6, 0.0, levels=[0.0, 0.05], offset=3e-3)
@@ -130,9 +234,14 @@ def thermometer(state):
     return bits ^ (np.arange(15) % 2 == 1)
 
 
-def startup_record(settle_p, settle_n, end=1.4e-6, step=20e-12):
+RAMP_S = 0.2222e-6      # 90% of the supply at 0.2 us
+RELEASE_S = 0.2e-6
+
+
+def startup_record(settle_p, settle_n, end=0.55e-6, step=20e-12, release=RELEASE_S):
     time = np.arange(0.0, end, step)
-    record = {"time": time, "vdd": SUPPLY * np.minimum(time / 1e-6, 1.0)}
+    record = {"time": time, "vdd": SUPPLY * np.minimum(time / RAMP_S, 1.0)}
+    record["rst_n"] = np.where(time < release, 0.0, record["vdd"])
     rng = np.random.default_rng(7)
     for ring, settle in (("tp", settle_p), ("tn", settle_n)):
         states = (time * 100e6 * 30).astype(int) % 30
@@ -144,21 +253,71 @@ def startup_record(settle_p, settle_n, end=1.4e-6, step=20e-12):
     return record
 
 
+def parked_record(glitches=()):
+    """Both rings parked with the wavefront at node 0 until release, then running; each glitch flips one tap."""
+    record = startup_record(0.0, 0.0)
+    time = record["time"]
+    parked = thermometer(0).astype(float)
+    for ring in ("tp", "tn"):
+        for stage in range(15):
+            node = record[f"{ring}{stage}"]
+            node[time < RELEASE_S] = parked[stage] * record["vdd"][time < RELEASE_S]
+    for ring, stage, start, stop in glitches:
+        node = record[f"{ring}{stage}"]
+        inside = (time >= start) & (time < stop)
+        node[inside] = record["vdd"][inside] - node[inside]
+    return record
+
+
 def test_startup_known_answer():
-    assert startup_check.measure(startup_record(1.0e-6, 1.05e-6)) == pytest.approx(0.15, abs=1e-3)
+    assert startup_check.measure(startup_record(0.25e-6, 0.30e-6)) == pytest.approx(0.10, abs=1e-3)
 
 
 def test_startup_worst_ring_in_both_orders():
-    assert startup_check.measure(startup_record(1.05e-6, 1.0e-6)) == pytest.approx(0.15, abs=1e-3)
-    assert startup_check.measure(startup_record(1.0e-6, 1.1e-6)) == pytest.approx(0.20, abs=1e-3)
+    assert startup_check.measure(startup_record(0.30e-6, 0.25e-6)) == pytest.approx(0.10, abs=1e-3)
+    assert startup_check.measure(startup_record(0.25e-6, 0.40e-6)) == pytest.approx(0.20, abs=1e-3)
 
 
 def test_startup_before_the_supply_counts_as_zero():
-    assert startup_check.measure(startup_record(0.5e-6, 0.6e-6)) == 0.0
+    assert startup_check.measure(startup_record(0.1e-6, 0.15e-6)) == 0.0
+
+
+def test_reset_edges_parked_ring_reads_zero():
+    assert startup_check.reset_edges(parked_record()) == 0
+
+
+def test_reset_edges_counts_each_edge():
+    # two glitches of one tap each give two edges, on either ring
+    record = parked_record([("tp", 3, 0.10e-6, 0.11e-6), ("tn", 7, 0.15e-6, 0.16e-6)])
+    assert startup_check.reset_edges(record) == 4
+
+
+def test_reset_edges_ignore_the_running_ring_after_release():
+    record = parked_record([("tn", 2, 0.30e-6, 0.31e-6)])
+    assert startup_check.reset_edges(record) == 0
+
+
+def test_reset_edges_of_a_ring_running_under_reset():
+    # a ring at 100 MHz makes 30 tap edges every 10 ns
+    record = startup_record(0.0, 0.0)
+    supply_up = record["time"][np.nonzero(record["vdd"] >= startup_check.LOGIC_SUPPLY_V)[0][0]]
+    expected = 2 * 30 * 100e6 * (RELEASE_S - supply_up)
+    assert startup_check.reset_edges(record) == pytest.approx(expected, rel=0.05)
+
+
+def test_reset_edges_need_rst_n():
+    record = parked_record()
+    del record["rst_n"]
+    with pytest.raises(RecordError):
+        startup_check.reset_edges(record)
+    record = parked_record()
+    record["rst_n"] = record["vdd"].copy()
+    with pytest.raises(RecordError):
+        startup_check.reset_edges(record)
 
 
 def test_startup_three_wavefronts_fail():
-    record = startup_record(1.0e-6, 1.0e-6)
+    record = startup_record(0.25e-6, 0.25e-6)
     for stage in range(15):
         record[f"tn{stage}"] = record["vdd"] * ((stage // 5) % 2)
     with pytest.raises(RecordError):
@@ -166,7 +325,7 @@ def test_startup_three_wavefronts_fail():
 
 
 def test_startup_stopped_ring_fails():
-    record = startup_record(1.0e-6, 1.0e-6)
+    record = startup_record(0.25e-6, 0.25e-6)
     for stage in range(15):
         record[f"tp{stage}"] = record["vdd"] * (stage % 2 == 0)
     with pytest.raises(RecordError):
