@@ -47,7 +47,13 @@ def supply_90(record):
 
 
 def reset_edges(record):
-    """Tap edges of both rings while rst_n is low and the supply is high enough to read the taps."""
+    """Ring edges of both rings while rst_n is low and the supply is high enough to read the taps.
+
+    An edge is a tap transition between two samples at which the ring holds exactly one wavefront, so
+    that a wavefront moving under reset counts and an unbiased ring settling into its parked state does
+    not. Any other fall of tap 0 after it first reads high counts too, because the start device must hold
+    node 0.
+    """
     supply = column(record, "vdd")
     reset = (column(record, "rst_n") < 0.5 * supply) & (supply >= LOGIC_SUPPLY_V)
     if not np.any(reset):
@@ -55,9 +61,15 @@ def reset_edges(record):
     judged = reset[1:] & reset[:-1]
     edges = 0
     for ring in ("tp", "tn"):
-        for stage in range(STAGES):
-            bits = column(record, f"{ring}{stage}") > 0.5 * supply
-            edges += int(np.sum((bits[1:] != bits[:-1]) & judged))
+        bits = np.array([column(record, f"{ring}{stage}") > 0.5 * supply for stage in range(STAGES)])
+        single = wavefronts(record, ring) == 1
+        steady = single[1:] & single[:-1]
+        moved = np.sum(bits[:, 1:] != bits[:, :-1], axis=0)
+        edges += int(np.sum(moved[judged & steady]))
+        node0 = bits[0] & reset
+        if np.any(node0):
+            held = np.arange(len(supply) - 1) >= np.argmax(node0)
+            edges += int(np.sum(bits[0, :-1] & ~bits[0, 1:] & judged & held & ~steady))
     return edges
 
 

@@ -287,13 +287,29 @@ def test_reset_edges_parked_ring_reads_zero():
 
 
 def test_reset_edges_counts_each_edge():
-    # two glitches of one tap each give two edges, on either ring
-    record = parked_record([("tp", 3, 0.10e-6, 0.11e-6), ("tn", 7, 0.15e-6, 0.16e-6)])
+    # node 0 dropping for 10 ns moves the wavefront on and back, two edges, on either ring
+    record = parked_record([("tp", 0, 0.10e-6, 0.11e-6), ("tn", 0, 0.15e-6, 0.16e-6)])
     assert startup_check.reset_edges(record) == 4
 
 
+def test_reset_edges_count_node_0_falling_in_an_unsettled_ring():
+    record = parked_record([("tp", 0, 0.10e-6, 0.11e-6), ("tp", 5, 0.09e-6, 0.12e-6)])
+    assert startup_check.reset_edges(record) == 1
+
+
+def test_reset_edges_ignore_an_unbiased_ring_settling():
+    # every node high until 0.15 us, then the odd nodes fall to the parked word one by one
+    record = parked_record()
+    time = record["time"]
+    for stage in range(1, 15, 2):
+        node = record[f"tn{stage}"]
+        early = time < 0.15e-6 + stage * 2e-9
+        node[early] = record["vdd"][early]
+    assert startup_check.reset_edges(record) == 0
+
+
 def test_reset_edges_ignore_the_running_ring_after_release():
-    record = parked_record([("tn", 2, 0.30e-6, 0.31e-6)])
+    record = parked_record([("tn", 0, 0.30e-6, 0.31e-6)])
     assert startup_check.reset_edges(record) == 0
 
 
