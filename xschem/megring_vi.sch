@@ -68,4 +68,4 @@ C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R3 w=4e-6 l=18.36e-6 model=rppd body=vs
 T {1.19 kohm, 72 mV of tail degeneration. It raises
 the vin-side tail's output resistance, whose current
 follows vin and splits the signal unequally between
-the rings, each curved on its own.} 520 140 0 0 0.2 0.2 {}
+the rings, each curved on its own.} 520 112 0 0 0.2 0.2 {}
