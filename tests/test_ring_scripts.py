@@ -11,6 +11,7 @@ import offset_fit  # noqa: E402
 import ring_split  # noqa: E402
 import startup_check  # noqa: E402
 import tuning_fit  # noqa: E402
+import tuning_stimulus  # noqa: E402
 from ringmeas import RecordError, line_fit, read_record  # noqa: E402
 
 SUPPLY = 1.2
@@ -204,6 +205,22 @@ def test_ring_split_needs_five_levels_across_the_swing():
         ring_split.measure(ring_split_record(0.86e12, 0.0, levels=(88e-6, 95e-6, 100e-6, 105e-6)))
     with pytest.raises(RecordError):
         ring_split.measure(ring_split_record(0.86e12, 0.0, levels=(88e-6, 98e-6, 99e-6, 100e-6, 101e-6, 102e-6)))
+
+
+# TUNING STIMULUS
+def test_overdrive_lands_a_single_pole_on_each_level():
+    points = tuning_stimulus.corners(100.0, 20.0, 32.0)
+    time = np.arange(0.0, 1200.0, 0.01)
+    source = np.interp(time, [t for t, _ in points], [v for _, v in points])
+    pin = np.empty_like(source)
+    pin[0] = source[0]
+    for index in range(1, len(time)):
+        pin[index] = pin[index - 1] + (source[index - 1] - pin[index - 1]) * 0.01 / 32.0
+    for step in range(1, 12):
+        landed = np.interp(step * 100.0 + 20.2, time, pin)
+        assert landed == pytest.approx(0.58 + 0.02 * step, abs=2e-4)
+    assert max(v for _, v in points) == pytest.approx(0.78 + 2.1517 * 0.02, abs=1e-5)
+    assert len(tuning_stimulus.deck_line(points).splitlines()) > 1
 
 
 # OFFSET
