@@ -11,6 +11,7 @@ from ringmeas import STAGES, RecordError, column, crossings, read_record, report
 ALIVE_WINDOW_S = 50e-9
 ALIVE_EDGES = 3
 LOGIC_SUPPLY_V = 0.4    # taps are read as logic from this supply up
+PARKED = np.arange(STAGES) % 2 == 0   # node 0 held high, the others alternating
 
 
 def wavefronts(record, ring):
@@ -49,27 +50,30 @@ def supply_90(record):
 def reset_edges(record):
     """Ring edges of both rings while rst_n is low and the supply is high enough to read the taps.
 
-    An edge is a tap transition between two samples at which the ring holds exactly one wavefront, so
-    that a wavefront moving under reset counts and an unbiased ring settling into its parked state does
-    not. Any other fall of tap 0 after it first reads high counts too, because the start device must hold
-    node 0.
+    An edge is a tap transition between two samples at which the ring holds exactly one wavefront,
+    counted once the ring has first parked with its wavefront at node 0, so that a wavefront moving
+    under reset counts and an unbiased ring settling into its park does not. A fall of tap 0 after it
+    first reads high counts too, because the start device must hold node 0.
     """
     supply = column(record, "vdd")
     reset = (column(record, "rst_n") < 0.5 * supply) & (supply >= LOGIC_SUPPLY_V)
     if not np.any(reset):
         raise RecordError("rst_n is never low once the supply is up")
     judged = reset[1:] & reset[:-1]
+    after = np.arange(len(supply) - 1)
     edges = 0
     for ring in ("tp", "tn"):
         bits = np.array([column(record, f"{ring}{stage}") > 0.5 * supply for stage in range(STAGES)])
-        single = wavefronts(record, ring) == 1
-        steady = single[1:] & single[:-1]
-        moved = np.sum(bits[:, 1:] != bits[:, :-1], axis=0)
-        edges += int(np.sum(moved[judged & steady]))
-        node0 = bits[0] & reset
-        if np.any(node0):
-            held = np.arange(len(supply) - 1) >= np.argmax(node0)
-            edges += int(np.sum(bits[0, :-1] & ~bits[0, 1:] & judged & held & ~steady))
+        counted = np.zeros(len(supply) - 1, dtype=bool)
+        parked = np.all(bits == PARKED[:, None], axis=0) & reset
+        if np.any(parked):
+            single = wavefronts(record, ring) == 1
+            counted = judged & single[1:] & single[:-1] & (after >= np.argmax(parked))
+            edges += int(np.sum(np.sum(bits[:, 1:] != bits[:, :-1], axis=0)[counted]))
+        high = bits[0] & reset
+        if np.any(high):
+            falls = bits[0, :-1] & ~bits[0, 1:] & judged & (after >= np.argmax(high))
+            edges += int(np.sum(falls & ~counted))
     return edges
 
 

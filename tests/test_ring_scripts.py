@@ -274,7 +274,7 @@ def parked_record(glitches=()):
     """Both rings parked with the wavefront at node 0 until release, then running; each glitch flips one tap."""
     record = startup_record(0.0, 0.0)
     time = record["time"]
-    parked = thermometer(0).astype(float)
+    parked = thermometer(15).astype(float)
     for ring in ("tp", "tn"):
         for stage in range(15):
             node = record[f"{ring}{stage}"]
@@ -331,11 +331,25 @@ def test_reset_edges_ignore_the_running_ring_after_release():
 
 
 def test_reset_edges_of_a_ring_running_under_reset():
-    # a ring at 100 MHz makes 30 tap edges every 10 ns
+    # a ring at 100 MHz makes 30 tap edges every 10 ns, counted from its first pass through the park
     record = startup_record(0.0, 0.0)
     supply_up = record["time"][np.nonzero(record["vdd"] >= startup_check.LOGIC_SUPPLY_V)[0][0]]
-    expected = 2 * 30 * 100e6 * (RELEASE_S - supply_up)
-    assert startup_check.reset_edges(record) == pytest.approx(expected, rel=0.05)
+    first_park = (np.floor(supply_up * 100e6 * 30 / 30) * 30 + 15) / (100e6 * 30)
+    if first_park < supply_up:
+        first_park += 10e-9
+    expected = 2 * 30 * 100e6 * (RELEASE_S - first_park)
+    assert startup_check.reset_edges(record) == pytest.approx(expected, abs=4)
+
+
+def test_reset_edges_count_the_wavefront_leaving_the_park():
+    # parked, then the ring takes one step away and one back while rst_n is low
+    record = parked_record([("tp", 0, 0.12e-6, 0.13e-6)])
+    assert startup_check.reset_edges(record) == 2
+    # a wavefront arriving at node 0 before the first park is the ring settling
+    record = parked_record()
+    early = record["time"] < 0.10e-6
+    record["tn14"][early] = 0.0
+    assert startup_check.reset_edges(record) == 0
 
 
 def test_reset_edges_need_rst_n():

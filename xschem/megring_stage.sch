@@ -49,7 +49,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -20 -200 0 0 {name=MSP l=0.5u w=17.6u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -100 0 0 {name=MP l=0.2u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=2.04p as=2.04p pd=12.68u ps=12.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 20 0 0 {name=MN l=0.2u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.02p as=1.02p pd=6.68u ps=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=MSN l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.7p as=1.7p pd=10.68u ps=10.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -110 0 0 {name=MST l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -110 0 0 {name=MST l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {MSP, starve PMOS: 17.6/0.5, W/L 35.2 against the 16 of the
 PMOS diode stack in the ring bias, at the same length.
 
@@ -60,6 +60,8 @@ MSN, starve NMOS: 5/1, W/L 5 against the 6.25 of the diode stack,
 at the diode's length. Only 5 um2 of gate, so little channel
 charge reaches the ring node on each edge.
 
-MST, start device: 1/0.13 from vdd to out. With rst_n low it holds
-out high. Only stage 0 drives it. The other stages tie it off, so
-every ring node carries the same load.} 440 -300 0 0 0.2 0.2 {}
+MST, start device: 2/0.13 from vdd to out. With rst_n low it holds
+out high against the stage's starved pull-down, at 0.89 x vdd or more
+through a 1 us ramp at ss_cold, where 1/0.13 let it sag to 0.74 x vdd.
+Only stage 0 drives it. The other stages tie it off, so every ring
+node carries the same load.} 440 -300 0 0 0.2 0.2 {}
