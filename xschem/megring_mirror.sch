@@ -29,7 +29,7 @@ C {lab_pin.sym} 40 20 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -150 0 1 {name=l3 sig_type=std_logic lab=fs}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=20e-6 l=48.05e-6 model=rppd body=vdd spiceprefix=X b=0 m=1}
 T {625 ohm, 0.1 V at 160 uA, for the IF noise
-and match. x sits near vdd - 0.27 V, so IF
+and match. x sits near vdd - 0.28 V, so IF
 keeps 0.05 V beyond its saturation edge.
 20 um wide for the match between mirrors.
 Body on vdd, since the cell has no vss.} 200 -250 0 0 0.2 0.2 {}
