@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists rtl rtl-bench layout layout-png core-netlist crossings test cpu signoff check clean
+.PHONY: all netlists rtl rtl-bench layout layout-png core-netlist crossings split test cpu signoff check clean
 
 # MAIN JOB
 # The whole converter on transistors with its logic, at the typical corner.
@@ -101,6 +101,19 @@ build/crossings/tt_mismatch/spec/values.csv: netlists rtl layout core-netlist
 	@mkdir -p build/crossings
 	signoff sim crossings/megring_crossings.toml tuning --corner tt --samples 5 --out build/crossings/tt_mismatch -j 2 \
 	  > build/crossings/tt_mismatch.log 2>&1 || { tail -20 build/crossings/tt_mismatch.log; exit 1; }
+
+# LINEARITY SPLIT
+# The front end's differential current and one ring's frequency against its current, at the three corners.
+# Outside CI. The figures are collected in build/split/figures.txt.
+SPLIT_CORNERS := tt ss_cold ff_hot
+
+split: netlists
+	@mkdir -p build/split
+	@rm -f build/split/figures.txt
+	@for corner in $(SPLIT_CORNERS); do for bench in frontend ringsplit; do \
+	  signoff sim signoff/megring.toml $$bench --corner $$corner --out build/split/$$bench-$$corner \
+	    > build/split/$$bench-$$corner.log || exit 1; \
+	  head -1 build/split/$$bench-$$corner.log | tee -a build/split/figures.txt; done; done
 
 # MEASUREMENT SCRIPT TESTS
 test:

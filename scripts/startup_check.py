@@ -10,6 +10,8 @@ from ringmeas import STAGES, RecordError, column, crossings, read_record, report
 
 ALIVE_WINDOW_S = 50e-9
 ALIVE_EDGES = 3
+LOGIC_SUPPLY_V = 0.4    # taps are read as logic from this supply up
+PARKED = np.arange(STAGES) % 2 == 0   # node 0 held high, the others alternating
 
 
 def wavefronts(record, ring):
@@ -45,6 +47,36 @@ def supply_90(record):
     return time[reached[0]]
 
 
+def reset_edges(record):
+    """Ring edges of both rings while rst_n is low and the supply is high enough to read the taps.
+
+    An edge is a tap transition between two samples at which the ring holds exactly one wavefront,
+    counted once the ring has first parked with its wavefront at node 0, so that a wavefront moving
+    under reset counts and an unbiased ring settling into its park does not. A fall of tap 0 after it
+    first reads high counts too, because the start device must hold node 0.
+    """
+    supply = column(record, "vdd")
+    reset = (column(record, "rst_n") < 0.5 * supply) & (supply >= LOGIC_SUPPLY_V)
+    if not np.any(reset):
+        raise RecordError("rst_n is never low once the supply is up")
+    judged = reset[1:] & reset[:-1]
+    after = np.arange(len(supply) - 1)
+    edges = 0
+    for ring in ("tp", "tn"):
+        bits = np.array([column(record, f"{ring}{stage}") > 0.5 * supply for stage in range(STAGES)])
+        counted = np.zeros(len(supply) - 1, dtype=bool)
+        parked = np.all(bits == PARKED[:, None], axis=0) & reset
+        if np.any(parked):
+            single = wavefronts(record, ring) == 1
+            counted = judged & single[1:] & single[:-1] & (after >= np.argmax(parked))
+            edges += int(np.sum(np.sum(bits[:, 1:] != bits[:, :-1], axis=0)[counted]))
+        high = bits[0] & reset
+        if np.any(high):
+            falls = bits[0, :-1] & ~bits[0, 1:] & judged & (after >= np.argmax(high))
+            edges += int(np.sum(falls & ~counted))
+    return edges
+
+
 def measure(record):
     start = supply_90(record)
     worst = 0.0
@@ -58,7 +90,9 @@ def measure(record):
 
 def main():
     folder = signoff_dir(sys.argv)
-    report("startup_us", measure(read_record(os.path.join(folder, "startup.dat"))))
+    record = read_record(os.path.join(folder, "startup.dat"))
+    report("startup_us", measure(record))
+    report("reset_edges", reset_edges(record))
 
     tied = os.path.join(folder, "startup_tied.dat")
     record = read_record(tied)
