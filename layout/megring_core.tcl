@@ -1,13 +1,13 @@
 # SIZES
 # Device sizes follow the leaf schematics. Widths are per finger, and every length is in um.
 set mir_r_w 20.0                ;# mirror degeneration rppd
-set mir_r_l 12.81
-set if_w 10.0                   ;# mirror source IF
+set mir_r_l 48.05
+set if_w 50.0                   ;# mirror source IF
 set if_l 1.0
-set if_fingers 147
-set cas_w 10.0                  ;# mirror cascode
+set if_fingers 32
+set cas_w 50.0                  ;# mirror cascode
 set cas_l 0.5
-set cas_fingers 40
+set cas_fingers 8
 set rb_r_w 2.0                  ;# ring-bias rppd
 set rb_r_l 2.0
 set md_w 6.25                   ;# ring-bias diode stack, 4 fingers a device
@@ -180,8 +180,9 @@ proc tap_strip {kind x0 x1 y0 y1} {
 # Ports are the tracks' left ends.
 set track 0.7
 set wire 0.3
+set spread 0.7                  ;# extra lane beside a quiet link
 
-proc row {cell slots {gap 1.3} {ports all}} {
+proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
     global track wire
     array unset ::points
     load $cell
@@ -234,7 +235,7 @@ proc row {cell slots {gap 1.3} {ports all}} {
     set linked 0
     foreach slot $slots {
         if {$slot eq "links"} {
-            set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd]
+            set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd $quiet]
             set linked 1
             continue
         }
@@ -266,7 +267,7 @@ proc row {cell slots {gap 1.3} {ports all}} {
     }
     set x [expr {$x - $gap + 1.3}]
 
-    if {!$linked} {set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd]}
+    if {!$linked} {set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd $quiet]}
     set xend $x
     set width [expr {$x + 0.9}]
 
@@ -295,14 +296,18 @@ proc row {cell slots {gap 1.3} {ports all}} {
 }
 
 # Nets found in two bands, and dummy gates, get an M2 link each; returns the x after the lane.
-proc links {x nets nband gband pband vdd} {
+# A quiet net's link keeps a free lane on each side, to keep its coupling low.
+proc links {x nets nband gband pband vdd {quiet {}}} {
     upvar $nband ny $gband gy $pband py
+    set last ""
     foreach net [lsort -unique $nets] {
         set ys {}
         foreach band {ny gy py} {if {[info exists ${band}($net)]} {lappend ys [set ${band}($net)]}}
         if {$net eq "vss"} {lappend ys 0.4}
         if {$net eq "vdd"} {lappend ys $vdd}
         if {[llength $ys] < 2} continue
+        if {$last ne "" && ($net in $quiet || $last in $quiet)} {set x [expr {$x + $::spread}]}
+        set last $net
         set ys [lsort -real $ys]
         vwire metal2 $x [lindex $ys 0] [lindex $ys end] $::wire
         foreach y $ys {
@@ -331,16 +336,17 @@ proc route_device {placed gate nets tracks gates rail} {
 proc unit_cell {} {
     foreach v {msp_w msp_l msp_nf sp_w sp_l sp_nf sn_w sn_l msn_w msn_l msn_nf mst_w mst_l
                tp1_w tp1_l tn1_w tn1_l tp2_w tp2_l tn2_w tn2_l} {global $v}
+    # The inverter PMOS has out on its middle column only, which halves the node's drain junction.
     set slots [list \
         [list [concat sg13_lv_pmos $msp_w $msp_l $msp_nf vsp [alternate np vdd $msp_nf]] \
               [concat sg13_lv_nmos $msn_w $msn_l $msn_nf vsn [alternate nn vss $msn_nf]]] \
-        [list [concat sg13_lv_pmos $sp_w $sp_l $sp_nf in [alternate out np $sp_nf]] \
+        [list [concat sg13_lv_pmos $sp_w $sp_l $sp_nf in [alternate np out $sp_nf]] \
               [list sg13_lv_nmos $sn_w $sn_l 1 in out nn]] \
         [list [list sg13_lv_pmos $mst_w $mst_l 1 rst out vdd] ""] \
         links \
         [list [list sg13_lv_pmos $tp1_w $tp1_l 1 out mid vdd] [list sg13_lv_nmos $tn1_w $tn1_l 1 out mid vss]] \
         [list [list sg13_lv_pmos $tp2_w $tp2_l 1 mid t vdd] [list sg13_lv_nmos $tn2_w $tn2_l 1 mid t vss]]]
-    set ::unit [row megring_unit $slots 1.3 {gy.in gy.out gy.rst gy.vsp gy.vsn py.t}]
+    set ::unit [row megring_unit $slots 1.3 {gy.in gy.out gy.rst gy.vsp gy.vsn py.t} {in out}]
 }
 
 # Drain and source nets of a multi-finger device, drain first.
@@ -499,14 +505,14 @@ proc resistor {w l} {
 }
 
 # MIRRORS
-# IF units of mirror P and N alternate along each row and the next row starts with the other side,
-# so the two sources share one centroid. Cascodes are drawn the same way in their own rows.
-set if_per_row 42
-set cas_per_row 40
+# IF units of mirror P and N run P N N P along each row and the next row starts with the other side,
+# so the two sources share one centroid. Cascodes are drawn the same way in their own row.
+set if_per_row 32
+set cas_per_row 16
 
 proc unit_rows {prefix dev count per_row nets_p nets_n gate_p gate_n dummy} {
     set sequence {}
-    for {set i 0} {$i < $count} {incr i} {lappend sequence p n}
+    for {set i 0} {$i < $count} {incr i} {if {$i % 2} {lappend sequence n p} else {lappend sequence p n}}
     set rows {}
     set r 0
     while {[llength $sequence] > 0} {
@@ -533,9 +539,8 @@ proc mirror_block {cell} {
     foreach v {if_w if_l if_fingers cas_w cas_l cas_fingers mir_r_w mir_r_l if_per_row cas_per_row} {global $v}
     set ifdev [list sg13_lv_pmos $if_w $if_l 1]
     set casdev [list sg13_lv_pmos $cas_w $cas_l 1]
-    set rows [concat \
-        [unit_rows mirror_if $ifdev $if_fingers $if_per_row {xp fsp} {xn fsn} vbp vbp [concat $ifdev vdd vdd vdd]] \
-        [unit_rows mirror_cas $casdev $cas_fingers $cas_per_row {irp xp} {irn xn} vbpc vbpc [concat $casdev vdd vdd vdd]]]
+    set if_rows [unit_rows mirror_if $ifdev $if_fingers $if_per_row {xp fsp} {xn fsn} vbp vbp [concat $ifdev vdd vdd vdd]]
+    set cas_rows [unit_rows mirror_cas $casdev $cas_fingers $cas_per_row {irp xp} {irn xn} vbpc vbpc [concat $casdev vdd vdd vdd]]
     set rname [resistor $mir_r_w $mir_r_l]
     load $cell
 
@@ -574,17 +579,23 @@ proc mirror_block {cell} {
         set x [expr {$x + $mir_r_w + 3.0}]
     }
 
-    # rows
-    set top $y
-    foreach {rcell ports} $rows {
-        place_cell $rcell 0 $y
+    # The cascode row stands right of the resistors, and the IF rows go above both. Its tracks
+    # pass over the resistor bodies, clear of the terminal wires at both ends.
+    set rows {}
+    set ycas 3.5
+    set width $x
+    foreach {rcell ports} $cas_rows {lappend rows $rcell $ports [expr {$x + 1.5}]}
+    foreach {rcell ports} $if_rows {lappend rows $rcell $ports 0}
+    foreach {rcell ports x0} $rows {
+        if {$x0 > 0} {set yrow $ycas} else {set yrow [expr {max($y, $ycas)}]}
+        place_cell $rcell $x0 $yrow
         foreach key [dict keys $ports] {
             set net [lindex [split $key .] 1]
-            if {[info exists line($net)]} {track_to $ports $key 0 $y $line($net)}
+            if {[info exists line($net)]} {track_to $ports $key $x0 $yrow $line($net)}
         }
-        rail_to $ports vdd 0 $y $xvdd
-        set y [expr {$y + [dict get $ports height] + 0.6}]
-        set width [expr {max($x, [dict get $ports width])}]
+        rail_to $ports vdd $x0 $yrow $xvdd
+        if {$x0 > 0} {set ycas [expr {$yrow + [dict get $ports height] + 0.6}]} else {set y [expr {$yrow + [dict get $ports height] + 0.6}]}
+        set width [expr {max($width, $x0 + [dict get $ports width])}]
     }
     foreach net $nets {vwire metal4 $line($net) -1.0 $y $::wire}
     vwire metal4 $xvdd -1.0 $y 2.0
