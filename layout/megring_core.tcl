@@ -1,13 +1,13 @@
 # SIZES
 # Device sizes follow the leaf schematics. Widths are per finger, and every length is in um.
 set mir_r_w 20.0                ;# mirror degeneration rppd
-set mir_r_l 48.05
-set if_w 50.0                   ;# mirror source IF
+set mir_r_l 12.81
+set if_w 10.0                   ;# mirror source IF
 set if_l 1.0
-set if_fingers 32
-set cas_w 50.0                  ;# mirror cascode
+set if_fingers 160
+set cas_w 10.0                  ;# mirror cascode
 set cas_l 0.5
-set cas_fingers 8
+set cas_fingers 40
 set rb_r_w 2.0                  ;# ring-bias rppd
 set rb_r_l 2.0
 set md_w 6.25                   ;# ring-bias diode stack, 4 fingers a device
@@ -176,7 +176,8 @@ proc tap_strip {kind x0 x1 y0 y1} {
 # A row is a list of slots, each {P N}, with a device given as {kind w l nf gate net-of-each-column}.
 # PMOS sit bottom-aligned under vdd with their gate contacts below, NMOS top-aligned over vss with
 # theirs above. M3 tracks run across three bands (N contacts, gates, P contacts), and nets found in
-# two bands are joined by M2 links in one lane, at the row's right end or at a "links" slot.
+# two bands are joined by M2 links in one lane, at the row's right end or at a "links" slot. A "tap"
+# slot is a well tap down the P devices' full height, for rows too tall for the tap under vdd alone.
 # Ports are the tracks' left ends.
 set track 0.7
 set wire 0.3
@@ -190,7 +191,7 @@ proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
     # nets of each band
     set nnets {}; set pnets {}; set gn {}; set gp {}
     foreach slot $slots {
-        if {$slot eq "links"} continue
+        if {$slot eq "links" || $slot eq "tap"} continue
         foreach dev $slot side {p n} {
             if {$dev eq ""} continue
             lassign $dev kind w l nf gate
@@ -232,11 +233,17 @@ proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
 
     # devices, with an N device's first gate under its P device's first gate
     set x 1.2
+    set well_taps {}
     set linked 0
     foreach slot $slots {
         if {$slot eq "links"} {
             set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd $quiet]
             set linked 1
+            continue
+        }
+        if {$slot eq "tap"} {
+            lappend well_taps $x
+            set x [expr {$x + 0.9 + $gap}]
             continue
         }
         lassign $slot pdev ndev
@@ -287,6 +294,10 @@ proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
     }
     hwire metal1 0 $width $vdd 0.8
     tap_strip n 0.3 [expr {$width - 0.3}] [expr {$vdd0 + 0.15}] [expr {$vdd0 + 0.65}]
+    foreach xt $well_taps {
+        tap_strip n [expr {$xt + 0.15}] [expr {$xt + 0.75}] [expr {$pbot - 0.1}] [expr {$vdd0 + 0.15}]
+        vwire metal1 [expr {$xt + 0.45}] [expr {$pbot - 0.1}] $vdd 0.6
+    }
     rect nwell 0 [expr {$pbot - 0.9}] $width [expr {$height + 0.1}]
     save $cell
 
@@ -507,8 +518,11 @@ proc resistor {w l} {
 # MIRRORS
 # IF units of mirror P and N run P N N P along each row and the next row starts with the other side,
 # so the two sources share one centroid. Cascodes are drawn the same way in their own row.
-set if_per_row 32
-set cas_per_row 16
+# A well tap stands at both ends of a row and after every tap_every units. The tap under vdd
+# alone covers fingers up to about 18 um (LU.a, 20 um), so 10 um fingers need no inner taps.
+set if_per_row 40
+set cas_per_row 20
+set tap_every 40
 
 proc unit_rows {prefix dev count per_row nets_p nets_n gate_p gate_n dummy} {
     set sequence {}
@@ -519,11 +533,12 @@ proc unit_rows {prefix dev count per_row nets_p nets_n gate_p gate_n dummy} {
         set units [lrange $sequence 0 [expr {$per_row - 1}]]
         set sequence [lrange $sequence $per_row end]
         if {$r % 2} {set units [lmap u $units {expr {$u eq "p" ? "n" : "p"}}]}
-        set slots [list [list $dummy ""]]
-        foreach u $units {
+        set slots [list tap [list $dummy ""]]
+        foreach u $units k [iota [llength $units]] {
+            if {$k > 0 && $k % $::tap_every == 0} {lappend slots tap}
             if {$u eq "p"} {lappend slots [list [concat $dev $gate_p $nets_p] ""]} else {lappend slots [list [concat $dev $gate_n $nets_n] ""]}
         }
-        lappend slots [list $dummy ""]
+        lappend slots [list $dummy ""] tap
         set key [join $units ""]
         if {![info exists cells($key)]} {
             set cells($key) ${prefix}_row[array size cells]
