@@ -550,6 +550,15 @@ proc unit_rows {prefix dev count per_row nets_p nets_n gate_p gate_n dummy} {
     return $rows
 }
 
+# Whether a row placed at y has a track or rail within 1 um of one of the given wires.
+proc crosses {ports y wire_ys} {
+    foreach key [dict keys $ports] {
+        if {![string match {[ngp]y.*} $key] && $key ni {vdd vss}} continue
+        foreach wire_y $wire_ys {if {abs($y + [dict get $ports $key] - $wire_y) < 1.0} {return 1}}
+    }
+    return 0
+}
+
 proc mirror_block {cell} {
     foreach v {if_w if_l if_fingers cas_w cas_l cas_fingers mir_r_w mir_r_l if_per_row cas_per_row} {global $v}
     set ifdev [list sg13_lv_pmos $if_w $if_l 1]
@@ -569,12 +578,14 @@ proc mirror_block {cell} {
     set rh [expr {[lindex $rgeo 1 3] - [lindex $rgeo 0 1]}]
     set y [expr {$rh + 3.0}]
     set x 0
+    set terminal_ys [list [expr {$rh + 2.0}]]
     foreach side {p n} {
         set xr [expr {$x + $mir_r_w / 2.0 + 1.0}]
         set yr [expr {1.5 - [lindex $rgeo 0 1]}]
         place_cell $rname $xr $yr xr1$side
         foreach t $rgeo net [list vdd fs$side] {
             set ty [expr {$yr + ([lindex $t 1] + [lindex $t 3]) / 2.0}]
+            lappend terminal_ys $ty
             foreach k {-1 0 1} {via via2 [expr {$xr + $k * $mir_r_w / 3.0}] $ty}
             if {$net eq "fsn"} {
                 # Mirror N's terminal leaves to the right and comes back above both resistors.
@@ -594,15 +605,20 @@ proc mirror_block {cell} {
         set x [expr {$x + $mir_r_w + 3.0}]
     }
 
-    # The cascode row stands right of the resistors, and the IF rows go above both. Its tracks
-    # pass over the resistor bodies, clear of the terminal wires at both ends.
+    # The cascode rows stand right of the resistors, and the IF rows go above both. Their tracks
+    # and rails pass over the resistor bodies, so a row moves up until they clear the terminal wires.
     set rows {}
     set ycas 3.5
     set width $x
     foreach {rcell ports} $cas_rows {lappend rows $rcell $ports [expr {$x + 1.5}]}
     foreach {rcell ports} $if_rows {lappend rows $rcell $ports 0}
     foreach {rcell ports x0} $rows {
-        if {$x0 > 0} {set yrow $ycas} else {set yrow [expr {max($y, $ycas)}]}
+        if {$x0 > 0} {
+            set yrow $ycas
+            while {[crosses $ports $yrow $terminal_ys]} {set yrow [expr {$yrow + 0.5}]}
+        } else {
+            set yrow [expr {max($y, $ycas)}]
+        }
         place_cell $rcell $x0 $yrow
         foreach key [dict keys $ports] {
             set net [lindex [split $key .] 1]
