@@ -1,5 +1,7 @@
 # SIZES
 # Device sizes follow the leaf schematics. Widths are per finger, and every length is in um.
+# The kit's MOS model covers fingers up to 10 um wide. A 50/1 PMOS finger simulates with about
+# a hundredth of the current of five 10/1 fingers, so no finger is drawn wider.
 set mir_r_w 20.0                ;# mirror degeneration rppd
 set mir_r_l 12.81
 set if_w 10.0                   ;# mirror source IF
@@ -517,7 +519,7 @@ proc resistor {w l} {
 
 # MIRRORS
 # IF units of mirror P and N run P N N P along each row and the next row starts with the other side,
-# so the two sources share one centroid. Cascodes are drawn the same way in their own row.
+# so the two sources share one centroid. Cascodes are drawn the same way in their own rows.
 # A well tap stands at both ends of a row and after every tap_every units. The tap under vdd
 # alone covers fingers up to about 18 um (LU.a, 20 um), so 10 um fingers need no inner taps.
 set if_per_row 40

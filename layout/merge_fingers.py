@@ -1,10 +1,15 @@
-# Writes Magic's extracted core with each group of parallel fingers as one multi-finger device:
+# Writes Magic's extracted core with each large group of parallel fingers as one multi-finger device:
 # python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
 # Capacitors, resistors and every other line pass through unchanged.
 import re
 import sys
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+# Groups of up to four fingers, which hold every device of the ring stages, stay as Magic wrote
+# them. The kit's model divides a device's outer fringe capacitance by ng, so merging the stages
+# would move the ring's frequency (2.5% faster at tt on the core bench).
+MOST_KEPT = 4
 
 
 def number(text):
@@ -46,11 +51,12 @@ def merge(text):
                 raise ValueError(f"merge_fingers: {fields[0]} has no {key}")
         key = (frozenset((drain, source)), gate, bulk, model, params["l"], params["w"])
         if key not in devices:
-            devices[key] = {"drain": drain, "source": source, "fingers": 0,
+            devices[key] = {"drain": drain, "source": source, "fingers": 0, "lines": [],
                             "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "extra": {
                                 k: v for k, v in params.items() if k not in ("w", "l", "ad", "as", "pd", "ps")}}
             output.append(key)
         device = devices[key]
+        device["lines"].append(line)
         # A finger drawn the other way round gives its source side to the device's drain.
         flipped = drain != device["drain"]
         device["fingers"] += 1
@@ -67,6 +73,10 @@ def merge(text):
             continue
         _, gate, bulk, model, length, width = item
         device = devices[item]
+        if device["fingers"] <= MOST_KEPT:
+            lines.extend(device["lines"])
+            index += len(device["lines"])
+            continue
         total = number(width) * device["fingers"]
         extra = "".join(f" {k}={v}" for k, v in device["extra"].items())
         lines.append(
