@@ -1,10 +1,12 @@
 # SIZES
 # Device sizes follow the leaf schematics. Widths are per finger, and every length is in um.
+# The kit's MOS model covers fingers up to 10 um wide. A 50/1 PMOS finger simulates with about
+# a hundredth of the current of five 10/1 fingers, so no finger is drawn wider.
 set mir_r_w 20.0                ;# mirror degeneration rppd
-set mir_r_l 12.81
+set mir_r_l 48.05
 set if_w 10.0                   ;# mirror source IF
 set if_l 1.0
-set if_fingers 147
+set if_fingers 160
 set cas_w 10.0                  ;# mirror cascode
 set cas_l 0.5
 set cas_fingers 40
@@ -29,7 +31,7 @@ set sn_l 0.2
 set msn_w 2.5                   ;# stage vsn starve, 2 fingers
 set msn_l 1.0
 set msn_nf 2
-set mst_w 1.0                   ;# start device
+set mst_w 2.0                   ;# start device
 set mst_l 0.13
 set tp1_w 0.5                   ;# tap buffer
 set tp1_l 0.5
@@ -176,12 +178,14 @@ proc tap_strip {kind x0 x1 y0 y1} {
 # A row is a list of slots, each {P N}, with a device given as {kind w l nf gate net-of-each-column}.
 # PMOS sit bottom-aligned under vdd with their gate contacts below, NMOS top-aligned over vss with
 # theirs above. M3 tracks run across three bands (N contacts, gates, P contacts), and nets found in
-# two bands are joined by M2 links in one lane, at the row's right end or at a "links" slot.
+# two bands are joined by M2 links in one lane, at the row's right end or at a "links" slot. A "tap"
+# slot is a well tap down the P devices' full height, for rows too tall for the tap under vdd alone.
 # Ports are the tracks' left ends.
 set track 0.7
 set wire 0.3
+set spread 0.7                  ;# extra lane beside a quiet link
 
-proc row {cell slots {gap 1.3} {ports all}} {
+proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
     global track wire
     array unset ::points
     load $cell
@@ -189,7 +193,7 @@ proc row {cell slots {gap 1.3} {ports all}} {
     # nets of each band
     set nnets {}; set pnets {}; set gn {}; set gp {}
     foreach slot $slots {
-        if {$slot eq "links"} continue
+        if {$slot eq "links" || $slot eq "tap"} continue
         foreach dev $slot side {p n} {
             if {$dev eq ""} continue
             lassign $dev kind w l nf gate
@@ -231,11 +235,17 @@ proc row {cell slots {gap 1.3} {ports all}} {
 
     # devices, with an N device's first gate under its P device's first gate
     set x 1.2
+    set well_taps {}
     set linked 0
     foreach slot $slots {
         if {$slot eq "links"} {
-            set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd]
+            set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd $quiet]
             set linked 1
+            continue
+        }
+        if {$slot eq "tap"} {
+            lappend well_taps $x
+            set x [expr {$x + 0.9 + $gap}]
             continue
         }
         lassign $slot pdev ndev
@@ -266,7 +276,7 @@ proc row {cell slots {gap 1.3} {ports all}} {
     }
     set x [expr {$x - $gap + 1.3}]
 
-    if {!$linked} {set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd]}
+    if {!$linked} {set x [links $x [concat $nnets $gnets $pnets] ny gy py $vdd $quiet]}
     set xend $x
     set width [expr {$x + 0.9}]
 
@@ -286,6 +296,10 @@ proc row {cell slots {gap 1.3} {ports all}} {
     }
     hwire metal1 0 $width $vdd 0.8
     tap_strip n 0.3 [expr {$width - 0.3}] [expr {$vdd0 + 0.15}] [expr {$vdd0 + 0.65}]
+    foreach xt $well_taps {
+        tap_strip n [expr {$xt + 0.15}] [expr {$xt + 0.75}] [expr {$pbot - 0.1}] [expr {$vdd0 + 0.15}]
+        vwire metal1 [expr {$xt + 0.45}] [expr {$pbot - 0.1}] $vdd 0.6
+    }
     rect nwell 0 [expr {$pbot - 0.9}] $width [expr {$height + 0.1}]
     save $cell
 
@@ -295,14 +309,18 @@ proc row {cell slots {gap 1.3} {ports all}} {
 }
 
 # Nets found in two bands, and dummy gates, get an M2 link each; returns the x after the lane.
-proc links {x nets nband gband pband vdd} {
+# A quiet net's link keeps a free lane on each side, to keep its coupling low.
+proc links {x nets nband gband pband vdd {quiet {}}} {
     upvar $nband ny $gband gy $pband py
+    set last ""
     foreach net [lsort -unique $nets] {
         set ys {}
         foreach band {ny gy py} {if {[info exists ${band}($net)]} {lappend ys [set ${band}($net)]}}
         if {$net eq "vss"} {lappend ys 0.4}
         if {$net eq "vdd"} {lappend ys $vdd}
         if {[llength $ys] < 2} continue
+        if {$last ne "" && ($net in $quiet || $last in $quiet)} {set x [expr {$x + $::spread}]}
+        set last $net
         set ys [lsort -real $ys]
         vwire metal2 $x [lindex $ys 0] [lindex $ys end] $::wire
         foreach y $ys {
@@ -331,16 +349,17 @@ proc route_device {placed gate nets tracks gates rail} {
 proc unit_cell {} {
     foreach v {msp_w msp_l msp_nf sp_w sp_l sp_nf sn_w sn_l msn_w msn_l msn_nf mst_w mst_l
                tp1_w tp1_l tn1_w tn1_l tp2_w tp2_l tn2_w tn2_l} {global $v}
+    # The inverter PMOS has out on its middle column only, which halves the node's drain junction.
     set slots [list \
         [list [concat sg13_lv_pmos $msp_w $msp_l $msp_nf vsp [alternate np vdd $msp_nf]] \
               [concat sg13_lv_nmos $msn_w $msn_l $msn_nf vsn [alternate nn vss $msn_nf]]] \
-        [list [concat sg13_lv_pmos $sp_w $sp_l $sp_nf in [alternate out np $sp_nf]] \
+        [list [concat sg13_lv_pmos $sp_w $sp_l $sp_nf in [alternate np out $sp_nf]] \
               [list sg13_lv_nmos $sn_w $sn_l 1 in out nn]] \
         [list [list sg13_lv_pmos $mst_w $mst_l 1 rst out vdd] ""] \
         links \
         [list [list sg13_lv_pmos $tp1_w $tp1_l 1 out mid vdd] [list sg13_lv_nmos $tn1_w $tn1_l 1 out mid vss]] \
         [list [list sg13_lv_pmos $tp2_w $tp2_l 1 mid t vdd] [list sg13_lv_nmos $tn2_w $tn2_l 1 mid t vss]]]
-    set ::unit [row megring_unit $slots 1.3 {gy.in gy.out gy.rst gy.vsp gy.vsn py.t}]
+    set ::unit [row megring_unit $slots 1.3 {gy.in gy.out gy.rst gy.vsp gy.vsn py.t} {in out}]
 }
 
 # Drain and source nets of a multi-finger device, drain first.
@@ -499,25 +518,29 @@ proc resistor {w l} {
 }
 
 # MIRRORS
-# IF units of mirror P and N alternate along each row and the next row starts with the other side,
+# IF units of mirror P and N run P N N P along each row and the next row starts with the other side,
 # so the two sources share one centroid. Cascodes are drawn the same way in their own rows.
-set if_per_row 42
-set cas_per_row 40
+# A well tap stands at both ends of a row and after every tap_every units. The tap under vdd
+# alone covers fingers up to about 18 um (LU.a, 20 um), so 10 um fingers need no inner taps.
+set if_per_row 40
+set cas_per_row 20
+set tap_every 40
 
 proc unit_rows {prefix dev count per_row nets_p nets_n gate_p gate_n dummy} {
     set sequence {}
-    for {set i 0} {$i < $count} {incr i} {lappend sequence p n}
+    for {set i 0} {$i < $count} {incr i} {if {$i % 2} {lappend sequence n p} else {lappend sequence p n}}
     set rows {}
     set r 0
     while {[llength $sequence] > 0} {
         set units [lrange $sequence 0 [expr {$per_row - 1}]]
         set sequence [lrange $sequence $per_row end]
         if {$r % 2} {set units [lmap u $units {expr {$u eq "p" ? "n" : "p"}}]}
-        set slots [list [list $dummy ""]]
-        foreach u $units {
+        set slots [list tap [list $dummy ""]]
+        foreach u $units k [iota [llength $units]] {
+            if {$k > 0 && $k % $::tap_every == 0} {lappend slots tap}
             if {$u eq "p"} {lappend slots [list [concat $dev $gate_p $nets_p] ""]} else {lappend slots [list [concat $dev $gate_n $nets_n] ""]}
         }
-        lappend slots [list $dummy ""]
+        lappend slots [list $dummy ""] tap
         set key [join $units ""]
         if {![info exists cells($key)]} {
             set cells($key) ${prefix}_row[array size cells]
@@ -529,13 +552,21 @@ proc unit_rows {prefix dev count per_row nets_p nets_n gate_p gate_n dummy} {
     return $rows
 }
 
+# Whether a row placed at y has a track or rail within 1 um of one of the given wires.
+proc crosses {ports y wire_ys} {
+    foreach key [dict keys $ports] {
+        if {![string match {[ngp]y.*} $key] && $key ni {vdd vss}} continue
+        foreach wire_y $wire_ys {if {abs($y + [dict get $ports $key] - $wire_y) < 1.0} {return 1}}
+    }
+    return 0
+}
+
 proc mirror_block {cell} {
     foreach v {if_w if_l if_fingers cas_w cas_l cas_fingers mir_r_w mir_r_l if_per_row cas_per_row} {global $v}
     set ifdev [list sg13_lv_pmos $if_w $if_l 1]
     set casdev [list sg13_lv_pmos $cas_w $cas_l 1]
-    set rows [concat \
-        [unit_rows mirror_if $ifdev $if_fingers $if_per_row {xp fsp} {xn fsn} vbp vbp [concat $ifdev vdd vdd vdd]] \
-        [unit_rows mirror_cas $casdev $cas_fingers $cas_per_row {irp xp} {irn xn} vbpc vbpc [concat $casdev vdd vdd vdd]]]
+    set if_rows [unit_rows mirror_if $ifdev $if_fingers $if_per_row {xp fsp} {xn fsn} vbp vbp [concat $ifdev vdd vdd vdd]]
+    set cas_rows [unit_rows mirror_cas $casdev $cas_fingers $cas_per_row {irp xp} {irn xn} vbpc vbpc [concat $casdev vdd vdd vdd]]
     set rname [resistor $mir_r_w $mir_r_l]
     load $cell
 
@@ -549,12 +580,14 @@ proc mirror_block {cell} {
     set rh [expr {[lindex $rgeo 1 3] - [lindex $rgeo 0 1]}]
     set y [expr {$rh + 3.0}]
     set x 0
+    set terminal_ys [list [expr {$rh + 2.0}]]
     foreach side {p n} {
         set xr [expr {$x + $mir_r_w / 2.0 + 1.0}]
         set yr [expr {1.5 - [lindex $rgeo 0 1]}]
         place_cell $rname $xr $yr xr1$side
         foreach t $rgeo net [list vdd fs$side] {
             set ty [expr {$yr + ([lindex $t 1] + [lindex $t 3]) / 2.0}]
+            lappend terminal_ys $ty
             foreach k {-1 0 1} {via via2 [expr {$xr + $k * $mir_r_w / 3.0}] $ty}
             if {$net eq "fsn"} {
                 # Mirror N's terminal leaves to the right and comes back above both resistors.
@@ -574,17 +607,28 @@ proc mirror_block {cell} {
         set x [expr {$x + $mir_r_w + 3.0}]
     }
 
-    # rows
-    set top $y
-    foreach {rcell ports} $rows {
-        place_cell $rcell 0 $y
+    # The cascode rows stand right of the resistors, and the IF rows go above both. Their tracks
+    # and rails pass over the resistor bodies, so a row moves up until they clear the terminal wires.
+    set rows {}
+    set ycas 3.5
+    set width $x
+    foreach {rcell ports} $cas_rows {lappend rows $rcell $ports [expr {$x + 1.5}]}
+    foreach {rcell ports} $if_rows {lappend rows $rcell $ports 0}
+    foreach {rcell ports x0} $rows {
+        if {$x0 > 0} {
+            set yrow $ycas
+            while {[crosses $ports $yrow $terminal_ys]} {set yrow [expr {$yrow + 0.5}]}
+        } else {
+            set yrow [expr {max($y, $ycas)}]
+        }
+        place_cell $rcell $x0 $yrow
         foreach key [dict keys $ports] {
             set net [lindex [split $key .] 1]
-            if {[info exists line($net)]} {track_to $ports $key 0 $y $line($net)}
+            if {[info exists line($net)]} {track_to $ports $key $x0 $yrow $line($net)}
         }
-        rail_to $ports vdd 0 $y $xvdd
-        set y [expr {$y + [dict get $ports height] + 0.6}]
-        set width [expr {max($x, [dict get $ports width])}]
+        rail_to $ports vdd $x0 $yrow $xvdd
+        if {$x0 > 0} {set ycas [expr {$yrow + [dict get $ports height] + 0.6}]} else {set y [expr {$yrow + [dict get $ports height] + 0.6}]}
+        set width [expr {max($width, $x0 + [dict get $ports width])}]
     }
     foreach net $nets {vwire metal4 $line($net) -1.0 $y $::wire}
     vwire metal4 $xvdd -1.0 $y 2.0

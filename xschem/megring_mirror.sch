@@ -37,6 +37,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -20 -100 0 0 {name=M1 l=1u w=1600u ng=160 m=1 mod
 T {IF. 160 fingers of 10/1 against 44 in the
 bias replica, so 160 uA from its 44 uA, the
 ring's 100 uA and the tail's 60 uA.
+10 um is the widest finger that the kit's
+model covers.
 Weak inversion keeps Vdsat small, and the
 large gate keeps 1/f and mismatch down.} 200 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 20 0 0 {name=M2 l=0.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X ad=76p as=79p pd=415.2u ps=435.8u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
