@@ -48,12 +48,11 @@ def supply_90(record):
 
 
 def reset_edges(record):
-    """Ring edges of both rings while rst_n is low and the supply is high enough to read the taps.
+    """Tap edges of both rings while rst_n is low and the supply is high enough to read the taps.
 
-    An edge is a tap transition between two samples at which the ring holds exactly one wavefront,
-    counted once the ring has first parked with its wavefront at node 0, so that a wavefront moving
-    under reset counts and an unbiased ring settling into its park does not. A fall of tap 0 after it
-    first reads high counts too, because the start device must hold node 0.
+    Every tap edge counts once the ring has first parked with its wavefront at node 0. Before that the
+    unbiased nodes settle into the parked word, and only a fall of tap 0 after it first reads high
+    counts, because the start device must hold node 0.
     """
     supply = column(record, "vdd")
     reset = (column(record, "rst_n") < 0.5 * supply) & (supply >= LOGIC_SUPPLY_V)
@@ -67,8 +66,7 @@ def reset_edges(record):
         counted = np.zeros(len(supply) - 1, dtype=bool)
         parked = np.all(bits == PARKED[:, None], axis=0) & reset
         if np.any(parked):
-            single = wavefronts(record, ring) == 1
-            counted = judged & single[1:] & single[:-1] & (after >= np.argmax(parked))
+            counted = judged & (after >= np.argmax(parked))
             edges += int(np.sum(np.sum(bits[:, 1:] != bits[:, :-1], axis=0)[counted]))
         high = bits[0] & reset
         if np.any(high):

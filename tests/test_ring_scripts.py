@@ -309,9 +309,16 @@ def test_reset_edges_counts_each_edge():
     assert startup_check.reset_edges(record) == 4
 
 
+def test_reset_edges_count_a_glitch_away_from_node_0():
+    # two glitches of one tap each give two edges, on either ring
+    record = parked_record([("tp", 3, 0.10e-6, 0.11e-6), ("tn", 7, 0.15e-6, 0.16e-6)])
+    assert startup_check.reset_edges(record) == 4
+
+
 def test_reset_edges_count_node_0_falling_in_an_unsettled_ring():
+    # after the park every edge counts, the two of tap 5 and the two of node 0
     record = parked_record([("tp", 0, 0.10e-6, 0.11e-6), ("tp", 5, 0.09e-6, 0.12e-6)])
-    assert startup_check.reset_edges(record) == 1
+    assert startup_check.reset_edges(record) == 4
 
 
 def test_reset_edges_ignore_an_unbiased_ring_settling():
