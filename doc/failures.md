@@ -14,14 +14,24 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **Ring gain 0.32 MHz/uA at 69 MHz.** Starve devices at the ring-bias diode's current density (one 20/5 diode, 1 uA/um2) put triode channel charge of about ten times the ring node's on their drains, and charge sharing set the edges. The diode and the vsp branch became series stacks of L = 1 um (NMOS) and 0.5 um (PMOS) units, and each starve device is one unit.
 - **Ring gain 0.60 MHz/uA at ss_cold.** A PMOS diode at Vsg 0.80 V pushed the PMOS starve device out of saturation. A wider PMOS stack (0.65 V at ss_cold) raised it to 0.71 MHz/uA.
-- **Start device too weak to hold node 0 during the supply ramp.** With 1/0.13 um the ring runs under reset up to about 70% of the supply at tt, 60% at ff and almost 90% at ss_cold, where node 0 dips to 0.49 V before 0.9 us. The start-up row still passes. A 2 um device is the proposed fix, not yet simulated.
+- **Start device too weak to hold node 0 during the supply ramp.** With 1/0.13 um the ring runs under reset up to about 70% of the supply at tt, 60% at ff and almost 90% at ss_cold, where node 0 dips to 0.49 V before 0.9 us. The start-up row still passes. Fixed with a 2/0.13 um device. With a 1 us ramp at ss_cold node 0 sagged to 0.74 x vdd with 1/0.13 and to 0.89 x vdd with 2/0.13, and with the 0.2 us ramp the startup bench counts no ring edge under reset at tt, ss_cold and ff_hot (reset_edges).
 
 ## Converter
 
 - **Tuning gain 96.2 MHz/V at ss_cold, under the 98 MHz/V floor (tuning bench, schematic).** The ring's df/diin is 0.71 MHz/uA at ss_cold against 0.86 at tt, and the front end loses 5% there too, while the typical gain sat at 118.8 MHz/V instead of the planned 135. The resistor between the pair's sources was cut from 11.2 to 9.8 kOhm to raise the gain at every corner by about 11%. The gain is now 107.8 MHz/V at ss_cold, 132.6 at tt and 131.2 at ff_hot (tuning bench, schematic).
-- **Linearity 0.064% of span at ff_hot (tuning bench, schematic), against 0.05%.** The front end's cubic grows as gm R falls at 100 C with rppd at its low corner, and the lower resistor above made it worse. With 11.2 kOhm it was 0.0499% at ff_hot, with 9.8 kOhm 0.069%, and with the narrower tails below 0.064%. Not fixed. A larger tail current (higher gm at the same resistor) is the next step, but the tail margin at ss_cold has no room for the extra pair Vgs.
+- **Linearity 0.064% of span at ff_hot (tuning bench, schematic), against 0.05%.** The front end's cubic grows as gm R falls at 100 C with rppd at its low corner, and the lower resistor above made it worse. With 11.2 kOhm it was 0.0499% at ff_hot, with 9.8 kOhm 0.069%, and with the narrower tails below 0.064%. Fixed in the corners-and-layout work after a split of the error, see below.
 - **Start-up 0.342 us at ss_cold (startup bench, schematic), against 0.3 us.** vbn carried about 50 pF of tail gate that only the 10 uA reference charges at power-up, so the mirrors and the rings stayed starved until 1.15 to 1.24 us. The tail fingers were narrowed from 8 to 4 um at the same length, which halves that gate, and start-up at ss_cold became 0.183 us. The tails' matching area halves with it, and the vin-side tail's margin at vin = 0.6 V, ss_cold, fell to 0.134 V against the 0.15 V budget (tuning bench, schematic).
-- **Mirror source devices slightly in triode at ss_cold.** IF reads -0.010 V beyond its saturation edge at ss_cold (tuning bench, schematic), because 0.13 V of mirror drop cannot hold 147 uA in saturation by the model's Vdsat. The cascode keeps x fixed, so the ring currents still follow the pair, but the gain and the output conductance at x move with corner. Not fixed.
+- **Mirror source devices slightly in triode at ss_cold.** IF reads -0.010 V beyond its saturation edge at ss_cold (tuning bench, schematic), because 0.13 V of mirror drop cannot hold 147 uA in saturation by the model's Vdsat. The cascode keeps x fixed, so the ring currents still follow the pair, but the gain and the output conductance at x move with corner. Fixed by moving x down, see below.
+
+## Corners and headroom
+
+- **IF 11 to 54 mV inside triode at every corner, while the pair kept 0.36 to 0.45 V.** x sat near vdd - 0.11 V. The cascode-gate replica M5 became a 4/0.5 device at a higher current density than the cascode, with 15 kOhm above it, so x sits near vdd - 0.28 V (0.80 V at ss_cold). M5's extra Vsg grows with temperature as IF's saturation voltage does, which holds IF's margin at ff_hot without costing the pair at ss_cold. IF became 160 fingers of 10/1 over 625 ohm (0.1 V), and its replica runs at four times iref. The frontend bench (DC, schematic) now reads IF 0.063 / 0.066 / 0.055 V, cascode at least 0.069 V, tail 0.112 / 0.073 / 0.150 V and the pair 10.8 / 9.0 / 9.1 Ut at tt / ss_cold / ff_hot. On the same bench the first cut read IF -0.024 / -0.010 / -0.053 V.
+- **Linearity split, first-cut sizes.** The front end alone (frontend bench, DC) read 0.032 / 0.045 / 0.031% of span at tt / ss_cold / ff_hot, with a compressive cubic of -16.7 / -12.1 / -22.2 uA/V3. One ring's odd part against its own current (ringsplit bench, `make split`) read 0.0014 to 0.018%, so the front end bends and the rings do not.
+- **Linearity 0.097% at ff_hot after the headroom resize alone.** The vin pin settles through 10 kOhm and about 3 pF in 31 to 33 ns, and the pin's capacitive current inside each step's measurement window read as curvature (a transient cubic of -30.8 uA/V3 against -21.5 at DC). Each tuning step now overdrives the source for 20 ns, from scripts/tuning_stimulus.py, so the pins land within the step.
+- **Linearity 0.054% at ff_hot with the overdriven steps.** The front end's cubic was the main term, and the vin-side tail fed about 6.5 uA/V into ring N alone (a 4.5% uneven split), which each ring's own curvature (f goes as I to the 0.83) turned into a differential quadratic of +1.2 to +1.8 MHz/V2. The tails went to 60 uA with 72 mV of degeneration, and the pair to 320/6. On the schematic the tuning bench then read 0.0052 / 0.0137 / 0.0311% with 136.1 / 107.6 / 144.5 MHz/V. At ss_cold the front end's own quadratic cancels the rings' part, so the 0.050% of the front end alone becomes 0.014% overall, which depends on the rings' curvature.
+- **Tuning bench shortening refused.** With 75 ns steps the tt linearity moved by 0.0071% against an allowed 0.0043, and a 40 ps maximum step moved it from 0.0069 to 0.0223%. The bench keeps its 1.2 us.
+- **Start-up independent of the ramp.** Without a charge path, a 0.2 us ramp left the ring current near zero at 0.3 us at tt and ss_cold. R2 became a 400 kOhm rhigh, and M8 and M9 charge the bias lines while iref sits a threshold above vbn. At DC they carry 0.09 / 0.07 / 12.7 nA against about 44 uA in M4, because R2 carries no DC current, so vbn equals iref and M8 and M9 sit at Vgs = 0. The bias keeps its single operating point. The 400 kOhm makes vbn slow to recover from a disturbance (about 20 us), seen only as a 0.3 mV common-mode drift over the tuning sweep.
+- **Unbiased ring nodes settle under reset.** Before the bias is up at tt and ss_cold the nodes settle into the parked word with 19 to 37 tap transitions. reset_edges counts every tap edge once a ring has parked with its wavefront at node 0, and any fall of node 0 once it has read high, so that settling is not counted and any later movement is.
 
 ## Logic and its check
 
