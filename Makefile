@@ -18,7 +18,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 # MAIN JOB
 # The whole converter on transistors with its logic, at the typical corner.
-all: netlists rtl
+all: netlists rtl layout core-netlist
 	signoff sim signoff/megring.toml convert --corner tt
 
 # LEAF NETLISTS

@@ -7,7 +7,8 @@ vd = vin - vref into a small current change on each side. Each side's drain join
 mirror at the cascode's source, so each ring receives a fixed bias current minus that side's pair current. The
 two currents starve two identical 15-stage rings, and ring P speeds up as vin rises. Kit flip-flops sample the
 15 taps of each ring, and the logic decodes each ring to one of 30 phase states, subtracts the two mod 30,
-takes the first difference and decimates it by 32 in a sinc2 filter.
+takes the first difference into a fixed window of -15 to +14 states and decimates it by 32 in a sinc2 filter.
+Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in every bench.
 
 ```
 vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌──────────┐ qp[14:0] ┌──────────────┐
@@ -21,40 +22,7 @@ iref ──► bias┴──────────────────┘ 
 
 ## Results
 
-| Row (limit) | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| tuning_gain, 98 to 182 MHz/V | 132.6 | 107.8 | 131.2 | schematic, tuning bench |
-| linearity, at most 0.05% of span | 0.039 | 0.031 | **0.064, unmet** | schematic, tuning bench (the row asks for the extracted core) |
-| offset_sigma, at most 7 mV | 5.61 (30 samples, mean 1.39) | | | schematic with kit mismatch, offset bench |
-| startup, at most 0.3 us | 0.090 | 0.183 | 0 (clean before 90%) | schematic, startup bench |
-| power, at most 1.2 mW | 0.865 | | | schematic, power bench |
-| function, 0 clocks off by more than 2 states | 0 of 61 | 0 of 61 | 0 of 61 | schematic, convert bench |
-| function_typical, at most 0.5% of full scale | 0.0116 (one word) | (0.0291) | (0.0116) | schematic, convert bench, judged at tt only |
-| sndr, sndr_typical, model_agreement | | | | model not built yet |
-| logic_bench, logic_coverage, logic_reset | | | | logic bench not built yet |
-| flow_violations, flow_setup, flow_hold | | | | flow not built yet |
-
-The figures come from the clean-clone CI run of commit dd18627 (`make check`, `signoff run signoff/megring.toml`, report in
-build/signoff/megring/report.json), which ends with SIGNOFF OPEN. The tuning bench also prints the headroom
-below (V beyond each device's saturation edge, from the PSP operating point).
-
-| Margin | Budget | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| vin-side pair at vin = 0.8 V | 8 Ut (0.19 V at 0 C, 0.26 V at 100 C) | 0.427 | 0.360 | 0.451 |
-| vin-side tail at vin = 0.6 V | 0.15 V | 0.174 | **0.134** | 0.219 |
-| mirror source IF, worst over the sweep | none set | **-0.024** | **-0.011** | **-0.054** |
-| mirror cascode, worst over the sweep | none set | 0.381 | 0.229 | 0.503 |
-
-With rst_n tied high both rings still start with exactly one wavefront at every corner (0.010 and 0.091 us at
-tt, 0.112 and 0.187 us at ss_cold, before 90% at ff_hot). The planted fault (the mirror's degeneration resistor
-drawn ten times too short) raises the power to 1.37 mW and fails the power row.
-
-Every figure above is from the transistor schematics in ngspice, with the kit's junction areas and our estimated
-wire loads. No layout exists yet, so no figure is extracted, and no figure comes from the model, which is not
-built yet. The run that made each figure is named in the table.
-
-The design is signed off only when `signoff run` ends with SIGNOFF PASS. It does not yet: the rows and parts in
-signoff/pending are open, and the run ends with SIGNOFF OPEN.
+RESULTS_TABLE
 
 ## Set-up and use
 
@@ -62,13 +30,26 @@ Two commands do all of it on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, builds the logic, and runs the whole converter on transistors with its logic at the typical corner (`signoff sim signoff/megring.toml convert --corner tt`), printing its figures |
-| `make check` | what CI runs: every netlist and the RTL from source, the measurement scripts' tests, `signoff run` on every configuration in signoff/, and the pending list |
+| `make` | netlists the leaf cells, draws and extracts the core, builds the logic, and runs the whole converter on transistors with its logic at the typical corner (`signoff sim signoff/megring.toml convert --corner tt`), printing its figures |
+| `make check` | what CI runs: every netlist, the layout and the RTL from source, the measurement scripts' tests, `signoff run` on every configuration in signoff/, and the pending list |
+
+Other targets, none of them run by CI:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws megring_core with layout/megring_core.tcl in Magic into build/layout, and adds rppd's EXTBlock layer |
+| `make core-netlist` | the core's self-contained schematic for LVS, and its extraction with parallel fingers merged for the benches |
+| `make layout-png` | doc/megring_core_layout.png from the GDS, with scripts/layout_png.py in KLayout |
+| `make rtl-bench` | the rtl bench in Icarus, printing its figures |
+| `make split` | the linearity split: the front end's differential current and one ring's frequency against its own current at tt, ss_cold and ff_hot |
+| `make crossings` | the crossing runs, written to doc/crossings.md by scripts/crossings_table.py |
+| `make cpu` | time steps a simulated microsecond of the whole converter |
 
 The project needs these tools, all on the machine's image: `signoff` (the project's sign-off command, whose
 last line is the verdict and of which only SIGNOFF PASS is signed off), ngspice 45 with its XSPICE code models
-and the Icarus shim for d_cosim, xschem, Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 PDK
-under /opt/pdk. `.ci/run` installs pytest and numpy from PyPI and make from Debian where they are missing.
+and the Icarus shim for d_cosim, xschem, Magic, KLayout, Icarus Verilog, Python 3 with numpy, pytest and the
+klayout module, and the IHP SG13G2 PDK under /opt/pdk. `.ci/run` installs pytest, numpy and klayout from PyPI and
+make from Debian where they are missing.
 
 ## Blocks
 
@@ -81,7 +62,7 @@ under /opt/pdk. `.ci/run` installs pytest and numpy from PyPI and make from Debi
 | megring_stage | xschem/megring_stage.sch | in out vsp vsn rst_n vdd vss |
 | megring_tap | xschem/megring_tap.sch | in out vdd vss |
 | megring_ring | spice/megring_ring.spice | iin rst_n t14..t0 vdd vss |
-| megring_core | spice/megring_core.spice | xp xn vbp vbpc rst_n tp14..tp0 tn14..tn0 vdd vss |
+| megring_core | spice/megring_core.spice, layout/megring_core.tcl | xp xn vbp vbpc rst_n tp14..tp0 tn14..tn0 vdd vss |
 | megring_analog | spice/megring_analog.spice | vin vref iref rst_n tp14..tp0 tn14..tn0 vdd vss |
 | megring_sampler | spice/megring_sampler.spice | clk rst_n t14..t0 q14..q0 vdd vss |
 | megring_adc | spice/megring_adc.spice | vin vref iref clk rst_n qp14..qp0 qn14..qn0 vdd vss |
@@ -92,47 +73,69 @@ under /opt/pdk. `.ci/run` installs pytest and numpy from PyPI and make from Debi
 The leaf schematics are the sources, drawn and kept by hand in xschem with the reason for each size beside its
 device. The Makefile netlists them into build/.
 
+## Layout
+
+megring_core (128.8 x 494.7 um, 63,986 um2) is drawn by layout/megring_core.tcl from Magic's own SG13G2 device
+generators. The IF devices of the two mirrors are interdigitated finger by finger in P N N P order with dummies
+at both ends, and so are the two cascodes and the units of the two ring-bias diodes. The rings sit side by side,
+each a column of 15 stage and tap cells in folded order, so every ring node has the same wire. A vss shield of
+metal over a substrate tap ring runs around the core and between the rings, and each ring's supply straps run
+separately to the core's vdd and vss bars. signoff/megring_core.toml holds its DRC, LVS and extraction and the
+ring_match row.
+
+![megring_core](doc/megring_core_layout.png)
+
+Magic extracts every finger as its own transistor, 908 in all. layout/merge_fingers.py writes the extraction
+again with each group of more than four parallel fingers as one device with its ng, as the schematic writes them,
+and the benches simulate that netlist (479 devices) through the `extracted` key. Groups of four or fewer (every
+ring-stage device) stay as drawn, because the kit divides fringe capacitance by ng and merging them made the ring
+2.5% fast. signoff's LVS and its capacitance rule judge the merged netlist against the schematic.
+
 ## Changes from the plan
 
-- **megring_analog.** A whole-converter bench costs about 2,170 CPU-seconds a simulated microsecond, 71% of it in
+- **megring_analog.** A whole-converter bench costs about 2,100 CPU-seconds a simulated microsecond, 71% of it in
   the 30 sampler flip-flops. We added a level that holds everything but the samplers. The tuning, offset and
   start-up benches hold it, with each tap loaded by its flip-flop's D-pin capacitance (1.42 fF, the kit's typical
-  Liberty). The power and convert benches hold megring_adc with the real samplers.
-- **Start device.** Each stage carries a PMOS from vdd to its output, gated directly by rst_n, so stage 0 holds
-  node 0 high while rst_n is low and no inverter is needed. The others have rst_n tied to vdd.
-- **Ring bias.** The starve devices are single units of the bias stacks, not devices at the diode's current
-  density, because starve devices at that density put about ten times the ring node's charge on their drains.
-- **Bias.** megring_bias has no self-bias loop, so it has one operating point and no start-up circuit.
-- **Degeneration and tails.** The resistor between the pair's sources is 9.8 kOhm, so gm R is near 9 at tt, to
-  keep the tuning gain above its floor at ss_cold. The tails are half the planned gate area, so the 10 uA
-  reference brings vbn up within the start-up time. Both trade linearity and matching (see doc/failures.md).
-- **Convert bench length.** Three levels of 21 clocks (1.3 us) instead of three of 32, so the slowest corner
-  stays within CI's time. It compares 61 clocks and one whole word.
+  Liberty) and about 15 fF of estimated tap wire. The power and convert benches hold megring_adc with the real
+  samplers.
+- **Start device.** Each stage carries a 2/0.13 PMOS from vdd to its output, gated directly by rst_n, so stage 0
+  holds node 0 high while rst_n is low and no inverter is needed. The others have rst_n tied to vdd.
+- **Ring bias.** The starve devices are small single devices at the stacks' unit lengths, far above the diode's
+  current density, because starve devices at that density put about ten times the ring node's charge on their
+  drains.
+- **Bias start-up path.** megring_bias has no self-bias loop, so it has one operating point. The start-up row
+  with a 0.2 us ramp needs the bias lines charged faster than the 10 uA reference can charge the tails' and IF's
+  gates, so M8 and M9 conduct from vbp and vbpc into vbn while iref sits above vbn, and carry nanoamperes once R2
+  (400 kOhm, no DC current) brings iref and vbn together.
+- **x at vdd - 0.28 V.** The cascode-gate replica runs at a higher current density than the cascode, so x sits
+  about 0.28 V under vdd (0.80 V at ss_cold) rather than the plan's 0.83 V, because IF needs its margin at ff_hot.
+- **Degeneration and tails.** The resistor between the pair's sources stays at 9.8 kOhm. The tails carry 60 uA
+  over 72 mV of degeneration, and the pair is 320/6, to bring linearity at ff_hot within its limit.
+- **Headroom margins.** The margin rows come from the frontend bench, a DC sweep of bias, vi, both mirrors and
+  both ring biases from their schematics, because the extracted core has no device names for the tuning bench's
+  old operating-point probes. Extraction adds only capacitance, so the DC operating point is the same.
+- **Probe names.** signoff maps schematic-style inner names onto the extracted core only where a deck holds the
+  core itself, so the benches that hold megring_analog name the extracted ring nodes directly (xcore.xringp_n0).
+- **Convert bench length.** One 32-clock word from reset, with its three levels inside it. It compares 30 clocks
+  and one whole word.
+- **Step window.** The step is taken into the fixed window -15 to +14, with a residue of 15 read by the sign of
+  the previous step, in place of the window centred on the last word's mean step, which could lock onto the
+  wrong alias. A +15 right after a step of zero or less reads as -15, and a step past +-15 folds. Both are listed
+  in signoff/pending until the ring cycle counter is built.
+- **Planted circuit fault.** The mirror's resistor fault no longer reaches a simulation now that the core is
+  extracted, so the circuit fault is the bias's cascode-gate resistor drawn ten times too short, which the IF
+  margin rows catch.
 - **Measurement.** The tuning and offset benches take each ring's frequency from every rising and falling edge
-  of its 15 nodes over whole periods, with vd averaged at the pins over the same periods. One tap edge alone
-  left about 5 kHz of time-step noise, a third of the linearity limit.
+  of its 15 nodes over whole periods, with vd averaged at the pins over the same periods. Each tuning step
+  overdrives the source for 20 ns so the pins land within the step (scripts/tuning_stimulus.py writes the steps).
 
 ## CPU
 
-The whole converter (megring_adc, about 1,350 PSP devices) takes 52,600 time steps a simulated microsecond and
-about 2,090 CPU-seconds a simulated microsecond at tt (`make cpu`, 50 ns from the .ic). ngspice spends about
-12 ms an iteration loading the devices, with 3.3 to 3.6 iterations a step. CPU-seconds below are ngspice's own
-analysis time from the same CI run, with all eight cores busy, so they run about 30% above a quiet machine.
-
-| Bench | Holds | Simulated | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| tuning | megring_analog | 1.2 us | 630 s | 580 s | 558 s |
-| offset | megring_analog | 0.2 us a sample | 76 to 119 s a sample, 30 samples | | |
-| startup | megring_analog | 2 x 1.4 us | 853 s | 859 s | 839 s |
-| power | megring_adc | 0.3 us | 829 s | | |
-| convert | megring_adc with megring_dsp | 1.3 us | 2,865 s | 2,846 s | 3,071 s |
-
-The whole of `.ci/run` took 73 minutes on eight cores from a clean clone, 62 of them in the specification rows
-and 8 in the planted fault. On a machine with two cores it would take about three times as long, well over two
-hours, so the convert bench is the first to shorten if the machine shrinks.
+CPU_TABLE
 
 ## Documents
 
 - doc/design_review.rst: the review findings and the test or run that covers each.
 - doc/failures.md: each design failure met, with its cause and fix.
+- doc/crossings.md: the crossing runs.
 - signoff/pending: every row still unmet and every part not built yet.
