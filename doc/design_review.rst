@@ -100,22 +100,25 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - high
      - Mirror headroom. The first cut's IF sat 11 to 54 mV inside triode at every corner while the pair kept
        0.36 to 0.45 V beyond its edge.
-     - x moved down by about 0.15 V through the cascode gate bias, and IF, its replica and the tails were
-       resized (doc/failures.md).
+     - x moved down to about vdd - 0.28 V (0.80 V at ss_cold) through a cascode-gate replica at a higher
+       current density than the cascode, and IF became 160 fingers of 10/1 over 0.1 V of degeneration
+       (doc/failures.md).
      - margin_if_p, margin_if_n, margin_cascode_p, margin_cascode_n, margin_tail (at least 0.05 V) and margin_pair
        (at least 8 Ut) rows at every corner, from the frontend bench.
    * - 16
      - high
      - Linearity at ff_hot was 0.064% of span, with a compressive differential cubic left between the rings.
      - The error was split first: the front end's differential current against vd (frontend bench) and each
-       ring's frequency against its own current (`make split`). The fix went into the part that bent
+       ring's frequency against its own current (`make split`). The front end bent (0.031% alone at ff_hot)
+       and the rings did not (0.0014 to 0.018%), so the tails went to 60 uA over 72 mV of degeneration and the
+       pair to 320/6. A settling error of the bench itself was removed by overdriving each tuning step
        (doc/failures.md).
      - linearity row at every corner (tuning bench, extracted core), the frontend bench's linearity figure, and
        `make split`.
    * - 17
      - medium
      - The 1/0.13 um start device let the ring run under reset up to 70 to 90% of the ramp.
-     - The start device was widened so that node 0 holds through the ramp.
+     - The start device was widened from 1/0.13 to 2/0.13 um, so node 0 holds through the ramp.
      - reset_edges row (startup bench) at every corner, at most 0 ring edges while rst_n is low.
    * - 18
      - medium
@@ -171,8 +174,10 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - high
      - CPU. The benches, the model bench, the core row and four faults came to 17,500 CPU-seconds or more before
        extraction, and no transistor run reaches valid.
-     - convert as one 32-clock word from reset, power over 0.15 us, offset samples of 0.15 us, a shorter tuning
-       sweep, each checked against its longer run. valid is left to the RTL reset test.
+     - convert as one 32-clock word from reset, power over 0.15 us, offset samples of 0.15 us and the start-up
+       ramp of 0.2 us, each checked against its longer run. The tuning sweep keeps its 1.2 us, because the
+       shorter ones moved linearity by more than a tenth of its margin. The extraction's parallel fingers are
+       merged, which halves the core's devices. valid is left to the rtl bench.
      - The README's CPU table from the final CI run.
    * - 25
      - medium
