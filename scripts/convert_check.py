@@ -14,6 +14,9 @@ DATA_BITS = 16
 FULL_SCALE = 17203          # word counts for a span of 16.8 states a clock
 STATE_TOLERANCE = 2         # each ring is quantized on its own
 RESET_GUARD_S = 1e-9
+# The samplers take D about one setup time before their clock's mid-swing (sg13g2_dfrbpq_1, setup on
+# the rising clock with the sharpest slews in the kit's typical Liberty), so the taps are read that early.
+SAMPLE_LEAD_S = 0.11e-9
 
 
 class CheckError(Exception):
@@ -171,7 +174,7 @@ def check(record):
 
     # outputs are read halfway to the next edge, so edge n's output needs edge n + 1
     middles = 0.5 * (edges[:-1] + edges[1:])
-    steps, words = dsp_model(reference_phases(record, edges[:-1]))
+    steps, words = dsp_model(reference_phases(record, edges[:-1] - SAMPLE_LEAD_S))
     dsp_steps = read_word(record, STEP_COLUMNS, middles)
     dsp_data = read_word(record, DATA_COLUMNS, middles)
 

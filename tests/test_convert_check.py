@@ -358,3 +358,19 @@ def test_unknown_output_bit(tmp_path):
     np.savetxt(path, table, fmt="%.9e", header=header, comments="")
     code, _, message = run_check(tmp_path)
     assert code != 0 and "unknown" in message
+
+
+def test_taps_are_read_one_setup_time_before_the_clock(tmp_path, monkeypatch):
+    make_record(tmp_path, clocks=40)
+    record = convert_check.read_record(str(tmp_path / "convert.dat"))
+    edges = convert_check.sampling_edges(record)
+    seen = []
+    original = convert_check.reference_phases
+
+    def spy(record, times):
+        seen.append(np.array(times))
+        return original(record, times)
+
+    monkeypatch.setattr(convert_check, "reference_phases", spy)
+    convert_check.check(record)
+    assert np.allclose(seen[0], edges[:-1] - 0.11e-9, rtol=0, atol=1e-15)
