@@ -36,7 +36,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 ## Logic and its check
 
 - **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state.
-- **One clock 3 states off in the convert bench at tt with the extracted core.** The reference read the taps at the buffered clock's mid-swing, but a flip-flop takes D about one setup time earlier. Shifting the reference on that record showed every one of its 30 steps matching exactly at 100 ps early, and a spread of 60 to 120 ps early keeping every step within one state, against 10 exact steps and one off by 3 at the mid-swing. The check now reads the taps 0.11 ns early, the sampler's setup time with the sharpest slews in the kit's typical Liberty.
+- **One clock 3 states off in the convert bench at tt with the extracted core.** The reference read the taps at the buffered clock's mid-swing, but a flip-flop takes D about one setup time earlier. Shifting the reference on that record showed every one of its 30 steps matching exactly at 100 ps early, and a spread of 60 to 120 ps early keeping every step within one state, against 10 exact steps and one off by 3 at the mid-swing. The first clean-clone CI run of the extracted core then missed the function row at tt (1 clock) and ss_cold (3 clocks). On its records the steps match exactly at 100 ps early at tt, near 150 ps at ss_cold and near 75 ps at ff_hot, which follows the flip-flop's setup time over corners. The check now reads the taps 0.11 ns early at every corner, the sampler's setup time with the sharpest slews in the kit's typical Liberty, which leaves no clock off by more than 2 states on those records at any of the three corners (at most 1 at tt, 2 at ss_cold and ff_hot).
 - **The convert check refused a real ngspice record.** wrdata prints nine digits, so close time points repeat. Equal times are now accepted and only decreasing time fails.
 - **An inverted sampling clock went almost unseen by the check's tests (9 errors).** The dither of the synthetic rings was too small. It was widened to +-4 states, which gives 37 errors.
 - **Removing the step window went unnoticed by the check's tests.** A case with steps of 15 to 16 states after the first word was added. That case (a true step of 16) is overrange for the fixed window below and now folds to -14, so it stays in the tests as a listed expected failure. The full-scale and +-15 cases cover the window instead.
