@@ -52,8 +52,8 @@ Weak inversion keeps Vgs near 0.3 V at ss.
 conductance, which bent the top of the line
 once x moved down, and gives the vin-side
 pair 9 Ut at vin = 0.8 V.} 520 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 160 -10 3 0 {name=R1 w=2e-6 l=75.34e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {9.8 kohm between the sources. It sets the
+C {sg13g2_pr/rppd.sym} 160 -10 3 0 {name=R1 w=2e-6 l=70.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {9.2 kohm between the sources. It sets the
 transconductance, since gm R is large, and the
 gain over corners follows rppd.} 520 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M3 l=10u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X ad=45.6p as=46.8p pd=262.8u ps=271.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

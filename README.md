@@ -109,8 +109,10 @@ ring-stage device) stay as drawn, because the kit divides fringe capacitance by 
   (400 kOhm, no DC current) brings iref and vbn together.
 - **x at vdd - 0.28 V.** The cascode-gate replica runs at a higher current density than the cascode, so x sits
   about 0.28 V under vdd (0.80 V at ss_cold) rather than the plan's 0.83 V, because IF needs its margin at ff_hot.
-- **Degeneration and tails.** The resistor between the pair's sources stays at 9.8 kOhm. The tails carry 60 uA
-  over 72 mV of degeneration, and the pair is 320/6, to bring linearity at ff_hot within its limit.
+- **Degeneration and tails.** The tails carry 60 uA over 72 mV of degeneration, and the pair is 320/6, to bring
+  linearity at ff_hot within its limit. The resistor between the pair's sources went from 9.8 to 9.2 kOhm once the
+  core was extracted, because its ring nodes carry about 16 fF of wire and the gain at ss_cold had fallen to
+  100.7 MHz/V.
 - **Headroom margins.** The margin rows come from the frontend bench, a DC sweep of bias, vi, both mirrors and
   both ring biases from their schematics, because the extracted core has no device names for the tuning bench's
   old operating-point probes. Extraction adds only capacitance, so the DC operating point is the same.

@@ -33,6 +33,8 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **Start-up independent of the ramp.** Without a charge path, a 0.2 us ramp left the ring current near zero at 0.3 us at tt and ss_cold. R2 became a 400 kOhm rhigh, and M8 and M9 charge the bias lines while iref sits a threshold above vbn. At DC they carry 0.09 / 0.07 / 12.7 nA against about 44 uA in M4, because R2 carries no DC current, so vbn equals iref and M8 and M9 sit at Vgs = 0. The bias keeps its single operating point. The 400 kOhm makes vbn slow to recover from a disturbance (about 20 us), seen only as a 0.3 mV common-mode drift over the tuning sweep.
 - **Unbiased ring nodes settle under reset.** Before the bias is up at tt and ss_cold the nodes settle into the parked word with 19 to 37 tap transitions. reset_edges counts every tap edge once a ring has parked with its wavefront at node 0, and any fall of node 0 once it has read high, so that settling is not counted and any later movement is.
 
+- **Tuning gain 100.7 MHz/V at ss_cold with the extracted core, 2.7% over the floor.** The drawn ring nodes carry 15.8 to 17.1 fF of wire against the 5 fF estimated on the schematic, which lowered the gain from 107.6 to 100.7 MHz/V at ss_cold and from 136.1 to 127.5 at tt (tuning bench, extracted core, first clean-clone CI run). The resistor between the pair's sources went from 9.8 to 9.2 kOhm. A scratch run with it read 106.1 MHz/V and 0.0098% at ss_cold, and 146.4 MHz/V and 0.039% at ff_hot (tuning bench, extracted core), with the IF margin at ff_hot moving from 0.0551 to 0.0550 V (frontend bench).
+
 ## Logic and its check
 
 - **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state.
