@@ -90,7 +90,8 @@ cpu: netlists
 
 # CROSSINGS
 # Outside CI. Each block's shortest benches at the crossings of the specified ranges, and the tuning
-# bench on five mismatch samples at tt. doc/crossings.md is written from the runs.
+# bench on five mismatch samples at tt. doc/crossings.md is written from the runs. A row missed at a crossing
+# is a result for the table, while a run that fails otherwise stops the target.
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_rbest ff_hot_rworst sf_typical fs_typical
 CROSSING_BENCHES := frontend tuning startup
 
@@ -100,12 +101,12 @@ crossings: $(CROSSINGS:%=build/crossings/%/spec/values.csv) build/crossings/tt_m
 build/crossings/%/spec/values.csv: netlists rtl layout core-netlist
 	@mkdir -p build/crossings
 	signoff sim crossings/megring_crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* -j 2 \
-	  > build/crossings/$*.log 2>&1 || { tail -20 build/crossings/$*.log; exit 1; }
+	  > build/crossings/$*.log 2>&1 || grep -q ", missed on the" build/crossings/$*.log || { tail -20 build/crossings/$*.log; exit 1; }
 
 build/crossings/tt_mismatch/spec/values.csv: netlists rtl layout core-netlist
 	@mkdir -p build/crossings
 	signoff sim crossings/megring_crossings.toml tuning --corner tt --samples 5 --out build/crossings/tt_mismatch -j 2 \
-	  > build/crossings/tt_mismatch.log 2>&1 || { tail -20 build/crossings/tt_mismatch.log; exit 1; }
+	  > build/crossings/tt_mismatch.log 2>&1 || grep -q ", missed on the" build/crossings/tt_mismatch.log || { tail -20 build/crossings/tt_mismatch.log; exit 1; }
 
 # LINEARITY SPLIT
 # The front end's differential current and one ring's frequency against its current, at the three corners.

@@ -22,7 +22,37 @@ iref ──► bias┴──────────────────┘ 
 
 ## Results
 
-RESULTS_TABLE
+| Row (limit) | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| linearity, at most 0.05% of span | 0.0076 | 0.0098 | 0.0390 | extracted core, tuning bench |
+| tuning_gain, 98 to 182 MHz/V | 134.2 | 106.1 | 146.4 | extracted core, tuning bench |
+| offset_sigma, at most 7 mV | 4.38 (30 samples, mean 0.58) | | | extracted core with the kit's mismatch, offset bench |
+| startup, at most 0.3 us | 0 (clean before 90%) | 0.041 | 0 (clean before 90%) | extracted core, startup bench |
+| power, at most 1.2 mW | 0.989 | | | extracted core, power bench |
+| function, 0 clocks off by more than 2 states | 0 of 30 | 0 of 30 | 0 of 30 | extracted core, convert bench |
+| function_typical, at most 0.5% of full scale | 0 (one word) | (0.0058) | (0) | extracted core, convert bench, judged at tt only |
+| logic_bench, logic_coverage, logic_reset | 0 failures, 6,258 checked, 0 unknown outputs | | | RTL, rtl bench in Icarus, no corners |
+| ring_match, at most 0.35% (megring_core configuration) | 0.0016 | 0.00002 | 0.0087 | extracted core, core bench |
+| reset_edges, at most 0 ring edges under reset | 0 | 0 | 0 | extracted core, startup bench |
+| margin_if_p / margin_if_n, at least 0.05 V | 0.063 / 0.063 | 0.066 / 0.065 | 0.055 / 0.055 | schematic, frontend bench (DC) |
+| margin_cascode_p / margin_cascode_n, at least 0.05 V | 0.217 / 0.215 | 0.070 / 0.069 | 0.323 / 0.321 | schematic, frontend bench (DC) |
+| margin_tail at vin = 0.6 V, at least 0.05 V | 0.112 | 0.073 | 0.151 | schematic, frontend bench (DC) |
+| margin_pair at vin = 0.8 V, at least 8 Ut | 10.75 | 9.03 | 9.09 | schematic, frontend bench (DC) |
+| sndr, sndr_typical, model_agreement | | | | model not built yet |
+| flow_violations, flow_setup, flow_hold | | | | flow not built yet |
+
+The figures come from the clean-clone run of `.ci/run` on commit a1afe3f (`make check`, reports in
+build/signoff/megring/report.json and build/signoff/megring_core/report.json). It ends with SIGNOFF OPEN for
+megring, whose open rows are all in signoff/pending, and SIGNOFF PASS for megring_core (DRC clean, LVS of 300
+devices and 37 ports, 5,005 fF of extracted wiring, 63,986 um2). "Extracted core" means megring_core from its
+layout, with megring_bias and megring_vi from their schematics, which are not drawn. The margins come from the
+schematic leaves, because extraction adds only capacitance and leaves the DC operating point alone. The
+planted faults are caught: the bias's cascode-gate resistor drawn ten times too short takes the IF margin to
+-0.075 V at tt, and one IF finger of mirror P drawn into xn fails LVS.
+
+Only SIGNOFF PASS is signed off. The design is not yet: the rows and parts in signoff/pending are open, and
+the run ends with SIGNOFF OPEN. The crossings are in doc/crossings.md, and their misses are listed in
+signoff/pending.
 
 ## Set-up and use
 
@@ -133,7 +163,25 @@ ring-stage device) stay as drawn, because the kit divides fringe capacitance by 
 
 ## CPU
 
-CPU_TABLE
+CPU-seconds are ngspice's own analysis time from the same CI run, with up to eight runs at once on eight
+cores. The whole converter (megring_adc with the extracted core) costs about 2,000 CPU-seconds a simulated
+microsecond at tt, set by the ring edges.
+
+| Bench | Holds | Simulated | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| tuning | megring_analog | 1.2 us | 494 s | 658 s | 470 s |
+| offset | megring_analog | 0.15 us a sample | 54 to 84 s a sample, 1,864 s for 30 samples | | |
+| startup | megring_analog | 2 x 0.55 us | 402 s | 428 s | 391 s |
+| power | megring_adc | 0.19 us | 374 s | | |
+| convert | megring_adc with megring_dsp | 0.665 us | 1,357 s | 1,205 s | 1,274 s |
+| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.08 s | 0.13 s | 0.08 s |
+| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | | | 188 s for the three |
+| rtl | RTL in Icarus | 6,258 checks | under 1 s | | |
+
+The simulations of the run add up to 9,106 CPU-seconds, and the whole of `.ci/run` took 31 minutes 54 seconds
+of wall time (154 CPU-minutes) from a clean clone. The longest single run is convert at tt, 1,357 s. On a
+machine with two cores the run would take about four times as long, near CI's two-hour limit, so the convert
+bench is the first to shorten if the machine shrinks.
 
 ## Documents
 
