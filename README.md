@@ -180,7 +180,7 @@ microsecond at tt, set by the ring edges.
 
 The simulations of the run add up to 9,106 CPU-seconds, and the whole of `.ci/run` took 31 minutes 54 seconds
 of wall time (154 CPU-minutes) from a clean clone. The longest single run is convert at tt, 1,357 s. On a
-machine with two cores the run would take about four times as long, near CI's two-hour limit, so the convert
+machine with two cores the same work would take about 80 minutes, within CI's two-hour limit, and the convert
 bench is the first to shorten if the machine shrinks.
 
 ## Documents
