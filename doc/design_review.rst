@@ -22,7 +22,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - The pair drain joins megring_mirror at the cascode's source x. The vin-side branch is sized as one stack at
        both ends of vin and at 0 C and 100 C.
      - margin_pair and margin_tail rows (frontend bench) at every corner, and the linearity row (tuning bench).
-       The ss, 1.08 V, 100 C crossing is in the crossings table.
+       The ss, 1.08 V, 100 C crossing misses: the pair keeps 2.9 Ut at vin = 0.8 V and both cascodes sit about
+       20 mV inside triode, and the gain falls to 89.1 MHz/V (doc/crossings.md, listed in signoff/pending).
    * - 2
      - high
      - Linearity at ff_hot. gm R falls to about 7.4 with rppd at its low corner, and the pair cubic alone reaches
@@ -40,7 +41,7 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - Tuning gain at the crossings. A short-channel ring reaches 187 to 199 MHz/V at ss, 1.08 V, 0 C with rppd
        low, and 93 MHz/V at ff, 1.32 V, 100 C with rppd high.
      - Long-channel, low-threshold inverters, no MIM on ring nodes, typical gain centred near 135 MHz/V.
-     - tuning_gain row at every corner (tuning bench), and the two passive crossings in the crossings table.
+     - tuning_gain row at every corner (tuning bench), and the two passive crossings in doc/crossings.md.
    * - 5
      - high
      - CPU. 40,000 steps a simulated microsecond was assumed, not measured, and the benches came to 350
@@ -161,7 +162,9 @@ built yet, the row says so, and that part is listed in signoff/pending.
        stack holds 8 Ut there.
      - The 8 Ut rule holds at the three corners. That crossing is judged on its measured linearity and gain, with
        the margins printed beside them.
-     - tuning and frontend benches at the ff, 1.08 V, 100 C crossing (`make crossings`), in the crossings table.
+     - tuning and frontend benches at the ff, 1.08 V, 100 C crossing (`make crossings`, doc/crossings.md):
+       linearity 0.035% of span and 138.6 MHz/V with the pair at 1.9 Ut, so the crossing holds on its measured
+       figures.
    * - 23
      - medium
      - Start-up was set by iref charging about 5,000 um2 of gate on vbn from the start of the ramp, so a ramp under
