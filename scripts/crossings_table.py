@@ -2,7 +2,9 @@
 """Table of the crossing runs' rows, from the values.csv and table.md that signoff sim leaves in each run."""
 
 import csv
+import glob
 import os
+import re
 import sys
 
 CROSSINGS = ["ss_hot_low", "ff_hot_low", "ss_cold_rbest", "ff_hot_rworst", "sf_typical", "fs_typical", "tt_mismatch"]
@@ -42,9 +44,27 @@ def read_run(folder):
     return rows, statuses
 
 
+def sample_figures(folder):
+    """Figures of each mismatch sample's run: [(bench, sample, {name: value})]."""
+    samples = []
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "*", "*_sample_*", "post.log"))):
+        bench, sample = path.split(os.sep)[-3:-1]
+        figures = {}
+        with open(path) as handle:
+            for line in handle:
+                match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+                if match is None:
+                    raise TableError(f"{path}: unreadable line {line.strip()!r}")
+                figures[match.group(1)] = float(match.group(2))
+        samples.append((bench, sample, figures))
+    return samples
+
+
 def markdown(root):
     lines = ["# Crossings", "",
              "Written by scripts/crossings_table.py from the runs of `make crossings`. Rerun both to renew it.", "",
+             "megring_core is simulated from its extraction in every run. signoff labels the runs schematic because",
+             "megring_bias and megring_vi are not drawn. Mismatch samples are listed with their bench's own figures.", "",
              "| Crossing | Row | Where | Value | Unit | Netlist |", "|---|---|---|---|---|---|"]
     missed = []
     for crossing in CROSSINGS:
@@ -53,6 +73,11 @@ def markdown(root):
         for row in sorted(rows):
             for where, value, unit, netlist in rows[row]:
                 lines.append(f"| {crossing} | {row} | {where} | {value:.4g} | {unit} | {netlist} |")
+        for bench, sample, figures in sample_figures(folder):
+            for name in ("gain_mhz_per_v", "linearity_pct"):
+                if name not in figures:
+                    raise TableError(f"{crossing}: {sample} has no {name}")
+                lines.append(f"| {crossing} | {bench}.{name} | {sample} | {figures[name]:.4g} | | |")
         missed += [f"{crossing}: {cells[0]} ({cells[1]}, worst {cells[2]} {cells[3]}, {cells[7]})"
                    for cells in statuses if not cells[7].startswith("met")]
     lines.append("")

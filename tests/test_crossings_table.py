@@ -65,3 +65,26 @@ def test_empty_values_fail(tmp_path):
         handle.write("row,where,value,unit,netlist\n")
     with pytest.raises(crossings_table.TableError):
         crossings_table.markdown(str(tmp_path))
+
+
+def write_sample(root, sample, text):
+    folder = os.path.join(root, "tt_mismatch", "spec", "tuning", sample)
+    os.makedirs(folder)
+    with open(os.path.join(folder, "post.log"), "w") as handle:
+        handle.write(text)
+
+
+def test_mismatch_samples_are_listed(tmp_path):
+    all_runs(str(tmp_path))
+    write_sample(str(tmp_path), "tt_sample_1", "gain_mhz_per_v = 133.88\nlinearity_pct = 0.00654802\nsteps = 11\n")
+    write_sample(str(tmp_path), "tt_sample_2", "gain_mhz_per_v = 134.26\nlinearity_pct = 0.012459\nsteps = 11\n")
+    text = crossings_table.markdown(str(tmp_path))
+    assert "| tt_mismatch | tuning.linearity_pct | tt_sample_2 | 0.01246 | | |" in text
+    assert "| tt_mismatch | tuning.gain_mhz_per_v | tt_sample_1 | 133.9 | | |" in text
+
+
+def test_garbled_sample_fails(tmp_path):
+    all_runs(str(tmp_path))
+    write_sample(str(tmp_path), "tt_sample_1", "gain_mhz_per_v = 133.88\nlinearity_pct: broken\n")
+    with pytest.raises(crossings_table.TableError):
+        crossings_table.markdown(str(tmp_path))
