@@ -35,6 +35,8 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **Tuning gain 100.7 MHz/V at ss_cold with the extracted core, 2.7% over the floor.** The drawn ring nodes carry 15.8 to 17.1 fF of wire against the 5 fF estimated on the schematic, which lowered the gain from 107.6 to 100.7 MHz/V at ss_cold and from 136.1 to 127.5 at tt (tuning bench, extracted core, first clean-clone CI run). The resistor between the pair's sources went from 9.8 to 9.2 kOhm. A scratch run with it read 106.1 MHz/V and 0.0098% at ss_cold, and 146.4 MHz/V and 0.039% at ff_hot (tuning bench, extracted core), with the IF margin at ff_hot moving from 0.0551 to 0.0550 V (frontend bench).
 
+- **Tuning gain 89.1 MHz/V at ss, 1.08 V, 100 C (crossing, extracted core), against 98.** Both mirror cascodes sit 19 to 20 mV inside triode there, with x at 0.769 V over the ring bias's input, and the vin-side pair keeps 2.9 Ut at vin = 0.8 V (frontend bench at the crossing). The other five crossings and five mismatch samples at tt hold gain and linearity (doc/crossings.md). Not fixed. Lowering the ring bias's input voltage would give the cascode its room, and it is listed in signoff/pending.
+
 ## Logic and its check
 
 - **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state.
