@@ -119,7 +119,9 @@ Magic extracts every finger as its own transistor, 908 in all. layout/merge_fing
 again with each group of more than four parallel fingers as one device with its ng, as the schematic writes them,
 and the benches simulate that netlist (479 devices) through the `extracted` key. Groups of four or fewer (every
 ring-stage device) stay as drawn, because the kit divides fringe capacitance by ng and merging them made the ring
-2.5% fast. signoff's LVS and its capacitance rule judge the merged netlist against the schematic.
+2.5% fast. signoff's LVS and its capacitance rule judge the merged netlist against the schematic. A merged device takes one mismatch draw
+for all its fingers, as the schematic's device does. That matches fingers drawn apart only where the kit scales
+mismatch with the whole gate area, which was not checked with a sampled run of the unmerged netlist.
 
 ## Changes from the plan
 
