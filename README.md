@@ -47,8 +47,8 @@ megring, whose open rows are all in signoff/pending, and SIGNOFF PASS for megrin
 devices and 37 ports, 5,005 fF of extracted wiring, 63,986 um2). "Extracted core" means megring_core from its
 layout, with megring_bias and megring_vi from their schematics, which are not drawn. The margins come from the
 schematic leaves, because extraction adds only capacitance and leaves the DC operating point alone. The
-planted faults are caught: the bias's cascode-gate resistor drawn ten times too short takes the IF margin to
--0.075 V at tt, and one IF finger of mirror P drawn into xn fails LVS.
+planted faults are caught: the bias's cascode-gate resistor drawn ten times too short fails margin_if_p (a
+scratch frontend run at tt read -0.075 V), and one IF finger of mirror P drawn into xn fails LVS.
 
 Only SIGNOFF PASS is signed off. The design is not yet: the rows and parts in signoff/pending are open, and
 the run ends with SIGNOFF OPEN. The crossings are in doc/crossings.md, and their misses are listed in
