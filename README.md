@@ -41,8 +41,9 @@ iref ──► bias┴──────────────────┘ 
 | sndr, sndr_typical, model_agreement | | | | model not built yet |
 | flow_violations, flow_setup, flow_hold | | | | flow not built yet |
 
-The figures come from the clean-clone run of `.ci/run` on commit a1afe3f (`make check`, reports in
-build/signoff/megring/report.json and build/signoff/megring_core/report.json). It ends with SIGNOFF OPEN for
+The figures come from the final clean-clone run of `.ci/run`, on commit 06439a5 (`make check`, reports in
+build/signoff/megring/report.json and build/signoff/megring_core/report.json). The run before it, on a1afe3f
+with the same design, gave the same figures. It ends with SIGNOFF OPEN for
 megring, whose open rows are all in signoff/pending, and SIGNOFF PASS for megring_core (DRC clean, LVS of 300
 devices and 37 ports, 5,005 fF of extracted wiring, 63,986 um2). "Extracted core" means megring_core from its
 layout, with megring_bias and megring_vi from their schematics, which are not drawn. The margins come from the
@@ -165,25 +166,26 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 
 ## CPU
 
-CPU-seconds are ngspice's own analysis time from the same CI run, with up to eight runs at once on eight
-cores. The whole converter (megring_adc with the extracted core) costs about 2,000 CPU-seconds a simulated
-microsecond at tt, set by the ring edges.
+CPU-seconds are ngspice's own analysis time from the final CI run (commit 06439a5), with up to eight runs at
+once on eight cores. The whole converter (megring_adc with the extracted core) costs about 2,200 CPU-seconds a
+simulated microsecond at tt, set by the ring edges.
 
 | Bench | Holds | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | megring_analog | 1.2 us | 494 s | 658 s | 470 s |
-| offset | megring_analog | 0.15 us a sample | 54 to 84 s a sample, 1,864 s for 30 samples | | |
-| startup | megring_analog | 2 x 0.55 us | 402 s | 428 s | 391 s |
-| power | megring_adc | 0.19 us | 374 s | | |
-| convert | megring_adc with megring_dsp | 0.665 us | 1,357 s | 1,205 s | 1,274 s |
-| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.08 s | 0.13 s | 0.08 s |
-| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | | | 188 s for the three |
+| tuning | megring_analog | 1.2 us | 599 s | 763 s | 556 s |
+| offset | megring_analog | 0.15 us a sample | 59 to 88 s a sample, 2,035 s for 30 samples | | |
+| startup | megring_analog | 2 x 0.55 us | 473 s | 440 s | 447 s |
+| power | megring_adc | 0.19 us | 430 s | | |
+| convert | megring_adc with megring_dsp | 0.665 us | 1,503 s | 1,312 s | 1,456 s |
+| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.08 s | 0.12 s | 0.08 s |
+| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 192 s for the three | | |
 | rtl | RTL in Icarus | 6,258 checks | under 1 s | | |
 
-The simulations of the run add up to 9,106 CPU-seconds, and the whole of `.ci/run` took 31 minutes 54 seconds
-of wall time (154 CPU-minutes) from a clean clone. The longest single run is convert at tt, 1,357 s. On a
-machine with two cores the same work would take about 80 minutes, within CI's two-hour limit, and the convert
-bench is the first to shorten if the machine shrinks.
+The simulations of the run add up to 10,207 CPU-seconds, and the whole of `.ci/run` took 36 minutes 45 seconds
+of wall time (173 CPU-minutes) from a clean clone. The longest single run is convert at tt, 1,503 s. The run
+before it (commit a1afe3f, the same design) took 31 minutes 54 seconds and 9,106 CPU-seconds, so the machine
+varies by about 10%. On a machine with two cores the same work would take about 90 minutes, within CI's
+two-hour limit, and the convert bench is the first to shorten if the machine shrinks.
 
 ## Documents
 
