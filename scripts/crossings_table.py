@@ -15,7 +15,7 @@ class TableError(Exception):
 
 
 def read_run(folder):
-    """Rows of one run: {row: (value, unit, netlist)} and {row: (about, limit, status)}."""
+    """Rows of one run, {row: [(where, value, unit, netlist)]}, and the cells of each row of its table.md."""
     values = os.path.join(folder, "spec", "values.csv")
     table = os.path.join(folder, "spec", "table.md")
     for path in (values, table):

@@ -3,7 +3,7 @@
 
 import numpy as np
 
-from ringmeas import STAGES, RecordError, column, crossings, line_fit, mean, plateaus, report_record, whole_periods
+from ringmeas import RecordError, column, line_fit, node_edges, plateaus, report_record, window_average
 
 WINDOW_S = 80e-9        # whole periods at the end of each current level
 SWING_A = 7.5e-6        # each ring's current swing at full scale, opposite in the two rings
@@ -14,19 +14,11 @@ def ring_points(record, window=WINDOW_S):
     """(current, frequency) of each current level, both averaged over the same whole periods."""
     time = column(record, "time")
     current = column(record, "iin")
-    level = 0.5 * float(np.median(column(record, "vdd")))
-    edges = []
-    for stage in range(STAGES):
-        node = column(record, f"r{stage}")
-        edges += [crossings(time, node, level, rising) for rising in (True, False)]
+    edges = node_edges(record, "r", 0.5 * float(np.median(column(record, "vdd"))))
     points = []
     # the first level only settles the ring from its initial condition
     for start, stop, _ in plateaus(time, current, tolerance=LEVEL_TOLERANCE_A, minimum=window)[1:]:
-        estimates = []
-        for node_edges in edges:
-            frequency, first, last = whole_periods(node_edges, stop - window, stop)
-            estimates.append((mean(time, current, first, last), frequency))
-        points.append(tuple(np.mean(estimates, axis=0)))
+        points.append(tuple(window_average(time, current, edges, stop - window, stop)))
     return points
 
 

@@ -91,6 +91,25 @@ def plateaus(time, value, tolerance=1e-4, minimum=20e-9):
 STAGES = 15
 
 
+def node_edges(record, prefix, level):
+    """Rising and falling crossings of each of the ring's nodes prefix0 .. prefix14."""
+    time = column(record, "time")
+    edges = []
+    for stage in range(STAGES):
+        node = column(record, f"{prefix}{stage}")
+        edges += [crossings(time, node, level, rising) for rising in (True, False)]
+    return edges
+
+
+def window_average(time, signal, edges, start, stop):
+    """Mean of signal and frequency, each taken over whole periods of one node edge, averaged over the edges."""
+    estimates = []
+    for each in edges:
+        frequency, first, last = whole_periods(each, start, stop)
+        estimates.append((mean(time, signal, first, last), frequency))
+    return np.mean(estimates, axis=0)
+
+
 def ring_points(record, window):
     """Per input step: the source level, and for each ring its frequency and vd, both averaged over the
     same whole periods at the end of the step.
@@ -104,23 +123,14 @@ def ring_points(record, window):
     step = column(record, "vstep")
     vd = column(record, "vd")
     level = 0.5 * float(np.median(column(record, "vdd")))
-    edges = {}
-    for ring in ("p", "n"):
-        edges[ring] = []
-        for stage in range(STAGES):
-            node = column(record, f"r{ring}{stage}")
-            edges[ring] += [crossings(time, node, level, rising) for rising in (True, False)]
+    edges = {ring: node_edges(record, f"r{ring}", level) for ring in ("p", "n")}
     points = []
     for start, stop, source in plateaus(time, step):
         if stop - start < window:
             continue
         point = [source]
         for ring in ("p", "n"):
-            estimates = []
-            for node_edges in edges[ring]:
-                frequency, first, last = whole_periods(node_edges, stop - window, stop)
-                estimates.append((mean(time, vd, first, last), frequency))
-            point += list(np.mean(estimates, axis=0))
+            point += list(window_average(time, vd, edges[ring], stop - window, stop))
         points.append(tuple(point))
     return points
 

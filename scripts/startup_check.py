@@ -14,10 +14,15 @@ LOGIC_SUPPLY_V = 0.4    # taps are read as logic from this supply up
 PARKED = np.arange(STAGES) % 2 == 0   # node 0 held high, the others alternating
 
 
+def ring_bits(record, ring):
+    """Logic level of each tap, stage by stage and sample by sample."""
+    supply = column(record, "vdd")
+    return np.array([column(record, f"{ring}{stage}") > 0.5 * supply for stage in range(STAGES)])
+
+
 def wavefronts(record, ring):
     """Stages whose output still equals their input, sample by sample."""
-    supply = column(record, "vdd")
-    bits = np.array([column(record, f"{ring}{stage}") > 0.5 * supply for stage in range(STAGES)])
+    bits = ring_bits(record, ring)
     previous = np.roll(bits, 1, axis=0)
     return np.sum(bits == previous, axis=0)
 
@@ -62,7 +67,7 @@ def reset_edges(record):
     after = np.arange(len(supply) - 1)
     edges = 0
     for ring in ("tp", "tn"):
-        bits = np.array([column(record, f"{ring}{stage}") > 0.5 * supply for stage in range(STAGES)])
+        bits = ring_bits(record, ring)
         counted = np.zeros(len(supply) - 1, dtype=bool)
         parked = np.all(bits == PARKED[:, None], axis=0) & reset
         if np.any(parked):
