@@ -65,7 +65,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - medium
      - The first words after reset carry a half-filled sinc2 window and are marked valid.
      - valid stays low for three words after rst_n rises, and the clock runs before rst_n rises.
-     - RTL in megring_dsp. The reset test in Icarus is not built yet.
+     - rtl bench in Icarus, which checks valid low for the first three words and counts unknown outputs after
+       reset (logic_reset row, 0 unknown outputs). A reset test around the fitted model waits for the model.
    * - 9
      - medium
      - The rings' offset line had no device plan, and the ring-bias diode is not averaged over the stages.
