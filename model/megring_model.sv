@@ -1,0 +1,192 @@
+// Real-number model of Megring's front end, rings and samplers.
+`timescale 1ns/1ps
+
+module megring_model (
+    input  real          vin,
+    input  real          vref,
+    input  logic         clk,
+    input  logic         rst_n,
+    output logic [14:0]  qp,
+    output logic [14:0]  qn
+);
+
+    localparam int  STATES      = 30;
+    localparam real CLOCK_TO_Q  = 0.3;           // ns
+    localparam int  FLICKER_POLES = 13;          // two a decade, 10 Hz to 10 MHz
+
+    // PARAMETERS
+    // Each ring's frequency is a cubic in vd = vin - vref. The values here are
+    // the plan's typical part until load_parameters or the bench sets them.
+    real idle_p_hz     = 100e6;
+    real gain_p_hz_v   = 67.5e6;
+    real curve2_p_hz_v2 = 0.0;
+    real curve3_p_hz_v3 = 0.0;
+    real idle_n_hz     = 100e6;
+    real gain_n_hz_v   = -67.5e6;
+    real curve2_n_hz_v2 = 0.0;
+    real curve3_n_hz_v3 = 0.0;
+    real kappa2_p_s    = 0.0;                    // white-FM jitter, timing variance per second
+    real kappa2_n_s    = 0.0;
+    real white_v2_hz   = 0.0;                    // input-referred, one-sided
+    real flicker_v2    = 0.0;                    // input-referred 1/f, S(f) = flicker_v2 / f
+    integer seed       = 1;
+
+    // STATE
+    real phase_p, phase_n;                       // unwrapped, in states
+    real sampled_phase_p, sampled_phase_n;       // at the last rising edge
+    real vd_noise;
+    real flicker [0:FLICKER_POLES-1];
+    real last_time_s, last_freq_p, last_freq_n;
+    bit  running;
+
+    // FREQUENCIES
+    function automatic real ring_p_hz(input real vd);
+        return idle_p_hz + vd * (gain_p_hz_v + vd * (curve2_p_hz_v2 + vd * curve3_p_hz_v3));
+    endfunction
+
+    function automatic real ring_n_hz(input real vd);
+        return idle_n_hz + vd * (gain_n_hz_v + vd * (curve2_n_hz_v2 + vd * curve3_n_hz_v3));
+    endfunction
+
+    // SEEDED GAUSSIAN
+    function automatic real uniform_open();
+        return (real'($unsigned($random(seed))) + 1.0) / 4294967297.0;
+    endfunction
+
+    function automatic real gaussian();
+        return $sqrt(-2.0 * $ln(uniform_open())) * $cos(2.0 * 3.14159265358979 * uniform_open());
+    endfunction
+
+    // TAP WORD
+    // State s holds ones on taps 0 .. s-1 while the ring fills and on taps
+    // s-15 .. 14 while it empties. The odd taps are inverted stage outputs.
+    function automatic logic [14:0] taps_of(input real phase);
+        longint state;
+        logic [14:0] level;
+        state = longint'($floor(phase)) % STATES;
+        if (state < 0)
+            state += STATES;
+        for (int tap = 0; tap < 15; tap++)
+            level[tap] = ((state - tap - 1 + STATES) % STATES) < 15;
+        return level ^ 15'h2aaa;
+    endfunction
+
+    // PARAMETER FILE
+    // One "name value" pair a line. An unknown name or a short line stops the run.
+    task automatic load_parameters(input string path);
+        integer file, fields;
+        string  name;
+        real    value;
+        file = $fopen(path, "r");
+        if (file == 0)
+            $fatal(1, "megring_model: cannot open %s", path);
+        while (!$feof(file)) begin
+            fields = $fscanf(file, "%s %f\n", name, value);
+            if (fields != 2)
+                $fatal(1, "megring_model: unreadable line in %s", path);
+            case (name)
+                "idle_p_hz":      idle_p_hz = value;
+                "gain_p_hz_v":    gain_p_hz_v = value;
+                "curve2_p_hz_v2": curve2_p_hz_v2 = value;
+                "curve3_p_hz_v3": curve3_p_hz_v3 = value;
+                "idle_n_hz":      idle_n_hz = value;
+                "gain_n_hz_v":    gain_n_hz_v = value;
+                "curve2_n_hz_v2": curve2_n_hz_v2 = value;
+                "curve3_n_hz_v3": curve3_n_hz_v3 = value;
+                "kappa2_p_s":     kappa2_p_s = value;
+                "kappa2_n_s":     kappa2_n_s = value;
+                "white_v2_hz":    white_v2_hz = value;
+                "flicker_v2":     flicker_v2 = value;
+                default:          $fatal(1, "megring_model: unknown parameter %s in %s", name, path);
+            endcase
+        end
+        $fclose(file);
+    endtask
+
+    initial begin
+        string path;
+        if ($value$plusargs("megring_params=%s", path))
+            load_parameters(path);
+        void'($value$plusargs("megring_seed=%d", seed));
+    end
+
+    // INPUT NOISE
+    // White noise is drawn once a clock and held, so its variance is S / (2 T).
+    // 1/f noise is a sum of first-order processes at poles spaced by a ratio r,
+    // each with variance flicker_v2 ln(r), which sums to flicker_v2 / f between
+    // the outer poles.
+    task automatic update_noise(input real period_s);
+        real pole_hz, pull, spacing;
+        spacing = $ln(10.0) / 2.0;
+        vd_noise = $sqrt(white_v2_hz / (2.0 * period_s)) * gaussian();
+        for (int pole = 0; pole < FLICKER_POLES; pole++) begin
+            pole_hz = 10.0 * $exp(spacing * pole);
+            pull = $exp(-2.0 * 3.14159265358979 * pole_hz * period_s);
+            flicker[pole] = pull * flicker[pole]
+                          + $sqrt((1.0 - pull * pull) * flicker_v2 * spacing) * gaussian();
+            vd_noise += flicker[pole];
+        end
+    endtask
+
+    // RING PHASES
+    // Both rings are integrated over each half period by the trapezoid rule,
+    // with the input sampled at both clock edges.
+    task automatic advance(input real now_s);
+        real vd, freq_p, freq_n, step_s;
+        vd = vin - vref + vd_noise;
+        freq_p = ring_p_hz(vd);
+        freq_n = ring_n_hz(vd);
+        step_s = now_s - last_time_s;
+        phase_p += STATES * 0.5 * (last_freq_p + freq_p) * step_s;
+        phase_n += STATES * 0.5 * (last_freq_n + freq_n) * step_s;
+        last_time_s = now_s;
+        last_freq_p = freq_p;
+        last_freq_n = freq_n;
+    endtask
+
+    // RESET
+    // The rings park with the wavefront at node 0, half a state in, and the
+    // samplers clear.
+    always @(rst_n) begin
+        if (rst_n !== 1'b1) begin
+            running = 1'b0;
+            phase_p = 0.5;
+            phase_n = 0.5;
+            vd_noise = 0.0;
+            for (int pole = 0; pole < FLICKER_POLES; pole++)
+                flicker[pole] = 0.0;
+            qp <= '0;
+            qn <= '0;
+        end else begin
+            running = 1'b1;
+            last_time_s = $realtime * 1e-9;
+            last_freq_p = ring_p_hz(vin - vref);
+            last_freq_n = ring_n_hz(vin - vref);
+        end
+    end
+
+    always @(negedge clk)
+        if (running)
+            advance($realtime * 1e-9);
+
+    // SAMPLERS
+    // Jitter is added once a clock. Over a period T a ring's timing error
+    // grows by kappa2 T, or 30 f sqrt(kappa2 T) states.
+    real period_s, last_edge_s = 0.0;
+
+    always @(posedge clk) begin
+        period_s = $realtime * 1e-9 - last_edge_s;
+        last_edge_s = $realtime * 1e-9;
+        if (running) begin
+            advance(last_edge_s);
+            phase_p += STATES * last_freq_p * $sqrt(kappa2_p_s * period_s) * gaussian();
+            phase_n += STATES * last_freq_n * $sqrt(kappa2_n_s * period_s) * gaussian();
+            sampled_phase_p = phase_p;
+            sampled_phase_n = phase_n;
+            qp <= #(CLOCK_TO_Q) taps_of(phase_p);
+            qn <= #(CLOCK_TO_Q) taps_of(phase_n);
+            update_noise(period_s);
+        end
+    end
+
+endmodule
