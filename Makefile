@@ -79,9 +79,9 @@ rtl-bench: build/rtl/rtl_tb.vvp
 	    { echo "rtl bench: no single figure $$figure" >&2; exit 1; }; done
 	@grep -E '^[a-z0-9_]+ = -?[0-9.]+$$' build/rtl/rtl_bench.log
 
-build/rtl/rtl_tb.vvp: $(RTL) benches/rtl_tb.sv
+build/rtl/rtl_tb.vvp: $(RTL) model/megring_model.sv benches/rtl_tb.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s rtl_tb $(RTL) benches/rtl_tb.sv
+	iverilog -g2012 -o $@ -s rtl_tb $(RTL) model/megring_model.sv benches/rtl_tb.sv
 
 # CPU COST
 # Time steps a simulated microsecond of the whole converter, for the CPU table.

@@ -1,4 +1,4 @@
-// Self-checking bench of megring_dsp driven by two behavioural rings.
+// Self-checking bench of megring_dsp driven by the real-number model.
 `timescale 1ns/1ps
 
 module rtl_tb;
@@ -9,14 +9,36 @@ module rtl_tb;
     localparam int  WORD_CLOCKS = 32;
     localparam int  VALID_EDGE  = 127;           // fourth word edge after rst_n rises
     localparam int  OVER_LIMIT  = 14336;
+    localparam int  FULL_SCALE  = 17203;         // words for a span of 16.8 states a clock
+    localparam real WORD_LIMIT  = 0.5;           // % of full scale
     localparam int  MAX_EDGES   = 4096;
+    localparam real VREF        = 0.7;
 
     logic               clk = 1'b0;
-    logic               rst_n = 1'b0;
-    logic [14:0]        qp = '0, qn = '0;
+    logic               rst_n;                   // unknown until the first case drives it low
+    real                vin = VREF, vref = VREF;
+    logic [14:0]        model_qp, model_qn;
+    logic [14:0]        bubble_p = '0, bubble_n = '0;
+    bit                 taps_unknown = 1'b1;
+    logic [14:0]        qp, qn;
     logic signed [5:0]  step;
     logic signed [15:0] data;
     logic               valid, over;
+
+    megring_model model (
+        .vin   (vin),
+        .vref  (vref),
+        .clk   (clk),
+        .rst_n (rst_n),
+        .qp    (model_qp),
+        .qn    (model_qn)
+    );
+
+    // SAMPLER FAULTS
+    // The bench stands in for the samplers' unknown bits under reset and for
+    // a metastable sampler, which the model has neither of.
+    assign qp = taps_unknown ? 'x : model_qp ^ bubble_p;
+    assign qn = taps_unknown ? 'x : model_qn ^ bubble_n;
 
     megring_dsp dut (
         .clk   (clk),
@@ -36,9 +58,6 @@ module rtl_tb;
 
     megring_decode probe (.taps(probe_taps), .state(probe_state));
 
-    // RINGS
-    // Unwrapped phase of each ring in states, two states per ring cycle.
-    real    phase_p, phase_n;
     integer seed = 20261;
 
     // Odd taps are inverted, so state s holds ones on taps 0 .. s-1 while
@@ -54,8 +73,10 @@ module rtl_tb;
         return level ^ 15'h2aaa;
     endfunction
 
-    function automatic real states_per_clock(input real frequency);
-        return STATES * frequency / CLOCK_HZ;
+    function automatic int state_of(input real phase);
+        longint state;
+        state = longint'($floor(phase)) % STATES;
+        return (state < 0) ? int'(state) + STATES : int'(state);
     endfunction
 
     function automatic int uniform(input int low, input int high);
@@ -63,11 +84,13 @@ module rtl_tb;
     endfunction
 
     // REFERENCE
-    // True step and sinc2 of the true steps, indexed by the clock edge after
-    // which the dsp shows them. Edge 0 is the first rising edge with rst_n high.
+    // Step and sinc2 of the steps from the model's sampled phases, indexed by
+    // the clock edge after which the dsp shows them. Edge 0 is the first
+    // rising edge with rst_n high.
     longint step_ref [0:MAX_EDGES];
     longint integral1 [0:MAX_EDGES];
     longint integral2 [0:MAX_EDGES];
+    bit     bubbled [0:MAX_EDGES];
     longint difference, last_difference;
     int     edge_number;
 
@@ -76,16 +99,19 @@ module rtl_tb;
     endfunction
 
     // TALLIES
+    string  case_name;
     bit     apart;                   // misses of this case are known and counted on their own
     int     failures, checked, checked_fifteens, unknown_outputs;
     int     case_steps, case_wrong_steps, case_words, case_wrong_words, case_over_words;
     longint case_step_sum;
     int     first_wrong_edge;
+    int     first_valid_word;
 
     task automatic miss(input string what, input longint expected, input longint seen);
         if (!apart) begin
             if (failures < 20)
-                $display("MISS %s at edge %0d: expected %0d, read %0d", what, edge_number, expected, seen);
+                $display("MISS %s %s at edge %0d: expected %0d, read %0d",
+                         case_name, what, edge_number, expected, seen);
             failures++;
         end
     endtask
@@ -98,35 +124,77 @@ module rtl_tb;
                 unknown_outputs++;
     endtask
 
+    // $countones counts only ones, so an unknown tap word decodes to a known
+    // state and does not reach the outputs as X. The retimed taps are
+    // checked directly.
+    int unknown_taps;
+
+    task automatic count_unknown_taps();
+        if ($isunknown({dut.qp_retimed, dut.qn_retimed})) begin
+            if (unknown_taps == 0)
+                $display("MISS %s retimed taps unknown at %0t", case_name, $realtime);
+            unknown_taps++;
+            failures++;
+        end
+    endtask
+
+    // PARTS
+    // A part is its mean idle frequency, differential gain and input offset,
+    // with half the gain on each ring. Noise is off unless asked for.
+    task automatic set_part(input real idle_hz, input real gain_hz_v, input real offset_v);
+        model.idle_p_hz      = idle_hz + 0.5 * gain_hz_v * offset_v;
+        model.idle_n_hz      = idle_hz - 0.5 * gain_hz_v * offset_v;
+        model.gain_p_hz_v    = 0.5 * gain_hz_v;
+        model.gain_n_hz_v    = -0.5 * gain_hz_v;
+        model.curve2_p_hz_v2 = 0.0;
+        model.curve3_p_hz_v3 = 0.0;
+        model.curve2_n_hz_v2 = 0.0;
+        model.curve3_n_hz_v3 = 0.0;
+        model.kappa2_p_s     = 0.0;
+        model.kappa2_n_s     = 0.0;
+        model.white_v2_hz    = 0.0;
+        model.flicker_v2     = 0.0;
+    endtask
+
+    task automatic set_vd(input real vd);
+        vin = VREF + vd;
+    endtask
+
     // RESET
-    // The samplers' bits are unknown while rst_n is low and the rings sit
-    // parked at the same phase. rst_n rises on a falling clock edge.
-    task automatic reset_case(input bit known_misses);
+    // rst_n falls just after a rising edge and the samplers' bits go unknown.
+    // The part is set while rst_n is low, and rst_n rises on a falling edge.
+    task automatic reset_begin(input string name, input bit known_misses);
         @(posedge clk);
         #1;
         rst_n = 1'b0;
-        qp = 'x;
-        qn = 'x;
+        taps_unknown = 1'b1;
+        bubble_p = '0;
+        bubble_n = '0;
+        case_name = name;
+        apart = known_misses;
         #1;
         count_unknown();
+        count_unknown_taps();
+    endtask
+
+    task automatic reset_end(input real vd);
+        set_vd(vd);
         repeat (3) begin
             @(posedge clk);
             #5;
             count_unknown();
+            count_unknown_taps();
         end
-        qp = '0;
-        qn = '0;
         @(negedge clk);
-        rst_n = 1'b1;
+        rst_n <= 1'b1;
 
-        phase_p = 0.5;
-        phase_n = 0.5;
-        apart = known_misses;
         edge_number = 0;
         difference = 0;
         last_difference = 0;
-        for (int index = 0; index <= MAX_EDGES; index++)
+        for (int index = 0; index <= MAX_EDGES; index++) begin
             step_ref[index] = 0;
+            bubbled[index] = 1'b0;
+        end
         integral1[0] = 0;
         integral2[0] = 0;
         case_steps = 0;
@@ -136,45 +204,107 @@ module rtl_tb;
         case_over_words = 0;
         case_step_sum = 0;
         first_wrong_edge = -1;
+        first_valid_word = 0;
+    endtask
+
+    task automatic start_case(input string name, input bit known_misses, input real idle_hz,
+                              input real gain_hz_v, input real offset_v, input real vd);
+        reset_begin(name, known_misses);
+        set_part(idle_hz, gain_hz_v, offset_v);
+        reset_end(vd);
+    endtask
+
+    // BUBBLES
+    // One tap of one ring is flipped on every other clock, the rings taking
+    // turns, so no step carries two bubbles. Tap 0 is flipped only at states
+    // 0, 1, 15 and 16, its own transitions, because elsewhere its sampler
+    // cannot be metastable.
+    localparam int BUBBLE_COMBINATIONS = 2 * (STATES * 14 + 4);
+
+    bit bubbling;
+    bit bubble_covered [0:1][0:STATES-1][0:14];
+    int bubble_next_tap [0:1][0:STATES-1];
+    int bubble_clocks, bubble_moved_steps, bubble_cover;
+
+    function automatic bit tap_may_flip(input int state, input int tap);
+        return tap != 0 || state == 0 || state == 1 || state == 15 || state == 16;
+    endfunction
+
+    task automatic place_bubble();
+        int ring, state, tap;
+        ring = (edge_number / 2) % 2;
+        state = state_of(ring ? model.sampled_phase_n : model.sampled_phase_p);
+
+        // first tap not yet flipped at this state, else the next in turn
+        tap = bubble_next_tap[ring][state];
+        for (int tries = 0; tries < 15; tries++) begin
+            if (tap_may_flip(state, tap) && !bubble_covered[ring][state][tap])
+                break;
+            tap = (tap + 1) % 15;
+        end
+        while (!tap_may_flip(state, tap))
+            tap = (tap + 1) % 15;
+        bubble_next_tap[ring][state] = (tap + 1) % 15;
+
+        if (!bubble_covered[ring][state][tap])
+            bubble_cover++;
+        bubble_covered[ring][state][tap] = 1'b1;
+        if (ring)
+            bubble_n = 15'd1 << tap;
+        else
+            bubble_p = 15'd1 << tap;
+        bubbled[edge_number] = 1'b1;
+        bubble_clocks++;
     endtask
 
     // ONE CLOCK
-    // Advances are the states each ring moves in the clock period that ends at
-    // this edge; the first covers only the half period after rst_n rises.
-    task automatic clock_once(input real advance_p, input real advance_n);
-        longint word;
+    // The reference is read from the model's phases at the rising edge. The
+    // input set before the call holds over the falling edge and this one.
+    task automatic clock_once();
+        longint word, offset;
         bit     word_edge;
 
         if (edge_number >= MAX_EDGES)
             $fatal(1, "case longer than %0d clocks", MAX_EDGES);
 
-        if (edge_number == 0) begin
-            phase_p += 0.5 * advance_p;
-            phase_n += 0.5 * advance_n;
-        end else begin
-            phase_p += advance_p;
-            phase_n += advance_n;
-        end
-
-        // samplers, with their clock-to-Q
         @(posedge clk);
-        #0.3;
-        qp = taps_of(phase_p);
-        qn = taps_of(phase_n);
-        difference = longint'($floor(phase_p)) - longint'($floor(phase_n));
+        #0.1;
+
+        // The samplers hold unknown bits until their first rising edge with rst_n high
+        taps_unknown = 1'b0;
+        bubble_p = '0;
+        bubble_n = '0;
+        if (bubbling && bubble_cover < BUBBLE_COMBINATIONS && edge_number >= 4 && edge_number % 2 == 0)
+            place_bubble();
+
+        difference = longint'($floor(model.sampled_phase_p)) - longint'($floor(model.sampled_phase_n));
         if (edge_number + 2 <= MAX_EDGES)
             step_ref[edge_number + 2] = difference - last_difference;
         last_difference = difference;
+
+        // outputs of this edge
+        #4.9;
+        if ($isunknown({step, data, valid, over}))
+            count_unknown();
+        count_unknown_taps();
+
+        // A bubble may move the phase difference by one state for its clock,
+        // so the step moves by one and the next one moves back.
+        if (edge_number >= 2 && bubbled[edge_number - 2] && !$isunknown(step)) begin
+            offset = longint'(step) - step_ref[edge_number];
+            if (offset >= -1 && offset <= 1) begin
+                step_ref[edge_number] += offset;
+                if (edge_number + 1 <= MAX_EDGES)
+                    step_ref[edge_number + 1] -= offset;
+                if (offset != 0)
+                    bubble_moved_steps++;
+            end
+        end
 
         if (edge_number > 0) begin
             integral1[edge_number] = integral1[edge_number - 1] + step_ref[edge_number - 1];
             integral2[edge_number] = integral2[edge_number - 1] + integral1[edge_number - 1];
         end
-
-        // outputs of this edge
-        #4.7;
-        if ($isunknown({step, data, valid, over}))
-            count_unknown();
 
         if (edge_number >= 2) begin
             case_steps++;
@@ -210,25 +340,26 @@ module rtl_tb;
         end
         if (valid !== (edge_number >= VALID_EDGE))
             miss("valid", edge_number >= VALID_EDGE, valid);
+        if (edge_number == VALID_EDGE)
+            first_valid_word = data;
 
         edge_number++;
     endtask
 
-    // DIFFERENTIAL INPUT
-    // Ring P speeds up and ring N slows down by half the gain each.
-    task automatic clock_at_vd(input real idle_hz, input real gain_hz_per_v, input real offset_v,
-                               input real vd);
-        real swing;
-        swing = 0.5 * gain_hz_per_v * (vd + offset_v);
-        clock_once(states_per_clock(idle_hz + swing), states_per_clock(idle_hz - swing));
+    task automatic clock_at_vd(input real vd);
+        set_vd(vd);
+        clock_once();
     endtask
 
-    // Even advances keep both rings half a state off a tap change, so the
-    // step is exactly the wanted one from the first half period on.
-    task automatic clock_at_step(input int wanted);
-        int advance_n;
-        advance_n = 2 * uniform(25, 35);
-        clock_once(real'(advance_n + wanted), real'(advance_n));
+    // The input moves at a random instant of the clock. The model reads vin
+    // at both edges, so a move before the falling edge gives the clock three
+    // quarters of the new rate, and one after it a quarter. A case starts at
+    // the falling edge, so its first clock takes the input at once.
+    task automatic clock_with_step(input real vd);
+        if (edge_number > 0)
+            #(0.05 + 0.0148 * uniform(0, 999));
+        set_vd(vd);
+        clock_once();
     endtask
 
     // CASES
@@ -237,41 +368,122 @@ module rtl_tb;
     localparam real WORST      = 182e6;
     localparam real WORST_IDLE = 100.835e6;
     localparam real WORST_VOS  = 0.021;
+    localparam real FAST       = 160e6;
+    localparam real FAST_IDLE  = 100.5e6;
+    localparam real PI         = 3.14159265358979;
+
+    // The first valid word of a DC input, against the mean step of the
+    // rings' own frequencies.
+    real reset_word_error_pct;
+
+    task automatic reset_test();
+        real vd, mean_step;
+        vd = 0.0637;
+        start_case("reset", 1'b0, IDLE_HZ, TYPICAL, 0.0, vd);
+        repeat (6 * WORD_CLOCKS)
+            clock_at_vd(vd);
+        mean_step = STATES * (model.idle_p_hz - model.idle_n_hz
+                              + vd * (model.gain_p_hz_v - model.gain_n_hz_v)) / CLOCK_HZ;
+        reset_word_error_pct = 100.0 * (first_valid_word - 1024.0 * mean_step) / FULL_SCALE;
+        if (reset_word_error_pct < 0.0)
+            reset_word_error_pct = -reset_word_error_pct;
+        if (reset_word_error_pct > WORD_LIMIT) begin
+            $display("MISS reset first valid word %0d against %0.1f", first_valid_word, 1024.0 * mean_step);
+            failures++;
+        end
+    endtask
 
     task automatic full_scale_steps();
         real levels [0:9] = '{-0.1, 0.1, -0.1, 0.1, -0.1, 0.0, 0.1, 0.0, -0.1, 0.1};
-        reset_case(1'b0);
-        foreach (levels[block])
-            repeat (3 * WORD_CLOCKS)
-                clock_at_vd(IDLE_HZ, TYPICAL, 0.0, levels[block]);
+        start_case("full_scale_steps", 1'b0, IDLE_HZ, TYPICAL, 0.0, levels[0]);
+        foreach (levels[block]) begin
+            clock_with_step(levels[block]);
+            repeat (3 * WORD_CLOCKS - 1)
+                clock_at_vd(levels[block]);
+        end
     endtask
 
     task automatic full_scale_sine();
-        reset_case(1'b0);
+        start_case("full_scale_sine", 1'b0, IDLE_HZ, TYPICAL, 0.0, 0.0);
         for (int clock = 0; clock < 32 * WORD_CLOCKS; clock++)
-            clock_at_vd(IDLE_HZ, TYPICAL, 0.0, 0.1 * $sin(2.0 * 3.14159265358979 * 390e3 * clock / CLOCK_HZ));
+            clock_at_vd(0.1 * $sin(2.0 * PI * 390e3 * clock / CLOCK_HZ));
     endtask
 
     task automatic full_scale_ramp();
-        reset_case(1'b0);
+        start_case("full_scale_ramp", 1'b0, IDLE_HZ, TYPICAL, -0.003, -0.1);
         for (int clock = 0; clock < 32 * WORD_CLOCKS; clock++)
-            clock_at_vd(IDLE_HZ, TYPICAL, -0.003, -0.1 + 0.2 * clock / (32.0 * WORD_CLOCKS - 1));
+            clock_at_vd(-0.1 + 0.2 * clock / (32.0 * WORD_CLOCKS - 1));
+    endtask
+
+    // Jitter and input noise of a plausible part (white 60 nV/rtHz, 1/f
+    // corner near 10 kHz). The reference follows the noisy phases.
+    task automatic noisy_sine();
+        reset_begin("noisy_sine", 1'b0);
+        set_part(IDLE_HZ, TYPICAL, 0.004);
+        model.kappa2_p_s  = 2e-19;
+        model.kappa2_n_s  = 2e-19;
+        model.white_v2_hz = 3.6e-15;
+        model.flicker_v2  = 3.6e-11;
+        model.seed        = 7;
+        reset_end(0.0);
+        for (int clock = 0; clock < 32 * WORD_CLOCKS; clock++)
+            clock_at_vd(0.1 * $sin(2.0 * PI * 123e3 * clock / CLOCK_HZ));
     endtask
 
     // Largest mean step of the specified range, 13.2 states, from reset.
     task automatic worst_part(input real sign);
-        reset_case(1'b0);
+        start_case(sign > 0 ? "worst_part_plus" : "worst_part_minus", 1'b0,
+                   WORST_IDLE, WORST, sign * WORST_VOS, sign * 0.1);
         repeat (16 * WORD_CLOCKS)
-            clock_at_vd(WORST_IDLE, WORST, sign * WORST_VOS, sign * 0.1);
+            clock_at_vd(sign * 0.1);
     endtask
 
+    // A slow sine sweeps each ring through all its states, and a bubble is
+    // placed until every state of each ring has had every tap flipped.
+    task automatic bubbles();
+        start_case("bubbles", 1'b0, IDLE_HZ, TYPICAL, 0.0, 0.0);
+        bubbling = 1'b1;
+        for (int clock = 0; clock < 120 * WORD_CLOCKS; clock++) begin
+            clock_at_vd(0.1 * $sin(2.0 * PI * 37e3 * clock / CLOCK_HZ));
+            if (bubble_cover == BUBBLE_COMBINATIONS && edge_number % WORD_CLOCKS == 0)
+                break;
+        end
+        bubbling = 1'b0;
+        bubble_p = '0;
+        bubble_n = '0;
+        if (bubble_cover != BUBBLE_COMBINATIONS) begin
+            $display("MISS bubbles cover %0d of %0d", bubble_cover, BUBBLE_COMBINATIONS);
+            failures++;
+        end
+    endtask
+
+    // STEPS OF 15
     // A step of +15 follows a positive step and -15 a step of zero or less.
+    // Each ring's rate is set for every clock so that its phase lands half a
+    // state past the wanted count. The model takes the trapezoid of the rates
+    // at the two edges, so a clock's advance is a quarter of the last rate and
+    // three quarters of its own.
+    real rate_p, rate_n;                 // states a clock
+
+    task automatic set_rates(input real advance_p, input real advance_n);
+        real target_p, target_n;
+        target_p = $floor(model.sampled_phase_p) + 0.5 + advance_p;
+        target_n = $floor(model.sampled_phase_n) + 0.5 + advance_n;
+        rate_p = (target_p - model.sampled_phase_p - 0.25 * rate_p) / 0.75;
+        rate_n = (target_n - model.sampled_phase_n - 0.25 * rate_n) / 0.75;
+        model.idle_p_hz = rate_p * CLOCK_HZ / STATES;
+        model.idle_n_hz = rate_n * CLOCK_HZ / STATES;
+    endtask
+
     task automatic fifteens();
         int pattern [0:15] = '{0, 3, 15, 15, 15, 9, 15, 0, -15, -15, -4, -15, 14, -14, 1, 15};
-        int wanted, last;
-        reset_case(1'b0);
+        int wanted, last, advance_n;
+        start_case("fifteens", 1'b0, IDLE_HZ, 0.0, 0.0, 0.0);
+        rate_p = 2.0 * STATES * IDLE_HZ / CLOCK_HZ;
+        rate_n = rate_p;
+        clock_once();
         last = 0;
-        for (int clock = 0; clock < 64 * WORD_CLOCKS; clock++) begin
+        for (int clock = 1; clock < 64 * WORD_CLOCKS; clock++) begin
             if ((clock / 16) % 4 == 0) begin
                 wanted = pattern[clock % 16];
             end else begin
@@ -279,48 +491,74 @@ module rtl_tb;
                 if (uniform(0, 3) == 0)
                     wanted = (last > 0) ? 15 : -15;
             end
-            clock_at_step(wanted);
+            advance_n = uniform(50, 70);
+            set_rates(real'(advance_n + wanted), real'(advance_n));
+            clock_once();
             last = wanted;
         end
     endtask
 
-    // A full-scale step at the worst part can give +15 right after a negative
-    // step, which the sign rule reads as -15. Recorded apart from failures.
-    // The input steps at a random point of the first clock of each block.
-    task automatic worst_part_steps();
-        real vd, last_vd, share;
-        reset_case(1'b1);
-        last_vd = -0.1;
-        for (int block = 0; block < 512; block++) begin
-            vd = (block % 2) ? 0.1 : -0.1;
-            share = uniform(0, 999) / 1000.0;
-            clock_at_vd(WORST_IDLE, WORST, WORST_VOS, share * last_vd + (1.0 - share) * vd);
-            repeat (3)
-                clock_at_vd(WORST_IDLE, WORST, WORST_VOS, vd);
-            last_vd = vd;
+    // OVERRANGE
+    // Steps and a ramp to +-0.15 V. The typical part stays under the over
+    // limit. A fast part (160 MHz/V, idle 100.5 MHz) passes it while every
+    // step still lies within the window, and must raise over.
+    int overrange_over_words;
+
+    task automatic overrange_part(input string name, input real idle_hz, input real gain_hz_v);
+        real levels [0:5] = '{0.15, -0.15, 0.0, -0.15, 0.15, -0.1};
+        start_case(name, 1'b0, idle_hz, gain_hz_v, 0.0, levels[0]);
+        foreach (levels[block])
+            repeat (3 * WORD_CLOCKS)
+                clock_at_vd(levels[block]);
+        for (int clock = 0; clock < 16 * WORD_CLOCKS; clock++)
+            clock_at_vd(-0.15 + 0.3 * clock / (16.0 * WORD_CLOCKS - 1));
+    endtask
+
+    task automatic overrange();
+        overrange_part("overrange_typical", IDLE_HZ, TYPICAL);
+        overrange_part("overrange_fast", FAST_IDLE, FAST);
+        overrange_over_words = case_over_words;
+        if (overrange_over_words == 0) begin
+            $display("MISS overrange_fast never raised over");
+            failures++;
         end
     endtask
 
-    // OVERRANGE
-    // The worst part ramped to vd = +0.2 V, and vin = 0 V while the rail is
-    // down (ring P at 60 MHz, ring N at 140 MHz). Their misses are recorded
-    // and kept out of failures.
-    task automatic overrange_ramp();
-        reset_case(1'b1);
-        for (int clock = 0; clock < 32 * WORD_CLOCKS; clock++)
-            clock_at_vd(WORST_IDLE, WORST, WORST_VOS, 0.05 + 0.15 * clock / (32.0 * WORD_CLOCKS - 1));
+    // KNOWN FOLDS
+    // A full-scale step at the worst part can give +15 right after a negative
+    // step, which the sign rule reads as -15.
+    task automatic worst_part_steps();
+        start_case("worst_part_steps", 1'b1, WORST_IDLE, WORST, WORST_VOS, -0.1);
+        for (int block = 0; block < 512; block++) begin
+            clock_with_step((block % 2) ? 0.1 : -0.1);
+            repeat (3)
+                clock_at_vd((block % 2) ? 0.1 : -0.1);
+        end
     endtask
 
+    // The worst part ramped to vd = +0.2 V, where steps pass +15 and fold.
+    task automatic overrange_ramp();
+        start_case("overrange_ramp", 1'b1, WORST_IDLE, WORST, WORST_VOS, 0.05);
+        for (int clock = 0; clock < 32 * WORD_CLOCKS; clock++)
+            clock_at_vd(0.05 + 0.15 * clock / (32.0 * WORD_CLOCKS - 1));
+    endtask
+
+    // vin = 0 V while the rail is down. The cubic does not clip, so the rings
+    // are set to their frequencies with the front end fully steered (ring P at
+    // 60.3 MHz, ring N at 140.1 MHz) and no gain.
     task automatic overrange_vin0();
-        reset_case(1'b1);
+        reset_begin("overrange_vin0", 1'b1);
+        set_part(IDLE_HZ, 0.0, 0.0);
+        model.idle_p_hz = 60.3e6;
+        model.idle_n_hz = 140.1e6;
+        reset_end(-VREF);
         repeat (8 * WORD_CLOCKS)
-            clock_once(states_per_clock(60.3e6), states_per_clock(140.1e6));
+            clock_at_vd(-VREF);
     endtask
 
     // DECODER
     // Every state reads exactly, and one wrong tap moves it by one state at
-    // most, except tap 0 away from its own transitions (states 0, 1, 15, 16),
-    // where a sampler cannot be metastable.
+    // most, tap 0 only at its own transitions.
     int decode_cases;
 
     task automatic decoder_states();
@@ -335,7 +573,7 @@ module rtl_tb;
                 failures++;
             end
             for (int tap = 0; tap < 15; tap++) begin
-                if (tap == 0 && state != 0 && state != 1 && state != 15 && state != 16)
+                if (!tap_may_flip(state, tap))
                     continue;
                 probe_taps = taps_of(state + 0.5) ^ (15'd1 << tap);
                 #1;
@@ -356,14 +594,22 @@ module rtl_tb;
         checked = 0;
         checked_fifteens = 0;
         unknown_outputs = 0;
+        unknown_taps = 0;
+        bubbling = 1'b0;
+        bubble_clocks = 0;
+        bubble_moved_steps = 0;
+        bubble_cover = 0;
 
-        decoder_states();
+        reset_test();
         full_scale_steps();
         full_scale_sine();
         full_scale_ramp();
+        noisy_sine();
         worst_part(1.0);
         worst_part(-1.0);
         fifteens();
+        bubbles();
+        overrange();
 
         worst_part_steps();
         $display("worst_step_steps = %0d", case_steps);
@@ -388,10 +634,18 @@ module rtl_tb;
         $display("overrange_vin0_over_words = %0d", case_over_words);
         $display("overrange_vin0_mean_step = %0.2f", real'(case_step_sum) / case_steps);
 
+        decoder_states();
+
         $display("failures = %0d", failures);
         $display("checked = %0d", checked);
         $display("checked_fifteens = %0d", checked_fifteens);
         $display("decode_cases = %0d", decode_cases);
+        $display("bubble_clocks = %0d", bubble_clocks);
+        $display("bubble_moved_steps = %0d", bubble_moved_steps);
+        $display("bubble_cover = %0d", bubble_cover);
+        $display("overrange_over_words = %0d", overrange_over_words);
+        $display("reset_word_error_pct = %0.4f", reset_word_error_pct);
+        $display("unknown_taps = %0d", unknown_taps);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("rtl bench complete");
         $finish;
