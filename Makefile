@@ -83,6 +83,23 @@ build/rtl/rtl_tb.vvp: $(RTL) benches/rtl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s rtl_tb $(RTL) benches/rtl_tb.sv
 
+# STOCK FLOW
+# The logic through the kit's stock OpenROAD flow, laid out in build/flow. flow-bench prints its routing
+# violations and worst slacks at the slow and fast corners, and fails where a figure can't be read.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_FINAL := build/flow/results/$(PDK)/megring_dsp/base/6_final.odb
+FLOW_INPUTS := $(RTL) $(addprefix flow/,config.mk constraint.sdc tracks.tcl fastroute.tcl post_cts.tcl run.sh)
+
+.PHONY: flow flow-bench
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL): $(FLOW_INPUTS)
+	FLOW_HOME=$(FLOW_HOME) flow/run.sh
+
+flow-bench: $(FLOW_FINAL)
+	@$(PYTHON) flow/figures.py
+
 # CPU COST
 # Time steps a simulated microsecond of the whole converter, for the CPU table.
 cpu: netlists
