@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Datasheet curves from the benches' own records of a signoff run."""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from ringmeas import RecordError, read_record, ring_points
+from tuning_fit import FULL_SCALE_V, WINDOW_S
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+GENERATOR = "scripts/datasheet_plots.py"
+
+
+def save(figure, path, source):
+    # PNG text chunks carry the generator and the run, as the committed plots must say both
+    figure.savefig(path, dpi=100, metadata={"Software": GENERATOR, "Source": source})
+    plt.close(figure)
+
+
+# TUNING CURVE
+def tuning_curves(folder):
+    curves = {}
+    for corner in CORNERS:
+        record = read_record(os.path.join(folder, "tuning", corner, "tuning.dat"))
+        points = [point for point in ring_points(record, WINDOW_S) if abs(point[0]) <= 0.5 * FULL_SCALE_V + 1e-6]
+        _, vd_p, ring_p, vd_n, ring_n = (np.array(values) for values in zip(*points))
+        slope_p, intercept_p = np.polyfit(vd_p, ring_p, 1)
+        slope_n, intercept_n = np.polyfit(vd_n, ring_n, 1)
+        deviation = (ring_p - slope_p * vd_p - intercept_p) - (ring_n - slope_n * vd_n - intercept_n)
+        span = (slope_p - slope_n) * FULL_SCALE_V
+        vd = 0.5 * (vd_p + vd_n)
+        curves[corner] = (vd, (ring_p - ring_n) / 1e6, 100.0 * deviation / span)
+    return curves
+
+
+def plot_tuning(folder, path):
+    curves = tuning_curves(folder)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
+    for corner, (vd, difference, deviation) in curves.items():
+        upper.plot(1e3 * vd, difference, marker="o", markersize=3, label=corner)
+        lower.plot(1e3 * vd, deviation, marker="o", markersize=3, label=corner)
+    upper.set_ylabel("fP - fN (MHz)")
+    upper.set_title("Tuning curve, extracted core")
+    lower.axhline(0.05, color="grey", linestyle="--", linewidth=0.8)
+    lower.axhline(-0.05, color="grey", linestyle="--", linewidth=0.8)
+    lower.set_ylabel("deviation from line (% of span)")
+    lower.set_xlabel("vd (mV)")
+    for axes in (upper, lower):
+        axes.grid(True, linewidth=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    save(figure, path, f"tuning bench records in {folder}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("spec", help="the spec folder of a signoff run, e.g. build/signoff/megring/spec")
+    parser.add_argument("--out", default="doc")
+    arguments = parser.parse_args()
+    try:
+        plot_tuning(arguments.spec, os.path.join(arguments.out, "tuning_curve.png"))
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
