@@ -54,19 +54,23 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - The mod-30 step wraps at 182 MHz/V, +21 mV offset and vd = +0.1 V (about 1% of clocks read -15).
      - Superseded by finding 19: the step is taken into the fixed window -15 to +14 with a residue of 15 read by
        the previous step's sign, so every step from -15 to +15 decodes exactly. over marks words past 14 states.
-     - rtl bench (steps of +-15 after steps of the same sign, full-scale steps), and the convert check, whose
+     - rtl bench around the model (steps of +-15 after steps of the same sign, full-scale steps, and the worst part
+       at 182 MHz/V, +21 mV and idle 100.835 MHz at +-0.1 V with zero wrong steps), and the convert check, whose
        reference goes through the same window.
    * - 7
      - medium
      - Counting ones folds states 16 to 29 onto 14 to 1.
      - state = n when tap 0 reads one, else (30 - n) mod 30.
-     - rtl bench over all 30 states of each ring with one wrong tap, and the function rows (convert bench).
+     - rtl bench: every state of both rings with every tap flipped once in the stream from the model (848
+       combinations, the step moving by one state at most and back on the next clock, words exact), the decoder
+       probe over all 30 states, and the function rows (convert bench).
    * - 8
      - medium
      - The first words after reset carry a half-filled sinc2 window and are marked valid.
      - valid stays low for three words after rst_n rises, and the clock runs before rst_n rises.
-     - rtl bench in Icarus, which checks valid low for the first three words and counts unknown outputs after
-       reset (logic_reset row, 0 unknown outputs). A reset test around the fitted model waits for the model.
+     - Reset test in the rtl bench around the model in Icarus: valid low for the first three words of every case,
+       unknown outputs and retimed taps counted after reset (logic_reset row, 0 unknown outputs), and the first
+       valid word of a DC input within 0.0089% of full scale of its ideal value.
    * - 9
      - medium
      - The rings' offset line had no device plan, and the ring-bias diode is not averaged over the stages.
@@ -76,7 +80,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - low
      - The samplers and the retiming flip-flops share a clock edge.
      - megring_dsp retimes on the falling edge.
-     - convert bench. The flow's hold-slack row is not built yet.
+     - flow_hold row (stock OpenROAD flow at the slow and fast corners with a 5% derate, 0.095 ns worst hold
+       slack), and the convert bench.
    * - 11
      - low
      - No bench can see a lock dead band at the clock's second harmonic.
@@ -135,8 +140,9 @@ built yet, the row says so, and that part is listed in signoff/pending.
        centred on the last word's mean followed it.
      - Fixed window -15 to +14, a residue of 15 read as +15 after a positive step and as -15 otherwise, in
        megring_dsp and in the convert check's reference.
-     - rtl bench (logic_bench and logic_coverage rows) with full-scale steps in both directions and steps of
-       +-15 after steps of the same sign.
+     - rtl bench around the model (logic_bench and logic_coverage rows) with full-scale steps in both directions,
+       landing at a random point of a clock, and steps of +-15 after steps of the same sign. The planted logic
+       fault (the sign rule reading a zero step as positive) fails it.
    * - 20
      - medium
      - Starve devices at the ring-bias diode's current density carry 100 um2 of gate each and draw 45 to 75 fC
