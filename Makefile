@@ -14,11 +14,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists rtl rtl-bench layout layout-png core-netlist crossings split test cpu signoff check clean
+.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png core-netlist crossings split test cpu signoff check clean
 
 # MAIN JOB
+# The real-number model converts the -1 dBFS tone at the typical corner and prints its SNDR.
+all: model-tone
+
 # The whole converter on transistors with its logic, at the typical corner.
-all: netlists rtl layout core-netlist
+convert: netlists rtl layout core-netlist
 	signoff sim signoff/megring.toml convert --corner tt
 
 # LEAF NETLISTS
@@ -82,6 +85,30 @@ rtl-bench: build/rtl/rtl_tb.vvp
 build/rtl/rtl_tb.vvp: $(RTL) benches/rtl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s rtl_tb $(RTL) benches/rtl_tb.sv
+
+# MODEL
+# The model with the RTL in Icarus, from the parameters that the model bench wrote at tt. model-params
+# runs the model bench at tt again and takes its parameter file.
+MODEL_PARAMS := model/megring_tt.params
+
+model-tone: build/model/model_tb.vvp $(MODEL_PARAMS)
+	@vvp -n build/model/model_tb.vvp +megring_params=$(MODEL_PARAMS) +megring_seed=1 \
+	  +megring_words=build/model/words.txt > build/model/model_tone.log 2>&1 || { cat build/model/model_tone.log >&2; exit 1; }
+	@grep -q 'model tb complete' build/model/model_tone.log || { cat build/model/model_tone.log >&2; exit 1; }
+	@echo "model at tt from $(MODEL_PARAMS), -1 dBFS tone at 49.97 kHz, 4096 words, 390 kHz band:"
+	@$(PYTHON) scripts/model_spectrum.py build/model/words.txt
+
+build/model/model_tb.vvp: $(RTL) model/megring_model.sv benches/model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ -s model_tb $(RTL) model/megring_model.sv benches/model_tb.sv
+
+# A missed row still leaves the parameters, while a run that fails otherwise stops the target.
+model-params: netlists layout core-netlist
+	@mkdir -p build
+	signoff sim signoff/megring.toml model --corner tt --out build/model-params > build/model-params.log 2>&1 \
+	  || grep -q ", missed on the" build/model-params.log || { tail -20 build/model-params.log; exit 1; }
+	@head -1 build/model-params.log
+	cp build/model-params/spec/model/tt/megring_model.params $(MODEL_PARAMS)
 
 # CPU COST
 # Time steps a simulated microsecond of the whole converter, for the CPU table.

@@ -13,6 +13,7 @@ module megring_model (
     localparam int  STATES      = 30;
     localparam real CLOCK_TO_Q  = 0.3;           // ns
     localparam int  FLICKER_POLES = 13;          // two a decade, 10 Hz to 10 MHz
+    localparam real POLE_SPACING  = 1.1512925465; // ln(10) / 2
 
     // PARAMETERS
     // Each ring's frequency is a cubic in vd = vin - vref. The values here are
@@ -72,33 +73,44 @@ module megring_model (
     endfunction
 
     // PARAMETER FILE
-    // One "name value" pair a line. An unknown name or a short line stops the run.
+    // One "name value" pair a line, and lines starting with '#' are comments.
+    // An unknown name or an unreadable line stops the run.
     task automatic load_parameters(input string path);
-        integer file, fields;
+        integer file, fields, character;
         string  name;
         real    value;
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "megring_model: cannot open %s", path);
-        while (!$feof(file)) begin
+        forever begin
+            character = $fgetc(file);
+            if (character == -1)
+                break;
+            if (character == "#") begin
+                while (character != "\n" && character != -1)
+                    character = $fgetc(file);
+                continue;
+            end
+            void'($ungetc(character, file));
             fields = $fscanf(file, "%s %f\n", name, value);
             if (fields != 2)
                 $fatal(1, "megring_model: unreadable line in %s", path);
-            case (name)
-                "idle_p_hz":      idle_p_hz = value;
-                "gain_p_hz_v":    gain_p_hz_v = value;
-                "curve2_p_hz_v2": curve2_p_hz_v2 = value;
-                "curve3_p_hz_v3": curve3_p_hz_v3 = value;
-                "idle_n_hz":      idle_n_hz = value;
-                "gain_n_hz_v":    gain_n_hz_v = value;
-                "curve2_n_hz_v2": curve2_n_hz_v2 = value;
-                "curve3_n_hz_v3": curve3_n_hz_v3 = value;
-                "kappa2_p_s":     kappa2_p_s = value;
-                "kappa2_n_s":     kappa2_n_s = value;
-                "white_v2_hz":    white_v2_hz = value;
-                "flicker_v2":     flicker_v2 = value;
-                default:          $fatal(1, "megring_model: unknown parameter %s in %s", name, path);
-            endcase
+            // Icarus cannot take a case statement on a string, so the names are
+            // compared one by one.
+            if (name == "idle_p_hz")           idle_p_hz = value;
+            else if (name == "gain_p_hz_v")    gain_p_hz_v = value;
+            else if (name == "curve2_p_hz_v2") curve2_p_hz_v2 = value;
+            else if (name == "curve3_p_hz_v3") curve3_p_hz_v3 = value;
+            else if (name == "idle_n_hz")      idle_n_hz = value;
+            else if (name == "gain_n_hz_v")    gain_n_hz_v = value;
+            else if (name == "curve2_n_hz_v2") curve2_n_hz_v2 = value;
+            else if (name == "curve3_n_hz_v3") curve3_n_hz_v3 = value;
+            else if (name == "kappa2_p_s")     kappa2_p_s = value;
+            else if (name == "kappa2_n_s")     kappa2_n_s = value;
+            else if (name == "white_v2_hz")    white_v2_hz = value;
+            else if (name == "flicker_v2")     flicker_v2 = value;
+            else
+                $fatal(1, "megring_model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
     endtask
@@ -108,6 +120,9 @@ module megring_model (
         if ($value$plusargs("megring_params=%s", path))
             load_parameters(path);
         void'($value$plusargs("megring_seed=%d", seed));
+        // rst_n may start low with no event to wake the reset block
+        if (rst_n !== 1'b1)
+            park();
     end
 
     // INPUT NOISE
@@ -116,14 +131,13 @@ module megring_model (
     // each with variance flicker_v2 ln(r), which sums to flicker_v2 / f between
     // the outer poles.
     task automatic update_noise(input real period_s);
-        real pole_hz, pull, spacing;
-        spacing = $ln(10.0) / 2.0;
+        real pole_hz, pull;
         vd_noise = $sqrt(white_v2_hz / (2.0 * period_s)) * gaussian();
         for (int pole = 0; pole < FLICKER_POLES; pole++) begin
-            pole_hz = 10.0 * $exp(spacing * pole);
+            pole_hz = 10.0 * $exp(POLE_SPACING * pole);
             pull = $exp(-2.0 * 3.14159265358979 * pole_hz * period_s);
             flicker[pole] = pull * flicker[pole]
-                          + $sqrt((1.0 - pull * pull) * flicker_v2 * spacing) * gaussian();
+                          + $sqrt((1.0 - pull * pull) * flicker_v2 * POLE_SPACING) * gaussian();
             vd_noise += flicker[pole];
         end
     endtask
@@ -146,24 +160,31 @@ module megring_model (
 
     // RESET
     // The rings park with the wavefront at node 0, half a state in, and the
-    // samplers clear.
-    always @(rst_n) begin
-        if (rst_n !== 1'b1) begin
-            running = 1'b0;
-            phase_p = 0.5;
-            phase_n = 0.5;
-            vd_noise = 0.0;
-            for (int pole = 0; pole < FLICKER_POLES; pole++)
-                flicker[pole] = 0.0;
-            qp <= '0;
-            qn <= '0;
-        end else begin
-            running = 1'b1;
-            last_time_s = $realtime * 1e-9;
-            last_freq_p = ring_p_hz(vin - vref);
-            last_freq_n = ring_n_hz(vin - vref);
-        end
-    end
+    // samplers clear. The 1/f processes restart from their stationary spread,
+    // because device noise does not stop under reset.
+    task automatic park();
+        running = 1'b0;
+        phase_p = 0.5;
+        phase_n = 0.5;
+        vd_noise = 0.0;
+        qp <= '0;
+        qn <= '0;
+    endtask
+
+    task automatic start_rings();
+        running = 1'b1;
+        last_time_s = $realtime * 1e-9;
+        last_freq_p = ring_p_hz(vin - vref);
+        last_freq_n = ring_n_hz(vin - vref);
+        for (int pole = 0; pole < FLICKER_POLES; pole++)
+            flicker[pole] = $sqrt(flicker_v2 * POLE_SPACING) * gaussian();
+    endtask
+
+    always @(rst_n)
+        if (rst_n !== 1'b1)
+            park();
+        else
+            start_rings();
 
     always @(negedge clk)
         if (running)
