@@ -15,11 +15,14 @@ set rb_r_l 2.0
 set md_w 6.25                   ;# ring-bias diode stack, 4 fingers a device
 set md_l 1.0
 set md_nf 4
-set mm_w 8.75                   ;# vsn branch stack
+set mm_w 8.75                   ;# vsn branch stack, 4 devices of 2 fingers
 set mm_l 1.0
-set mp_w 12.0                   ;# vsp branch stack, 2 fingers a device
+set mm_nf 2
+set mm_units 4
+set mp_w 12.0                   ;# vsp branch stack, 3 devices of 4 fingers
 set mp_l 0.5
-set mp_nf 2
+set mp_nf 4
+set mp_units 3
 set msp_w 4.4                   ;# stage vsp starve, 4 fingers
 set msp_l 0.5
 set msp_nf 4
@@ -638,36 +641,47 @@ proc mirror_block {cell} {
 }
 
 # RING BIAS
-# The diode stacks of both rings alternate as P0 N0 N1 P1 P2 N2 N3 P3 between two dummies, and the
-# vsn and vsp branches follow in the same order.
+# The diode stacks of both rings alternate as P0 N0 N1 P1 P2 N2 N3 P3 between two dummies. The vsp
+# branches follow in the same pattern, each vsn-branch device under one vsp-branch device where there is one.
+proc centroid_order {units} {
+    set order {}
+    for {set k 0} {$k < $units} {incr k 2} {
+        lappend order p$k n$k n[expr {$k + 1}] p[expr {$k + 1}]
+    }
+    return $order
+}
+
 proc ringbias_row {cell} {
-    foreach v {md_w md_l md_nf mm_w mm_l mp_w mp_l mp_nf} {global $v}
+    foreach v {md_w md_l md_nf mm_w mm_l mm_nf mm_units mp_w mp_l mp_nf mp_units} {global $v}
     set md [list sg13_lv_nmos $md_w $md_l $md_nf]
-    set mm [list sg13_lv_nmos $mm_w $mm_l 1]
+    set mm [list sg13_lv_nmos $mm_w $mm_l $mm_nf]
     set mp [list sg13_lv_pmos $mp_w $mp_l $mp_nf]
     foreach r {p n} {
         set chain [list vsn_$r md1_$r md2_$r md3_$r vss]
         for {set k 0} {$k < 4} {incr k} {
             set dev(md$r$k) [concat $md vsn_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $md_nf]]
         }
-        set chain [list vsp_$r mm1_$r mm2_$r mm3_$r vss]
-        for {set k 0} {$k < 4} {incr k} {
-            set dev(mm$r$k) [concat $mm vsn_$r [lrange $chain $k $k+1]]
+        set chain [list vsp_$r]
+        for {set k 1} {$k < $mm_units} {incr k} {lappend chain mm${k}_$r}
+        lappend chain vss
+        for {set k 0} {$k < $mm_units} {incr k} {
+            set dev(mm$r$k) [concat $mm vsn_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $mm_nf]]
         }
-        set chain [list vsp_$r mp1_$r mp2_$r vdd]
-        for {set k 0} {$k < 3} {incr k} {
+        set chain [list vsp_$r]
+        for {set k 1} {$k < $mp_units} {incr k} {lappend chain mp${k}_$r}
+        lappend chain vdd
+        for {set k 0} {$k < $mp_units} {incr k} {
             set dev(mp$r$k) [concat $mp vsp_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $mp_nf]]
         }
     }
     set dummy [concat $md vss [lrepeat [expr {$md_nf + 1}] vss]]
-    set order {p0 n0 n1 p1 p2 n2 n3 p3}
     set slots [list [list "" $dummy]]
-    foreach o $order {lappend slots [list "" $dev(md$o)]}
+    foreach o [centroid_order 4] {lappend slots [list "" $dev(md$o)]}
     lappend slots [list "" $dummy]
-    set porder {p0 n0 n1 p1 p2 n2}
-    foreach o $order k [iota 8] {
+    set porder [centroid_order $mp_units]
+    foreach o [centroid_order $mm_units] k [iota [expr {2 * $mm_units}]] {
         set pdev ""
-        if {$k < 6} {set pdev $dev(mp[lindex $porder $k])}
+        if {$k < 2 * $mp_units} {set pdev $dev(mp[lindex $porder $k])}
         lappend slots [list $pdev $dev(mm$o)]
     }
     set ::ringbias [row $cell $slots]

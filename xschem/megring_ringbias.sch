@@ -91,21 +91,25 @@ C {sg13g2_pr/sg13_lv_nmos.sym} -20 -160 0 0 {name=MD0 l=1u w=25u ng=4 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 -80 0 0 {name=MD1 l=1u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.75p as=6.625p pd=26.52u ps=39.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=MD2 l=1u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.75p as=6.625p pd=26.52u ps=39.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 80 0 0 {name=MD3 l=1u w=25u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X ad=4.75p as=6.625p pd=26.52u ps=39.62u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -160 0 0 {name=MM0 l=1u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.975p as=2.975p pd=18.18u ps=18.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -80 0 0 {name=MM1 l=1u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.975p as=2.975p pd=18.18u ps=18.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MM2 l=1u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.975p as=2.975p pd=18.18u ps=18.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 80 0 0 {name=MM3 l=1u w=8.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.975p as=2.975p pd=18.18u ps=18.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -240 0 0 {name=MP0 l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.56p as=8.16p pd=24.76u ps=49.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -320 0 0 {name=MP1 l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.56p as=8.16p pd=24.76u ps=49.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 280 -400 0 0 {name=MP2 l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X ad=4.56p as=8.16p pd=24.76u ps=49.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -160 0 0 {name=MM0 l=1u w=17.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.325p as=5.95p pd=18.26u ps=36.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -80 0 0 {name=MM1 l=1u w=17.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.325p as=5.95p pd=18.26u ps=36.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 0 0 0 {name=MM2 l=1u w=17.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.325p as=5.95p pd=18.26u ps=36.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 80 0 0 {name=MM3 l=1u w=17.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X ad=3.325p as=5.95p pd=18.26u ps=36.36u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -240 0 0 {name=MP0 l=0.5u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=9.12p as=12.72p pd=49.52u ps=74.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -320 0 0 {name=MP1 l=0.5u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=9.12p as=12.72p pd=49.52u ps=74.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 280 -400 0 0 {name=MP2 l=0.5u w=48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X ad=9.12p as=12.72p pd=49.52u ps=74.12u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {R1, rppd 2/2 um (about 0.3 kohm), gives iin a net of its own.
 In series with the mirror's output it adds no noise to the ring current.
 
 MD0 to MD3, the diode: four 25/1 units (4 fingers each) in series,
 100 um2 of gate, because its mismatch is not averaged over the stages.
 
-MM0 to MM3: four 8.75/1 units at the diode's gate, 8.75/25 of its
-width, so the vsp branch carries 35 uA at 100 uA in.
+MM0 to MM3: four 17.5/1 units (2 fingers each) at the diode's gate,
+17.5/25 of its width, so the vsp branch carries 70 uA at 100 uA in.
+The branch's noise moves every starve PMOS and led the input noise
+at 35 uA. Twice the current at the same density halves its relative
+noise. The stack keeps the diode's four units, because a deeper stack
+bent the PMOS current against the NMOS one.
 
-MP0 to MP2, the PMOS diode: three 24/0.5 units (2 fingers each)
-in series, W/L 16 at the starve PMOS's length.} 480 -440 0 0 0.2 0.2 {}
+MP0 to MP2, the PMOS diode: three 48/0.5 units (4 fingers each)
+in series, W/L 32 at the starve PMOS's length.} 480 -440 0 0 0.2 0.2 {}

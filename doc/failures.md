@@ -62,3 +62,9 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **A whole-converter bench cost 2,170 CPU-seconds a simulated microsecond at tt.** ngspice spent 12 ms an iteration loading about 1,350 PSP devices, 71% of them in the 30 sampler flip-flops, at about 52,000 time points a microsecond and 3.6 iterations a point. Looser tolerances (reltol 1e-3, vntol 1e-5, trap) saved at most 15%. The tuning, offset and start-up benches now hold megring_analog, the converter less its samplers, with each tap loaded by its flip-flop's D-pin capacitance. The power and convert benches keep the real samplers.
 - **A tuning sweep with input steps through 10 kOhm read settling as curvature.** The pair's gate capacitance and the source resistance give a tail that the first step, settled at the operating point, did not share. The sweep now starts one step below full scale, vd is read at the pins over the same whole ring periods as each frequency, and each ring gets its own line.
+
+## Noise and SNDR
+
+- **The model missed the sndr row at ss_cold and ff_hot (first model bench run).** It read 58.2 dB at tt, 57.5 dB at ss_cold and 58.0 dB at ff_hot against 58. The front end's share was 58.3 to 58.9 dB, led by the 1/f noise of the ring biases' vsp branches (76 to 81 nV/rtHz at the input as an in-band equivalent), the ring-bias diodes (35 to 41) and the ring stages' own 1/f (40 to 44), against 25 budgeted for all 1/f. These are estimates from .noise of the schematic leaves. The vsp branch sets every starve PMOS of its ring, and at 35 uA in 35 um2 (MM) and 36 um2 (MP) of gate it was the noisiest current in the ring.
+- **Attempt 1: four times the vsp branch's gate area at the same W/L.** The copy stack went from four 8.75/1 units to eight 17.5/1 units, and the PMOS diode from three 24/0.5 to six 48/0.5 units. With only the noise run changed, ss_cold read 58.6 dB (front-end share 60.2 dB). With the core drawn and extracted that way, ss_cold read 57.2 dB and ff_hot 54.2 dB, the differential cubic at ff_hot grew from -26.5 to -61.6 MHz/V^3 and the quadratic from 1.5 to 4.9 MHz/V^2, and model_agreement reached 0.26% at ff_hot. The eight-unit copy no longer tracks the four-unit diode over the ring's current range, so the PMOS starve current bent against the NMOS one. Model bench at ss_cold and ff_hot, scratch runs, not a sign-off run.
+- **Attempt 2 (kept): twice the vsp branch's current at the same density.** The copy stack keeps four units, now 17.5/1 with 2 fingers, and the PMOS diode keeps three units, now 48/0.5 with 4 fingers. The branch carries 70 uA, which halves its relative white and 1/f noise, and the stacks still track the diode. The model bench then read 58.5 dB at ss_cold and 59.4 dB at ff_hot, with the agreement within 0.011% (scratch runs, extracted core). The power budget takes the extra 2 x 35 uA.
