@@ -33,9 +33,11 @@ built yet, the row says so, and that part is listed in signoff/pending.
    * - 3
      - high
      - The ring-bias diode and vsp branch were missing from the noise and power budgets.
-     - Both added. The model's .noise run is to span vi, mirrors and ring bias together.
-     - power row (power bench). The noise terms and the sndr row belong to the model bench, which is not built
-       yet.
+     - Both added. The model bench's .noise run spans vi, mirrors and ring biases together. It showed the vsp
+       branches leading the input noise with their 1/f, so each branch now carries 70 uA at the diode's current
+       density instead of 35 uA, which halves its relative noise (doc/failures.md).
+     - sndr row at every corner (model bench, with each noise group's input-referred density and each term's
+       SNDR share printed), and the power row (power bench).
    * - 4
      - high
      - Tuning gain at the crossings. A short-channel ring reaches 187 to 199 MHz/V at ss, 1.08 V, 0 C with rppd
@@ -97,12 +99,15 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - low
      - The model-agreement row from decoded codes carries up to 2/N states of quantization.
      - The transistor side comes from the rings' tap crossing times.
-     - Not built yet. It comes with the model bench.
+     - model_agreement row at every corner (model bench): the transistor side is the mean step from the
+       extracted rings' crossing times at -0.09, 0 and +0.09 V, one short run from its operating point a
+       level.
    * - 14
      - low
      - Two separately quantized rings give 71.3 to 71.8 dB, not 73, and 0.05% of span is about 66 dB HD3.
      - Budget table restated.
-     - Not built yet. The model bench with its noise terms off checks the quantization figure.
+     - Model bench: the model run with its noise terms off prints the quantization and distortion figure beside
+       the shares. With the model's typical parameters and idle 103.1 MHz, noise off, it reads 71.8 dB.
    * - 15
      - high
      - Mirror headroom. The first cut's IF sat 11 to 54 mV inside triode at every corner while the pair kept
@@ -194,4 +199,6 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - IF noise. At 147 uA with 25 mV of degeneration each IF refers 38 to 42 nV/rtHz to the input against 25
        budgeted.
      - IF line re-budgeted at 45 nV/rtHz with about 0.1 V of degeneration.
-     - Not built yet. The model bench's .noise of vi, mirrors and ring bias at ff_hot checks it, with the sndr row.
+     - Model bench .noise of vi, mirrors and ring biases at every corner, ff_hot included, which prints the IF
+       line beside the others (about 40 nV/rtHz white at ff_hot in the first model bench run), and the sndr
+       row.
