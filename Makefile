@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png core-netlist crossings split test cpu signoff check clean
+.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png datasheet-plots core-netlist crossings split test cpu signoff check clean
 
 # MAIN JOB
 # The real-number model converts the -1 dBFS tone at the typical corner and prints its SNDR.
@@ -46,6 +46,12 @@ build/layout/megring_core.gds: layout/megring_core.tcl scripts/gds_extblock.py
 
 layout-png: build/layout/megring_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=$< -rd png=doc/megring_core_layout.png
+
+# DATASHEET CURVES
+# From the records of the last signoff run (make check): the tuning curves at the three corners and the
+# model's spectrum at tt.
+datasheet-plots:
+	cd scripts && $(PYTHON) datasheet_plots.py $(CURDIR)/build/signoff/megring/spec --out $(CURDIR)/doc
 
 # The LVS schematic of the core holds its leaves, so it needs no include. Magic writes every
 # finger as its own MOS, so the benches simulate the extraction with parallel fingers merged.
