@@ -9,6 +9,8 @@ two currents starve two identical 15-stage rings, and ring P speeds up as vin ri
 15 taps of each ring, and the logic decodes each ring to one of 30 phase states, subtracts the two mod 30,
 takes the first difference into a fixed window of -15 to +14 states and decimates it by 32 in a sinc2 filter.
 Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in every bench.
+A real-number model of the front end, rings and samplers (model/megring_model.sv), fitted at each corner from
+block runs of the extracted core, runs with the RTL in Icarus for the SNDR. The datasheet is doc/datasheet.md.
 
 ```
 vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌──────────┐ qp[14:0] ┌──────────────┐
@@ -61,13 +63,17 @@ Two commands do all of it on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf cells, draws and extracts the core, builds the logic, and runs the whole converter on transistors with its logic at the typical corner (`signoff sim signoff/megring.toml convert --corner tt`), printing its figures |
+| `make` | the model with the RTL in Icarus converts the -1 dBFS tone at the typical corner from model/megring_tt.params and prints its SNDR, in about 20 seconds |
 | `make check` | what CI runs: every netlist, the layout and the RTL from source, the measurement scripts' tests, `signoff run` on every configuration in signoff/, and the pending list |
 
 Other targets, none of them run by CI:
 
 | Target | What it does |
 |---|---|
+| `make convert` | netlists the leaf cells, draws and extracts the core, builds the logic, and runs the whole converter on transistors with its logic at the typical corner (`signoff sim signoff/megring.toml convert --corner tt`) |
+| `make model-params` | runs the model bench at tt and takes its parameter file into model/megring_tt.params |
+| `make flow` | megring_dsp through the stock OpenROAD flow into build/flow, slow and fast corners (`make flow-bench` prints its figures) |
+| `make datasheet-plots` | the datasheet's tuning curves and model spectrum from the records of the last `make check` |
 | `make layout` | draws megring_core with layout/megring_core.tcl in Magic into build/layout, and adds rppd's EXTBlock layer |
 | `make core-netlist` | the core's self-contained schematic for LVS, and its extraction with parallel fingers merged for the benches |
 | `make layout-png` | doc/megring_core_layout.png from the GDS, with scripts/layout_png.py in KLayout |
@@ -78,9 +84,10 @@ Other targets, none of them run by CI:
 
 The project needs these tools, all on the machine's image: `signoff` (the project's sign-off command, whose
 last line is the verdict and of which only SIGNOFF PASS is signed off), ngspice 45 with its XSPICE code models
-and the Icarus shim for d_cosim, xschem, Magic, KLayout, Icarus Verilog, Python 3 with numpy, pytest and the
-klayout module, and the IHP SG13G2 PDK under /opt/pdk. `.ci/run` installs pytest, numpy and klayout from PyPI and
-make from Debian where they are missing.
+and the Icarus shim for d_cosim, xschem, Magic, KLayout, Icarus Verilog, OpenROAD, OpenSTA and Yosys with the
+stock OpenROAD flow scripts under /opt/orfs/flow, Python 3 with numpy, pytest, matplotlib and the klayout
+module, and the IHP SG13G2 PDK under /opt/pdk. `.ci/run` installs pytest, numpy, matplotlib and klayout from
+PyPI and make from Debian where they are missing.
 
 ## Blocks
 
@@ -100,6 +107,7 @@ make from Debian where they are missing.
 | megring_decode | rtl/megring_decode.sv | taps[14:0] state[4:0] |
 | megring_sinc2 | rtl/megring_sinc2.sv | clk rst_n step[5:0] data[15:0] valid |
 | megring_dsp | rtl/megring_dsp.sv | clk rst_n qp[14:0] qn[14:0] step[5:0] data[15:0] valid over |
+| megring_model | model/megring_model.sv | vin vref (real) clk rst_n qp[14:0] qn[14:0] |
 
 The leaf schematics are the sources, drawn and kept by hand in xschem with the reason for each size beside its
 device. The Makefile netlists them into build/.
