@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists rtl rtl-bench layout layout-png core-netlist crossings split test cpu signoff check clean
+.PHONY: all netlists rtl rtl-bench layout layout-png core-netlist crossings split dead-band test cpu signoff check clean
 
 # MAIN JOB
 # The whole converter on transistors with its logic, at the typical corner.
@@ -137,6 +137,27 @@ split: netlists
 	  signoff sim signoff/megring.toml $$bench --corner $$corner --out build/split/$$bench-$$corner \
 	    > build/split/$$bench-$$corner.log || exit 1; \
 	  head -1 build/split/$$bench-$$corner.log | tee -a build/split/figures.txt; done; done
+
+# DEAD BAND
+# Outside CI. Package inductance in the supply leads, and vd stepped by 0.1 mV over +-2 mV around each ring's
+# 100 MHz crossing at tt, in eight runs of about 0.7 us. A short run near the tuning bench's crossings finds
+# them first. The figures and the runs' CPU time are collected in build/dead_band/figures.txt.
+DEAD_BAND := build/dead_band
+
+dead-band: netlists layout core-netlist
+	@mkdir -p $(DEAD_BAND)
+	signoff sim signoff/megring.toml dead_band --corner tt --at chunk=2,6 --at count=1 \
+	  --out $(DEAD_BAND)/centres -j 2 > $(DEAD_BAND)/centres.log
+	$(PYTHON) scripts/dead_band.py --centres $(DEAD_BAND)/centres/spec/dead_band > $(DEAD_BAND)/centres.txt
+	signoff sim signoff/megring.toml dead_band --corner tt --at chunk=0,1,2,3,4,5,6,7 \
+	  --at centre_p=$$(sed -n 's/^centre_p = //p' $(DEAD_BAND)/centres.txt) \
+	  --at centre_n=$$(sed -n 's/^centre_n = //p' $(DEAD_BAND)/centres.txt) \
+	  --out $(DEAD_BAND)/sweep -j 4 > $(DEAD_BAND)/sweep.log
+	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/sweep/spec/dead_band > $(DEAD_BAND)/figures.txt
+	@cat $(DEAD_BAND)/centres/spec/dead_band/*/run.log $(DEAD_BAND)/sweep/spec/dead_band/*/run.log | \
+	  awk '/^Total analysis time/ { total += $$NF; runs++ } END { if (runs != 10) exit 1; printf "cpu_s = %.0f\n", total }' \
+	  >> $(DEAD_BAND)/figures.txt
+	@cat $(DEAD_BAND)/centres.txt $(DEAD_BAND)/figures.txt
 
 # MEASUREMENT SCRIPT TESTS
 test:
