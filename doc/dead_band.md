@@ -94,7 +94,7 @@ every 50 mV of vd on each ring. We checked one such point with ring P held at vd
     python3 scripts/dead_band.py --slip build/dead_band/tap_check/spec/dead_band
 
 Over each clock period its frequency swings with that phase by 29.4 kHz (6.3 kHz rms left), while the phase slips
-through 2.0 fifteenths of a cycle.
+through two whole periods of the pull, 2/15 of a ring cycle.
 
 If these pulls lock, the converter has dead bands of 1 to 2 mV at intervals of about 50 mV of vd on each ring.
 That is far beyond the linearity limit of 0.05% of span (0.1 mV), so the item stays open in the pending list with
