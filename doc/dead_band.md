@@ -10,7 +10,8 @@ ring's 100 MHz crossing, with package inductance in the supply, to look for it. 
 The deck benches/dead_band.sp holds megring_adc with the harness of the converter benches, and starts from the
 wavefront .ic as the convert bench does.
 
-- megring_core is simulated from its extraction with parallel fingers merged. megring_bias and megring_vi are
+- megring_core is simulated from its extraction with parallel fingers merged, as drawn before the vsp branches
+  went to 70 uA (doc/failures.md). The run was not repeated on the later core. megring_bias and megring_vi are
   simulated from their schematics. The samplers, their clock buffer and the next-stage loads are the kit's
   sg13g2_dfrbpq_1, sg13g2_buf_4 and sg13g2_inv_1 transistor netlists.
 - vin is fed through 10 kΩ, vref (0.7 V) through 1 kΩ, iref as 10 µA, and the clock through 50 Ω with 100 ps edges.
