@@ -88,7 +88,11 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - low
      - No bench can see a lock dead band at the clock's second harmonic.
      - A make target with package inductance steps vd by 0.1 mV over +-2 mV.
-     - Not built yet (dead_band in signoff/pending).
+     - `make dead-band`, run once at tt with 2 nH in each supply lead (doc/dead_band.md). No plateau at 100 MHz
+       was seen in runs of 0.7 us, but each ring's frequency swings by about 50 kHz with its phase to the clock
+       edges, repeating every fifteenth of a ring cycle, which gives an Adler lock band of 1.7 to 2.0 mV of vd.
+       Whether a ring locks needs a longer run at one level. The finding stays open as dead_band in
+       signoff/pending.
    * - 12
      - low
      - The function row's reference was undefined.
