@@ -21,6 +21,8 @@ GENERATOR = "scripts/datasheet_plots.py"
 
 def save(figure, path, source):
     # PNG text chunks carry the generator and the run, as the committed plots must say both
+    if "build/" in source:
+        source = source[source.index("build/"):]
     figure.savefig(path, dpi=100, metadata={"Software": GENERATOR, "Source": source})
     plt.close(figure)
 

@@ -26,36 +26,43 @@ iref ──► bias┴──────────────────┘ 
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| linearity, at most 0.05% of span | 0.0076 | 0.0098 | 0.0390 | extracted core, tuning bench |
+| sndr, at least 58 dB | 59.30 | 58.50 | 59.37 | model fitted from the extracted core, noise terms estimated from .noise, model bench |
+| sndr_typical, stretch 64 dB | 59.30 (missed, gates nothing) | | | model, model bench |
+| model_agreement, at most 0.3% of full scale | 0.0034 | 0.0009 | 0.0109 | model against the extracted core, model bench |
+| linearity, at most 0.05% of span | 0.0072 | 0.0135 | 0.0399 | extracted core, tuning bench |
 | tuning_gain, 98 to 182 MHz/V | 134.2 | 106.1 | 146.4 | extracted core, tuning bench |
-| offset_sigma, at most 7 mV | 4.38 (30 samples, mean 0.58) | | | extracted core with the kit's mismatch, offset bench |
-| startup, at most 0.3 us | 0 (clean before 90%) | 0.041 | 0 (clean before 90%) | extracted core, startup bench |
-| power, at most 1.2 mW | 0.989 | | | extracted core, power bench |
+| offset_sigma, at most 7 mV | 3.44 (30 samples, mean 0.45) | | | extracted core with the kit's mismatch, offset bench |
+| startup, at most 0.3 us | 0 (clean before 90%) | 0.037 | 0 (clean before 90%) | extracted core, startup bench |
+| power, at most 1.2 mW | 1.079 | | | extracted core, power bench |
 | function, 0 clocks off by more than 2 states | 0 of 30 | 0 of 30 | 0 of 30 | extracted core, convert bench |
-| function_typical, at most 0.5% of full scale | 0 (one word) | (0.0058) | (0) | extracted core, convert bench, judged at tt only |
-| logic_bench, logic_coverage, logic_reset | 0 failures, 6,258 checked, 0 unknown outputs | | | RTL, rtl bench in Icarus, no corners |
-| ring_match, at most 0.35% (megring_core configuration) | 0.0016 | 0.00002 | 0.0087 | extracted core, core bench |
+| function_typical, at most 0.5% of full scale | 0 (one word) | (0.0174) | (0.0116) | extracted core, convert bench, judged at tt only |
+| logic_bench, logic_coverage, logic_reset | 0 failures, 12,419 checked, 0 unknown outputs | | | RTL with the model, rtl bench in Icarus, no corners |
+| flow_violations, flow_setup, flow_hold | 0 violations, 4.110 ns setup, 0.095 ns hold | | | stock OpenROAD flow, slow and fast Liberty with a 5% derate, no transistor corners |
+| ring_match, at most 0.35% (megring_core configuration) | 0.0053 | 0.0016 | 0.0215 | extracted core, core bench |
 | reset_edges, at most 0 ring edges under reset | 0 | 0 | 0 | extracted core, startup bench |
 | margin_if_p / margin_if_n, at least 0.05 V | 0.063 / 0.063 | 0.066 / 0.065 | 0.055 / 0.055 | schematic, frontend bench (DC) |
-| margin_cascode_p / margin_cascode_n, at least 0.05 V | 0.217 / 0.215 | 0.070 / 0.069 | 0.323 / 0.321 | schematic, frontend bench (DC) |
+| margin_cascode_p / margin_cascode_n, at least 0.05 V | 0.216 / 0.215 | 0.070 / 0.069 | 0.323 / 0.321 | schematic, frontend bench (DC) |
 | margin_tail at vin = 0.6 V, at least 0.05 V | 0.112 | 0.073 | 0.151 | schematic, frontend bench (DC) |
-| margin_pair at vin = 0.8 V, at least 8 Ut | 10.75 | 9.03 | 9.09 | schematic, frontend bench (DC) |
-| sndr, sndr_typical, model_agreement | | | | model not built yet |
-| flow_violations, flow_setup, flow_hold | | | | flow not built yet |
+| margin_pair at vin = 0.8 V, at least 8 Ut | 10.75 | 9.02 | 9.09 | schematic, frontend bench (DC) |
 
-The figures come from the final clean-clone run of `.ci/run`, on commit 06439a5 (`make check`, reports in
-build/signoff/megring/report.json and build/signoff/megring_core/report.json). The run before it, on a1afe3f
-with the same design, gave the same figures. It ends with SIGNOFF OPEN for
-megring, whose open rows are all in signoff/pending, and SIGNOFF PASS for megring_core (DRC clean, LVS of 300
-devices and 37 ports, 5,005 fF of extracted wiring, 63,986 um2). "Extracted core" means megring_core from its
-layout, with megring_bias and megring_vi from their schematics, which are not drawn. The margins come from the
-schematic leaves, because extraction adds only capacitance and leaves the DC operating point alone. The
-planted faults are caught: the bias's cascode-gate resistor drawn ten times too short fails margin_if_p (a
-scratch frontend run at tt read -0.075 V), and one IF finger of mirror P drawn into xn fails LVS.
+The figures come from the final clean-clone run of `.ci/run`, on commit aa75f34 (`make check`, reports in
+build/signoff/megring/report.json and build/signoff/megring_core/report.json). Both configurations end with
+SIGNOFF PASS: every row of megring is met at every corner, and megring_core is DRC clean, matches 300 devices
+and 37 ports in LVS, and carries 5,103 fF of extracted wiring over 70,602 um2. The items left in signoff/pending
+are the project's own, listed below. "Extracted core" means megring_core from its layout, with megring_bias and
+megring_vi from their schematics, which are not drawn. The margins come from the schematic leaves, because
+extraction adds only capacitance and leaves the DC operating point alone.
 
-Only SIGNOFF PASS is signed off. The design is not yet: the rows and parts in signoff/pending are open, and
-the run ends with SIGNOFF OPEN. The crossings are in doc/crossings.md, and their misses are listed in
-signoff/pending.
+The four planted faults are caught in that run:
+- the bias's cascode-gate resistor drawn ten times too short fails margin_if_p;
+- the core's xp and xn swapped on its instance in megring_analog fails model_agreement, because the model bench
+  wires its own blocks (a scratch run at tt read 86.3% of full scale);
+- the step window's sign rule reading a zero step as positive fails logic_bench (140 failures in a scratch run);
+- one IF finger of mirror P drawn into xn fails LVS.
+
+Only SIGNOFF PASS is signed off. The open items in signoff/pending are the step-sign and overrange limits of
+the fixed step window, which wait for the ring cycle counter, the dead band that `make dead-band` found likely at
+tt (doc/dead_band.md), and the miss at the ss, 1.08 V, 100 C crossing (doc/crossings.md).
 
 ## Set-up and use
 
@@ -114,9 +121,10 @@ device. The Makefile netlists them into build/.
 
 ## Layout
 
-megring_core (128.8 x 494.7 um, 63,986 um2) is drawn by layout/megring_core.tcl from Magic's own SG13G2 device
+megring_core (142.1 x 497.2 um, 70,602 um2) is drawn by layout/megring_core.tcl from Magic's own SG13G2 device
 generators. The IF devices of the two mirrors are interdigitated finger by finger in P N N P order with dummies
-at both ends, and so are the two cascodes and the units of the two ring-bias diodes. The rings sit side by side,
+at both ends, and so are the two cascodes, the units of the two ring-bias diodes and the units of the two vsp
+branches. The rings sit side by side,
 each a column of 15 stage and tap cells in folded order, so every ring node has the same wire. A vss shield of
 metal over a substrate tap ring runs around the core and between the rings, and each ring's supply straps run
 separately to the core's vdd and vss bars. signoff/megring_core.toml holds its DRC, LVS and extraction and the
@@ -124,9 +132,9 @@ ring_match row.
 
 ![megring_core](doc/megring_core_layout.png)
 
-Magic extracts every finger as its own transistor, 908 in all. layout/merge_fingers.py writes the extraction
+Magic extracts every finger as its own transistor, 928 in all. layout/merge_fingers.py writes the extraction
 again with each group of more than four parallel fingers as one device with its ng, as the schematic writes them,
-and the benches simulate that netlist (479 devices) through the `extracted` key. Groups of four or fewer (every
+and the benches simulate that netlist (499 devices) through the `extracted` key. Groups of four or fewer (every
 ring-stage device) stay as drawn, because the kit divides fringe capacitance by ng and merging them made the ring
 2.5% fast. signoff's LVS and its capacitance rule judge the merged netlist against the schematic. A merged device takes one mismatch draw
 for all its fingers, as the schematic's device does. That matches fingers drawn apart only where the kit scales
@@ -141,6 +149,19 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   samplers.
 - **Start device.** Each stage carries a 2/0.13 PMOS from vdd to its output, gated directly by rst_n, so stage 0
   holds node 0 high while rst_n is low and no inverter is needed. The others have rst_n tied to vdd.
+- **vsp branches at 70 uA.** The model bench's .noise showed each ring bias's vsp branch (the copy stack MM and
+  the PMOS diode MP) leading the input noise with its 1/f, and the first model missed 58 dB at ss_cold and ff_hot.
+  Each branch now carries 70 uA instead of 35 uA at the same current density and stack depth, which halves its
+  relative noise, so the power budget grows by 2 x 35 uA to about 1.08 mW. Four times the gate area at 35 uA
+  was tried first, with deeper stacks, and bent the tuning curve (doc/failures.md).
+- **Model agreement from three short runs.** The transistor side of model_agreement runs the extracted
+  megring_analog from its operating point at each of -0.09, 0 and +0.09 V, because after a 90 mV step of vin
+  the rings at ff_hot were still moving 75 ns later, and a stepped run read 0.63% of full scale off the model.
+- **Model fault.** The planted circuit fault that moves a figure of the model swaps the core's xp and xn on its
+  instance in megring_analog. It targets model_agreement, which the model bench's own block runs do not share.
+- **Flow constraints.** The flow's SDC reads signoff's SDC helpers for the port delays from the clock tree's
+  mean arrival, and the slack script reads the flow's single nominal SPEF at both library corners, because the
+  platform's extraction rules have one corner.
 - **Ring bias.** The starve devices are small single devices at the stacks' unit lengths, far above the diode's
   current density, because starve devices at that density put about ten times the ring node's charge on their
   drains.
@@ -174,30 +195,38 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 
 ## CPU
 
-CPU-seconds are ngspice's own analysis time from the final CI run (commit 06439a5), with up to eight runs at
+CPU-seconds are ngspice's own analysis time from the final CI run (commit aa75f34), with up to eight runs at
 once on eight cores. The whole converter (megring_adc with the extracted core) costs about 2,200 CPU-seconds a
-simulated microsecond at tt, set by the ring edges.
+simulated microsecond at tt, set by the ring edges. For its first 25 minutes that run shared the machine with
+the four simulations of `make dead-band`, and the benches that ran then (tuning, startup, offset) took 40 to 70%
+more CPU time than the same benches in the run before (commit 06439a5, 599 s for tuning at tt), while convert,
+which ran later, took about the same.
 
 | Bench | Holds | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | megring_analog | 1.2 us | 599 s | 763 s | 556 s |
-| offset | megring_analog | 0.15 us a sample | 59 to 88 s a sample, 2,035 s for 30 samples | | |
-| startup | megring_analog | 2 x 0.55 us | 473 s | 440 s | 447 s |
-| power | megring_adc | 0.19 us | 430 s | | |
-| convert | megring_adc with megring_dsp | 0.665 us | 1,503 s | 1,312 s | 1,456 s |
-| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.08 s | 0.12 s | 0.08 s |
-| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 192 s for the three | | |
-| rtl | RTL in Icarus | 6,258 checks | under 1 s | | |
+| tuning | megring_analog | 1.2 us | 921 s | 934 s | 970 s |
+| offset | megring_analog | 0.15 us a sample | 3,151 s for 30 samples | | |
+| startup | megring_analog | 2 x 0.55 us | 839 s | 793 s | 799 s |
+| power | megring_adc | 0.19 us | 471 s | | |
+| convert | megring_adc with megring_dsp | 0.665 us | 1,526 s | 1,440 s | 1,527 s |
+| model | frontend DC, rings at four currents, .noise, three agreement runs, two 4096-word model runs in Icarus | | 354 s and 57 s in Icarus | 346 s and 56 s | 327 s and 58 s |
+| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.10 s | 0.25 s | 0.06 s |
+| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 179 s for the three | | |
+| faults | the model fault reruns the model bench at the three corners | | 841 s with Icarus | | |
+| rtl | RTL with the model in Icarus | 12,419 checks | about 4 s | | |
+| flow | megring_dsp through the stock OpenROAD flow | | about 200 CPU-s on 2 threads | | |
 
-The simulations of the run add up to 10,207 CPU-seconds, and the whole of `.ci/run` took 36 minutes 45 seconds
-of wall time (173 CPU-minutes) from a clean clone. The longest single run is convert at tt, 1,503 s. The run
-before it (commit a1afe3f, the same design) took 31 minutes 54 seconds and 9,106 CPU-seconds, so the machine
-varies by about 10%. On a machine with two cores the same work would take about 90 minutes, within CI's
-two-hour limit, and the convert bench is the first to shorten if the machine shrinks.
+The simulations of the run add up to about 15,400 CPU-seconds of ngspice and 340 of Icarus, and the whole of
+`.ci/run` took 49 minutes 56 seconds of wall time (221 CPU-minutes) from a clean clone. The longest single run
+is convert at ff_hot, 1,527 s. The model bench's ngspice runs take 327 to 354 s a corner, above the 250 s
+planned, mostly in the ring run (181 to 194 s) and the three agreement runs (143 to 161 s).
 
 ## Documents
 
 - doc/design_review.rst: the review findings and the test or run that covers each.
 - doc/failures.md: each design failure met, with its cause and fix.
+- doc/datasheet.md: the datasheet, with its curves from the final CI run.
 - doc/crossings.md: the crossing runs.
+- doc/dead_band.md: the dead-band run.
+- model/README.md: the model, its parameters and its fit.
 - signoff/pending: every row still unmet and every part not built yet.

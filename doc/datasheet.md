@@ -1,0 +1,149 @@
+# Megring datasheet
+
+Megring is a ring-oscillator delta-sigma ADC on IHP SG13G2 for the power manager of an accelerator die. It
+digitises a divided on-die rail (vin, 0.6 to 0.8 V) against a 0.7 V reference (vref) into signed 16-bit words at
+1.5625 MS/s from a 50 MHz clock. A resistor-degenerated V-to-I stage turns vd = vin - vref into a small change of
+two ring currents, so ring P speeds up and ring N slows down as vin rises. Kit flip-flops sample the 15 taps of
+each ring at 50 MHz. The logic decodes each ring to one of 30 phase states, takes the difference of the two
+phases mod 30 and its first difference, and decimates by 32 in a sinc2 filter. Each ring integrates and
+quantizes at once, so the step is first-order noise shaped.
+
+```
+vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌──────────┐ qp[14:0] ┌──────────────┐
+      ├──┤   vi   ├────►│ mirror P IF-IM ├────►│ ring P ├─────────►│ samplers ├─────────►│ decode x2    │
+vref ─┘  │ split  │ xn  │ mirror N IF-IM ├────►│ ring N ├─────────►│  30 DFF  ├─────────►│ mod-30 diff  ├──► data[15:0]
+         │ tails  ├────►│     (core)     │ irn │ (core) │ tn[14:0] │          │ qn[14:0] │ sinc2 /32    ├──► valid, over
+         └───▲────┘     └───────▲────────┘     └───▲────┘          └────▲─────┘          └──────────────┘
+iref ──► bias┴──────────────────┘           rst_n ─┘               clk ─┘
+         └──────────── megring_analog ─────────────┘                 megring_adc           megring_dsp
+```
+
+## Pins
+
+| Pin | Direction | Block | Description |
+|---|---|---|---|
+| vin | analog in | megring_adc | divided rail, 0.6 to 0.8 V, about 3 pF of pair gate |
+| vref | analog in | megring_adc | reference, 0.7 V |
+| iref | analog in | megring_adc | 10 uA reference current into the pin |
+| clk | in | megring_adc, megring_dsp | 50 MHz clock, running before rst_n rises |
+| rst_n | in | megring_adc, megring_dsp | active-low reset of the rings, samplers and logic |
+| vdd, vss | supply | megring_adc | 1.08 to 1.32 V |
+| qp[14:0], qn[14:0] | between blocks | megring_adc to megring_dsp | sampled taps of ring P and ring N |
+| data[15:0] | out | megring_dsp | signed word, new every 32 clocks |
+| valid | out | megring_dsp | high from the fourth word after rst_n rises |
+| over | out | megring_dsp | the word's mean step is past 14 states a clock |
+| step[5:0] | out | megring_dsp | signed phase step of the last clock, for test |
+
+## Operating conditions
+
+| Quantity | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 100 | C |
+| vin, decoded exactly | 0.6 | | 0.8 | V |
+| vref | | 0.7 | | V |
+| iref | | 10 | | uA |
+| clock | | 50 | | MHz |
+| word rate | | 1.5625 | | MS/s |
+
+The taps hold each ring's phase only modulo one turn, so decoding is exact while the mean step stays within
++-15 states a clock. That holds for vin within 0.6 to 0.8 V at every corner and for a part at +30% gain with a
+3-sigma offset (182 MHz/V, +21 mV). Beyond the range the step folds, and over is not a reliable flag there. A
+rail that is not yet up (vin = 0 V) reads as a positive step near +12 with over low. rst_n must therefore stay
+low until the rail is within its range, and the first three words after rst_n rises are marked invalid.
+
+## Output
+
+The word is the sinc2 sum of the steps, with a DC gain of 1024 counts a state a clock. At the typical gain of
+134 MHz/V, full scale (vd = +-0.1 V) gives about +-8.0 states a clock, or about +-8,240 counts. One state a
+clock corresponds to vd = 50 MHz / (30 x gain), 12.4 mV at typical. The sinc2 droops 1.8 dB at the 390 kHz
+band edge. Gain and offset are not trimmed on the chip.
+
+## Results
+
+The figures come from the clean-clone CI run on commit aa75f34 (`make check`), which ends with SIGNOFF PASS for
+both configurations. "Extracted" means megring_core simulated from its layout, with megring_bias and megring_vi
+from their schematics. The specification's limits are in the first column.
+
+| Row (limit) | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| SNDR, -1 dBFS, 390 kHz band (at least 58 dB) | 59.3 | 58.5 | 59.4 | model fitted from the extracted core, noise from .noise estimates |
+| SNDR at typical, stretch (64 dB) | 59.3, missed | | | model |
+| model against transistors, mean step at -0.09, 0, +0.09 V (at most 0.3% of full scale) | 0.0034 | 0.0009 | 0.0109 | model and extracted |
+| deviation from a straight line over full scale (at most 0.05% of span) | 0.0072 | 0.0135 | 0.0399 | extracted |
+| differential tuning gain (98 to 182 MHz/V) | 134.2 | 106.1 | 146.4 | extracted |
+| input offset sigma before trim, 30 samples (at most 7 mV) | 3.44 | | | extracted, the kit's mismatch |
+| start-up after the supply reaches 90% (at most 0.3 us) | 0 | 0.037 | 0 | extracted |
+| ring edges while rst_n is low (at most 0) | 0 | 0 | 0 | extracted |
+| power of the analog blocks and samplers (at most 1.2 mW) | 1.079 | | | extracted |
+| clocks whose step is off by more than 2 states, 30 clocks (at most 0) | 0 | 0 | 0 | extracted, with the logic |
+| decimated word against the rings' own phase (at most 0.5% of full scale) | 0 | 0.0174 | 0.0116 | extracted, with the logic, judged at tt |
+| logic bench: failures, words and steps checked, unknown outputs after reset | 0, 12,419, 0 | | | RTL with the model |
+| stock OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5% derate | 0, 4.110 ns, 0.095 ns | | | megring_dsp routed |
+
+megring_dsp routes to 0 violations in the kit's stock flow at 40% utilisation. The core measures
+142.1 x 497.2 um (70,602 um2).
+
+## Curves
+
+The plots are written by scripts/datasheet_plots.py (`make datasheet-plots`) from the records of the signoff
+run named above.
+
+![Tuning curve and its deviation from a straight line at tt, ss_cold and ff_hot, extracted core](tuning_curve.png)
+
+![Model output spectrum at tt](model_spectrum.png)
+
+The core (both mirrors and both rings) is drawn in Magic and extracted for every transistor bench
+(layout/megring_core.tcl, `make layout-png`).
+
+![megring_core layout](megring_core_layout.png)
+
+## Noise and SNDR
+
+The model bench fits the model at each corner and converts a -1 dBFS tone (89 mV peak at 49.97 kHz, 4096 words
+after 4 words of settling, no window). Each noise density below is an estimate from .noise of the schematic
+leaves at the ring's operating point, referred to the input, because ngspice has no periodic noise analysis and
+its devices are silent in transient. The 1/f column is the white density that would put the same power into the
+band. The shares are the SNDR that each term would leave alone.
+
+| Input-referred noise (nV/rtHz), white / 1/f | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pair | 4.7 / 2.0 | 4.3 / 2.0 | 5.8 / 2.2 |
+| tails | 17.4 / 4.0 | 18.0 / 4.2 | 17.2 / 3.7 |
+| degeneration resistor | 13.4 / 0 | 13.3 / 0 | 14.3 / 0 |
+| mirror sources IF with their resistors | 36.9 / 20.3 | 36.5 / 20.2 | 40.2 / 21.4 |
+| cascodes | 0.4 / 0.7 | 0.4 / 0.7 | 0.6 / 0.7 |
+| ring-bias diodes | 23.4 / 38.1 | 24.4 / 41.3 | 23.3 / 34.7 |
+| vsp branches | 26.3 / 53.8 | 27.2 / 57.0 | 27.1 / 52.6 |
+| ring stages (white part in the jitter term) | - / 41.3 | - / 44.3 | - / 39.8 |
+| total | 55.7 / 80.5 | 56.5 / 85.7 | 58.6 / 77.7 |
+
+| SNDR share (dB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| quantization (model, noise off) | 71.9 | 69.9 | 72.2 |
+| distortion (model, noise off) | 68.0 | 66.6 | 67.2 |
+| ring jitter (estimate from .noise) | 68.1 | 66.6 | 69.4 |
+| front end and ring bias (estimate from .noise) | 60.2 | 59.8 | 60.3 |
+| SNDR of the model with every term | 59.3 | 58.5 | 59.4 |
+
+The ring jitter comes from .noise of one stage at its switching point, as a white-FM term of 0.91 to 0.94 fs
+(kappa squared), or about 0.012 states rms a clock. The front end's 1/f noise sets the SNDR. Its largest parts
+are the vsp branches, the ring stages and the ring-bias diodes, which the architecture's budget had put at
+25 nV/rtHz in all.
+
+## Limitations
+
+- **Step sign.** A step of +15 right after a step of zero or less reads as -15, because a residue of 15 is
+  ambiguous on the taps alone. The rtl bench counts 4 wrong steps in 2,046 clocks for the part at 182 MHz/V and
+  +21 mV with full-scale input steps. A typical part's largest step stays well inside the window.
+- **Overrange.** A step past +-15 folds and over stays low. The same part, ramped past +0.1 V, folds first at
+  vd = 117.7 mV (rtl bench). A ring cycle counter for overrange that can be trusted is not built.
+- **SNDR margin.** The model clears 58 dB by 0.5 dB at ss_cold, and its noise terms are estimates.
+- **Crossing.** At ss, 1.08 V, 100 C the tuning gain is 89.1 MHz/V against 98 to 182, because both mirror
+  cascodes sit about 20 mV inside triode (doc/crossings.md, extracted core before the vsp branches were doubled).
+  Linearity and start-up hold there.
+- **Trim.** Gain, offset and the even-order term are not trimmed on the chip.
+- **Clock pull.** With 2 nH in each supply lead, each ring's frequency swings by about 50 kHz with its phase to
+  the clock edges near its 100 MHz crossing at tt, which would lock it over 1.7 to 2.0 mV of vd if the pull
+  locks (doc/dead_band.md). The crossings lie at +104 mV for ring P and -95 mV for ring N at tt. No lock was
+  seen in runs of 0.7 us, and the model has no term for it.
