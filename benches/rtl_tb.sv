@@ -60,19 +60,6 @@ module rtl_tb;
 
     integer seed = 20261;
 
-    // Odd taps are inverted, so state s holds ones on taps 0 .. s-1 while
-    // filling and on taps s-15 .. 14 while emptying.
-    function automatic logic [14:0] taps_of(input real phase);
-        longint state;
-        logic [14:0] level;
-        state = longint'($floor(phase)) % STATES;
-        if (state < 0)
-            state += STATES;
-        for (int tap = 0; tap < 15; tap++)
-            level[tap] = ((state - tap - 1 + STATES) % STATES) < 15;
-        return level ^ 15'h2aaa;
-    endfunction
-
     function automatic int state_of(input real phase);
         longint state;
         state = longint'($floor(phase)) % STATES;
@@ -565,7 +552,7 @@ module rtl_tb;
         int distance;
         decode_cases = 0;
         for (int state = 0; state < STATES; state++) begin
-            probe_taps = taps_of(state + 0.5);
+            probe_taps = model.taps_of(state + 0.5);
             #1;
             decode_cases++;
             if (probe_state !== 5'(state)) begin
@@ -575,7 +562,7 @@ module rtl_tb;
             for (int tap = 0; tap < 15; tap++) begin
                 if (!tap_may_flip(state, tap))
                     continue;
-                probe_taps = taps_of(state + 0.5) ^ (15'd1 << tap);
+                probe_taps = model.taps_of(state + 0.5) ^ (15'd1 << tap);
                 #1;
                 decode_cases++;
                 distance = (int'(probe_state) - state + STATES) % STATES;
