@@ -204,5 +204,6 @@ built yet, the row says so, and that part is listed in signoff/pending.
        budgeted.
      - IF line re-budgeted at 45 nV/rtHz with about 0.1 V of degeneration.
      - Model bench .noise of vi, mirrors and ring biases at every corner, ff_hot included, which prints the IF
-       line beside the others (about 40 nV/rtHz white at ff_hot in the first model bench run), and the sndr
-       row.
+       line beside the others, and the sndr row. In the final CI run the IF line read 40.2 nV/rtHz white and
+       21.4 nV/rtHz of 1/f as an in-band equivalent at ff_hot, within its 45 nV/rtHz, while the 1/f of the ring
+       biases and stages exceeded its budget (the datasheet's noise table).
