@@ -45,8 +45,9 @@ iref ──► bias┴──────────────────┘ 
 | margin_tail at vin = 0.6 V, at least 0.05 V | 0.112 | 0.073 | 0.151 | schematic, frontend bench (DC) |
 | margin_pair at vin = 0.8 V, at least 8 Ut | 10.75 | 9.02 | 9.09 | schematic, frontend bench (DC) |
 
-The figures come from the final clean-clone run of `.ci/run`, on commit aa75f34 (`make check`, reports in
-build/signoff/megring/report.json and build/signoff/megring_core/report.json). Both configurations end with
+The figures come from the final clean-clone run of `.ci/run`, on commit 8f49975 (`make check`, reports in
+build/signoff/megring/report.json and build/signoff/megring_core/report.json). The run before it, on aa75f34
+with the same design, gave the same figures. Both configurations end with
 SIGNOFF PASS: every row of megring is met at every corner, and megring_core is DRC clean, matches 300 devices
 and 37 ports in LVS, and carries 5,103 fF of extracted wiring over 70,602 um2. The items left in signoff/pending
 are the project's own, listed below. "Extracted core" means megring_core from its layout, with megring_bias and
@@ -195,31 +196,30 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 
 ## CPU
 
-CPU-seconds are ngspice's own analysis time from the final CI run (commit aa75f34), with up to eight runs at
+CPU-seconds are ngspice's own analysis time from the final CI run (commit 8f49975), with up to eight runs at
 once on eight cores. The whole converter (megring_adc with the extracted core) costs about 2,200 CPU-seconds a
-simulated microsecond at tt, set by the ring edges. For its first 25 minutes that run shared the machine with
-the four simulations of `make dead-band`, and the benches that ran then (tuning, startup, offset) took 40 to 70%
-more CPU time than the same benches in the run before (commit 06439a5, 599 s for tuning at tt), while convert,
-which ran later, took about the same.
+simulated microsecond at tt, set by the ring edges.
 
 | Bench | Holds | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | megring_analog | 1.2 us | 921 s | 934 s | 970 s |
-| offset | megring_analog | 0.15 us a sample | 3,151 s for 30 samples | | |
-| startup | megring_analog | 2 x 0.55 us | 839 s | 793 s | 799 s |
-| power | megring_adc | 0.19 us | 471 s | | |
-| convert | megring_adc with megring_dsp | 0.665 us | 1,526 s | 1,440 s | 1,527 s |
-| model | frontend DC, rings at four currents, .noise, three agreement runs, two 4096-word model runs in Icarus | | 354 s and 57 s in Icarus | 346 s and 56 s | 327 s and 58 s |
-| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.10 s | 0.25 s | 0.06 s |
-| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 179 s for the three | | |
-| faults | the model fault reruns the model bench at the three corners | | 841 s with Icarus | | |
+| tuning | megring_analog | 1.2 us | 621 s | 597 s | 646 s |
+| offset | megring_analog | 0.15 us a sample | 2,305 s for 30 samples | | |
+| startup | megring_analog | 2 x 0.55 us | 790 s | 745 s | 760 s |
+| power | megring_adc | 0.19 us | 441 s | | |
+| convert | megring_adc with megring_dsp | 0.665 us | 1,502 s | 1,458 s | 1,548 s |
+| model | frontend DC, rings at four currents, .noise, three agreement runs, and two 4096-word model runs in Icarus | | 275 s and 44 s in Icarus | 282 s and 45 s | 261 s and 45 s |
+| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.1 s | 0.2 s | 0.1 s |
+| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 186 s for the three | | |
+| faults | the model fault reruns the model bench at the three corners | | 963 s with Icarus | | |
 | rtl | RTL with the model in Icarus | 12,419 checks | about 4 s | | |
 | flow | megring_dsp through the stock OpenROAD flow | | about 200 CPU-s on 2 threads | | |
 
-The simulations of the run add up to about 15,400 CPU-seconds of ngspice and 340 of Icarus, and the whole of
-`.ci/run` took 49 minutes 56 seconds of wall time (221 CPU-minutes) from a clean clone. The longest single run
-is convert at ff_hot, 1,527 s. The model bench's ngspice runs take 327 to 354 s a corner, above the 250 s
-planned, mostly in the ring run (181 to 194 s) and the three agreement runs (143 to 161 s).
+The simulations of the run add up to about 13,300 CPU-seconds of ngspice and 270 of Icarus, and the whole of
+`.ci/run` took 45 minutes 34 seconds of wall time (214 CPU-minutes) from a clean clone. The longest single run
+is convert at ff_hot, 1,548 s. The run before it (commit aa75f34) shared the machine with the four simulations of
+`make dead-band` for its first 25 minutes, and took 49 minutes 56 seconds, with 40 to 70% more CPU time in the
+benches that ran during the sweep. The model bench's ngspice runs take 261 to 282 s a corner, against the 250 s
+planned.
 
 ## Documents
 

@@ -61,7 +61,7 @@ band edge. Gain and offset are not trimmed on the chip.
 
 ## Results
 
-The figures come from the clean-clone CI run on commit aa75f34 (`make check`), which ends with SIGNOFF PASS for
+The figures come from the clean-clone CI run on commit 8f49975 (`make check`), which ends with SIGNOFF PASS for
 both configurations. "Extracted" means megring_core simulated from its layout, with megring_bias and megring_vi
 from their schematics. The specification's limits are in the first column.
 
