@@ -12,8 +12,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from model_fit import read_words, sndr
-from ringmeas import RecordError, read_record, ring_points
-from tuning_fit import FULL_SCALE_V, WINDOW_S
+from ringmeas import RecordError, read_record
+from tuning_fit import FULL_SCALE_V, curve as tuning_curve
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 GENERATOR = "scripts/datasheet_plots.py"
@@ -32,12 +32,8 @@ def tuning_curves(folder):
     curves = {}
     for corner in CORNERS:
         record = read_record(os.path.join(folder, "tuning", corner, "tuning.dat"))
-        points = [point for point in ring_points(record, WINDOW_S) if abs(point[0]) <= 0.5 * FULL_SCALE_V + 1e-6]
-        _, vd_p, ring_p, vd_n, ring_n = (np.array(values) for values in zip(*points))
-        slope_p, intercept_p = np.polyfit(vd_p, ring_p, 1)
-        slope_n, intercept_n = np.polyfit(vd_n, ring_n, 1)
-        deviation = (ring_p - slope_p * vd_p - intercept_p) - (ring_n - slope_n * vd_n - intercept_n)
-        span = (slope_p - slope_n) * FULL_SCALE_V
+        vd_p, ring_p, vd_n, ring_n, gain_hz_v, deviation = tuning_curve(record)
+        span = gain_hz_v * FULL_SCALE_V
         vd = 0.5 * (vd_p + vd_n)
         curves[corner] = (vd, (ring_p - ring_n) / 1e6, 100.0 * deviation / span)
     return curves
