@@ -651,27 +651,29 @@ proc centroid_order {units} {
     return $order
 }
 
+# Units from top to bottom, the net between units k-1 and k named by inner with k.
+proc series_stack {device gate top bottom inner units} {
+    set chain [list $top]
+    for {set k 1} {$k < $units} {incr k} {lappend chain [format $inner $k]}
+    lappend chain $bottom
+    set stack {}
+    foreach k [iota $units] {
+        lappend stack [concat $device $gate [alternate [lindex $chain $k] [lindex $chain $k+1] [lindex $device 3]]]
+    }
+    return $stack
+}
+
 proc ringbias_row {cell} {
     foreach v {md_w md_l md_nf mm_w mm_l mm_nf mm_units mp_w mp_l mp_nf mp_units} {global $v}
     set md [list sg13_lv_nmos $md_w $md_l $md_nf]
     set mm [list sg13_lv_nmos $mm_w $mm_l $mm_nf]
     set mp [list sg13_lv_pmos $mp_w $mp_l $mp_nf]
     foreach r {p n} {
-        set chain [list vsn_$r md1_$r md2_$r md3_$r vss]
-        for {set k 0} {$k < 4} {incr k} {
-            set dev(md$r$k) [concat $md vsn_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $md_nf]]
-        }
-        set chain [list vsp_$r]
-        for {set k 1} {$k < $mm_units} {incr k} {lappend chain mm${k}_$r}
-        lappend chain vss
-        for {set k 0} {$k < $mm_units} {incr k} {
-            set dev(mm$r$k) [concat $mm vsn_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $mm_nf]]
-        }
-        set chain [list vsp_$r]
-        for {set k 1} {$k < $mp_units} {incr k} {lappend chain mp${k}_$r}
-        lappend chain vdd
-        for {set k 0} {$k < $mp_units} {incr k} {
-            set dev(mp$r$k) [concat $mp vsp_$r [alternate [lindex $chain $k] [lindex $chain $k+1] $mp_nf]]
+        foreach {name device gate top bottom units} [list md $md vsn_$r vsn_$r vss 4 \
+                mm $mm vsn_$r vsp_$r vss $mm_units mp $mp vsp_$r vsp_$r vdd $mp_units] {
+            foreach k [iota $units] unit [series_stack $device $gate $top $bottom ${name}%d_$r $units] {
+                set dev($name$r$k) $unit
+            }
         }
     }
     set dummy [concat $md vss [lrepeat [expr {$md_nf + 1}] vss]]
