@@ -60,12 +60,6 @@ module rtl_tb;
 
     integer seed = 20261;
 
-    function automatic int state_of(input real phase);
-        longint state;
-        state = longint'($floor(phase)) % STATES;
-        return (state < 0) ? int'(state) + STATES : int'(state);
-    endfunction
-
     function automatic int uniform(input int low, input int high);
         return low + int'($unsigned($random(seed)) % (high - low + 1));
     endfunction
@@ -220,7 +214,7 @@ module rtl_tb;
     task automatic place_bubble();
         int ring, state, tap;
         ring = (edge_number / 2) % 2;
-        state = state_of(ring ? model.sampled_phase_n : model.sampled_phase_p);
+        state = model.state_of(ring ? model.sampled_phase_n : model.sampled_phase_p);
 
         // first tap not yet flipped at this state, else the next in turn
         tap = bubble_next_tap[ring][state];

@@ -61,12 +61,16 @@ module megring_model (
     // TAP WORD
     // State s holds ones on taps 0 .. s-1 while the ring fills and on taps
     // s-15 .. 14 while it empties. The odd taps are inverted stage outputs.
-    function automatic logic [14:0] taps_of(input real phase);
+    function automatic int state_of(input real phase);
         longint state;
-        logic [14:0] level;
         state = longint'($floor(phase)) % STATES;
-        if (state < 0)
-            state += STATES;
+        return (state < 0) ? int'(state) + STATES : int'(state);
+    endfunction
+
+    function automatic logic [14:0] taps_of(input real phase);
+        int state;
+        logic [14:0] level;
+        state = state_of(phase);
         for (int tap = 0; tap < 15; tap++)
             level[tap] = ((state - tap - 1 + STATES) % STATES) < 15;
         return level ^ 15'h2aaa;
