@@ -46,6 +46,8 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **Removing the step window went unnoticed by the check's tests.** A case with steps of 15 to 16 states after the first word was added. That case (a true step of 16) is overrange for the fixed window below and now folds to -14, so it stays in the tests as a listed expected failure. The full-scale and +-15 cases cover the window instead.
 - **The centred step window locked onto the wrong alias after a full-scale input step.** From vin = 0.6 V a jump to 0.8 V gave steps of +7 to +10 that decoded as -23 to -20, and the window, centred on the last word's mean step, followed them. The window is now fixed at -15 to +14, with a residue of 15 read by the sign of the previous step. The rtl bench gives 1,448 failures with the old RTL and 0 with the new one.
 - **A step of +15 right after a step of zero or less reads as -15.** The residue of 15 is then ambiguous on the taps alone. For the worst part (182 MHz/V, +21 mV) with full-scale input steps at random points in the clock, the rtl bench counts 2 wrong steps in 2,046 clocks (worst_step_wrong_steps), which spoil 4 words by up to 3.8% of span. Not fixed. The planned ring cycle counter resolves it, and the case is listed in signoff/pending.
+- **The model ignored its parameter file.** A case statement on a string compiled in Icarus 13 but matched no name, so every run kept the model's built-in values. The names are now compared one by one, and an unknown name stops the run.
+- **The model did not park when rst_n started low.** Its reset block waits for a change of rst_n, which never comes if rst_n is low from time zero. The model now parks from its initial block too, and the rtl bench leaves rst_n unknown until its first reset.
 
 ## Layout
 
@@ -62,6 +64,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **A whole-converter bench cost 2,170 CPU-seconds a simulated microsecond at tt.** ngspice spent 12 ms an iteration loading about 1,350 PSP devices, 71% of them in the 30 sampler flip-flops, at about 52,000 time points a microsecond and 3.6 iterations a point. Looser tolerances (reltol 1e-3, vntol 1e-5, trap) saved at most 15%. The tuning, offset and start-up benches now hold megring_analog, the converter less its samplers, with each tap loaded by its flip-flop's D-pin capacitance. The power and convert benches keep the real samplers.
 - **A tuning sweep with input steps through 10 kOhm read settling as curvature.** The pair's gate capacitance and the source resistance give a tail that the first step, settled at the operating point, did not share. The sweep now starts one step below full scale, vd is read at the pins over the same whole ring periods as each frequency, and each ring gets its own line.
+- **A stepped agreement run read 0.63% of full scale off the model at ff_hot.** After a 90 mV step of vin the rings were still moving 75 ns later. The agreement's transistor side now runs each of the three levels from its own operating point, which settles in about 30 ns at the same CPU cost.
 
 ## Noise and SNDR
 
