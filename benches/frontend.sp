@@ -12,8 +12,8 @@ xmirn xn irn vbp vbpc vdd megring_mirror
 * Each mirror drives the ring's own bias through an ammeter.
 vmeterp irp iinp 0
 vmetern irn iinn 0
-xringbiasp iinp vspp vsnp vdd 0 megring_ringbias
-xringbiasn iinn vspn vsnn vdd 0 megring_ringbias
+xringbiasp iinp vspp vdd 0 megring_ringbias
+xringbiasn iinn vspn vdd 0 megring_ringbias
 
 * DRIVE
 * Supply through 1 Ohm, vin through 10 kOhm, vref through 1 kOhm, iref as 10 uA.

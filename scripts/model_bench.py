@@ -46,12 +46,12 @@ GROUPS = {
     "degeneration": ["xvi.xr1"],
     "mirror_if": ["xmir?.xm1", "xmir?.xr1"],
     "cascodes": ["xmir?.xm2"],
-    "ringbias_diodes": ["xrb?.xmd*", "xrb?.xr1"],
+    "ringbias_diodes": ["xrb?.xmd*"],
     "vsp_branches": ["xrb?.xmm*", "xrb?.xmp*"],
     "bias": ["xbias.*", "riref"],
     "stage_probes": ["xfall?.*", "xrise?.*"],
 }
-RPPD = ["xvi.xr1", "xvi.xr2", "xvi.xr3", "xmirp.xr1", "xmirn.xr1", "xrbp.xr1", "xrbn.xr1"]
+RPPD = ["xvi.xr1", "xvi.xr2", "xvi.xr3", "xmirp.xr1", "xmirn.xr1"]
 
 NOTE = ("# extracted_: megring_core extracted, megring_bias and megring_vi schematic. schematic_: .noise of the "
         "schematic leaves, an estimate, because ngspice has no periodic noise analysis and its devices are silent "
@@ -226,10 +226,10 @@ xbias iref vbn vbp vbpc vdd 0 megring_bias
 xvi vin vref vbn xp xn 0 megring_vi
 xmirp xp irp vbp vbpc vdd megring_mirror
 xmirn xn irn vbp vbpc vdd megring_mirror
-vringp irp iinp 0
-vringn irn iinn 0
-xrbp iinp vspp vsnp vdd 0 megring_ringbias
-xrbn iinn vspn vsnn vdd 0 megring_ringbias
+vringp irp vsnp 0
+vringn irn vsnn 0
+xrbp vsnp vspp vdd 0 megring_ringbias
+xrbn vsnn vspn vdd 0 megring_ringbias
 
 * EDGE PROBES
 * One stage of each ring with its output held at the switching point, vdd / 2, in the middle of a

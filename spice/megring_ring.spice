@@ -1,9 +1,10 @@
-.subckt megring_ring iin rst_n
+.subckt megring_ring vsn rst_n
 + t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + vdd vss
 
 * BIAS
-xbias iin vsp vsn vdd vss megring_ringbias
+* The mirror's current enters at vsn.
+xbias vsn vsp vdd vss megring_ringbias
 
 * STAGES
 * Only stage 0 takes rst_n. The others have their start device tied off so that every node carries the same load.

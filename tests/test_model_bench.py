@@ -16,7 +16,7 @@ GAIN = 1.6                              # relative frequency difference per volt
 PROBES = {"fallp": 80e-6, "risep": 70e-6, "falln": 80e-6, "risen": 70e-6, "ringp": 98e-6, "ringn": 98e-6}
 DEVICES = ["xvi.xm1", "xvi.xm2", "xvi.xm3", "xvi.xm4", "xvi.xr1", "xvi.xr2", "xvi.xr3",
            "xmirp.xm1", "xmirp.xr1", "xmirp.xm2", "xmirn.xm1", "xmirn.xr1", "xmirn.xm2",
-           "xrbp.xmd0", "xrbp.xr1", "xrbp.xmm0", "xrbp.xmp0", "xrbn.xmd0", "xrbn.xr1", "xrbn.xmm0", "xrbn.xmp0",
+           "xrbp.xmd0", "xrbp.xmm0", "xrbp.xmp0", "xrbn.xmd0", "xrbn.xmm0", "xrbn.xmp0",
            "xbias.xm1", "riref", "xfallp.xmsn", "xrisep.xmsp", "xfalln.xmsn", "xrisen.xmsp"]
 
 
