@@ -159,15 +159,16 @@ build/crossings/tt_mismatch/spec/values.csv: netlists rtl layout core-netlist
 	  > build/crossings/tt_mismatch.log 2>&1 || grep -q ", missed on the" build/crossings/tt_mismatch.log || { tail -20 build/crossings/tt_mismatch.log; exit 1; }
 
 # LINEARITY SPLIT
-# The front end's differential current and one ring's frequency against its current, at the three corners.
-# Outside CI. The figures are collected in build/split/figures.txt.
-SPLIT_CORNERS := tt ss_cold ff_hot
+# The front end's differential current and one ring's frequency against its current, at the three corners
+# and at ss, 1.08 V, 100 C, where the cascodes have the least room. Outside CI. The figures are collected in
+# build/split/figures.txt.
+SPLIT_CORNERS := tt ss_cold ff_hot ss_hot_low
 
 split: netlists
 	@mkdir -p build/split
 	@rm -f build/split/figures.txt
 	@for corner in $(SPLIT_CORNERS); do for bench in frontend ringsplit; do \
-	  signoff sim signoff/megring.toml $$bench --corner $$corner --out build/split/$$bench-$$corner \
+	  signoff sim crossings/megring_crossings.toml $$bench --corner $$corner --out build/split/$$bench-$$corner \
 	    > build/split/$$bench-$$corner.log || exit 1; \
 	  head -1 build/split/$$bench-$$corner.log | tee -a build/split/figures.txt; done; done
 

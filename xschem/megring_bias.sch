@@ -90,31 +90,33 @@ R2 400 kohm (rhigh) and C1 0.6 pF filter
 bench noise off vbn. R2 carries no DC current.
 While M1 takes less than iref, iref sits a
 Vth or more over vbn and turns on M8 and M9.} -240 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=R3 w=2e-6 l=17.475e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=R3 w=2e-6 l=11.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -160 0 0 {name=M2 l=1u w=440u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X ad=83.6p as=86.6p pd=456.72u ps=477.32u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -60 0 0 {name=M3 l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X ad=30.4p as=33.4p pd=166.08u ps=186.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -60 0 0 {name=M3 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X ad=60.8p as=63.8p pd=332.16u ps=352.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 40 0 0 {name=M4 l=10u w=168u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X ad=31.92p as=33.12p pd=183.96u ps=192.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=R4 w=4e-6 l=26.76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {M2 is IF in 44 fingers of 10/1 under its
-own cascode M3 (16 fingers of 10/0.5), so it
+own cascode M3 (32 fingers of 10/0.5), so it
 sees the same source-drain voltage as IF.
-R3 2.27 kohm is 160/44 x the IF degeneration.
+R3 1.45 kohm is 160/44 x the IF degeneration.
 M4 runs near 44 uA from 42 fingers, because
 its drain sits higher than the reference's.
 R4 is R1 x 10/42. Four times iref
 here pulls the 3,700 um2 of IF gate on vbp
 down in time at start-up.} 280 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R5 w=1e-6 l=57.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R5 w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -160 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 40 0 0 {name=M6 l=10u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=8.8p pd=43.8u ps=52.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/rppd.sym} 800 120 0 0 {name=R6 w=4e-6 l=112.42e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {R5 15 kohm drops 0.15 V at iref. M5 as a
+T {R5 8.6 kohm drops 86 mV at iref. M5 as a
 diode, 4/0.5 at 2.5 uA/um against the cascode's
-0.35, puts vbpc one larger Vsg under x3, so x
-sits near vdd - 0.28 V (0.80 V at ss, 1.08 V).
+0.125, puts vbpc one larger Vsg under x3, so x
+sits near vdd - 0.24 V (0.84 V at ss, 1.08 V).
 M5's extra Vsg grows with temperature, as the
-IF saturation voltage does, so IF keeps its
-0.05 V at ff_hot with the pair's 8 Ut at ss.
+IF saturation voltage does. R5 sets the split
+between IF and the cascode at 1.08 V, 100 C:
+IF is tightest at ff and the cascode at ss,
+0.055 and 0.053 V beyond their edges.
 M6 and R6 sink iref like the reference.} 680 220 0 0 0.2 0.2 {}
 N 1140 -160 1160 -160 {lab=iref}
 N 1200 -220 1200 -190 {lab=vbp}
