@@ -22,9 +22,10 @@ QUIET_PARAMETERS = "megring_model_quiet.params"
 SWEEP_V = (0.6, 0.8, 0.008)
 
 # RING LEVELS
-# Pair currents forced at xp and xn as at these vd, 80 ns a level, measured over the last 45 ns. The
-# window holds two whole periods of every node down to 67 MHz, and the ring bias settles to about
-# 1 kHz in the 35 ns before it.
+# Pair currents forced at xp and xn as at these vd, one 80 ns transient a level from its own operating
+# point, measured over the last 45 ns. The window holds two whole periods of every node down to 67 MHz.
+# The ring bias's stacks put about 25 pF on vsn, so a stepped run would still be settling 80 ns after
+# each step, while the rings settle from their start in about 30 ns.
 RING_LEVELS_VD = (-0.1, -0.0333, 0.0333, 0.1)
 RING_DWELL_NS = 80.0
 RING_WINDOW_S = 45e-9
@@ -120,18 +121,22 @@ wrdata model_frontend.dat vd pairp pairn
 """
 
 
-def pwl(levels, dwell_ns):
-    points = [(0.0, levels[0]), (dwell_ns, levels[0])]
-    for index, level in enumerate(levels[1:], start=1):
-        points += [(index * dwell_ns + 0.1, level), ((index + 1) * dwell_ns, level)]
-    return " ".join(f"{time:g}n {value:.6e}" for time, value in points)
-
-
 def rings_deck(current_p, current_n):
-    stop = RING_DWELL_NS * len(current_p)
+    prefix = "xcore."
+    runs = ""
+    for index, (sink_p, sink_n) in enumerate(zip(current_p, current_n)):
+        runs += f"""
+alter isinkp dc = {sink_p:.6e}
+alter isinkn dc = {sink_n:.6e}
+tran 20p {RING_DWELL_NS:g}n
+{RING_VECTORS.format(prefix=prefix)}
+let ip = i(vsinkp)
+let in = i(vsinkn)
+let vdd = v(vdd)
+wrdata model_rings_{index}.dat ip in vdd {RING_NAMES}
+"""
     loads = "\n".join(f"cwire{side}{tap} t{side}{tap} 0 15f\ncpin{side}{tap} t{side}{tap} 0 1.42f"
                       for side in "pn" for tap in range(15))
-    prefix = "xcore."
     return f"""megring model bench: both rings of the extracted core at forced pair currents
 {include_lines()}
 * DUT
@@ -141,11 +146,11 @@ xcore xp xn vbp vbpc rst_n
 + vdd 0 megring_core
 
 * PAIR CURRENTS
-* Sinks in place of the pair, each through an ammeter, stepped through the levels of the sweep.
+* Sinks in place of the pair, each through an ammeter, set to one level of the sweep a run.
 vsinkp xp sinkp 0
 vsinkn xn sinkn 0
-isinkp sinkp 0 PWL({pwl(current_p, RING_DWELL_NS)})
-isinkn sinkn 0 PWL({pwl(current_n, RING_DWELL_NS)})
+isinkp sinkp 0 {current_p[0]:.6e}
+isinkn sinkn 0 {current_n[0]:.6e}
 
 * DRIVE
 * Supply through 1 Ohm with the converter's 2.4 pF of decoupling, rst_n high from the start.
@@ -167,16 +172,10 @@ xcdec3 vdd 0 cap_cmim w=20u l=20u m=1
 
 .control
 set num_threads=1
-save v(vdd) i(vsinkp) i(vsinkn) {RING_NODES.format(prefix=prefix)}
-tran 20p {stop:g}n
-{RING_VECTORS.format(prefix=prefix)}
-let ip = i(vsinkp)
-let in = i(vsinkn)
-let vdd = v(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata model_rings.dat ip in vdd {RING_NAMES}
-.endc
+save v(vdd) i(vsinkp) i(vsinkn) {RING_NODES.format(prefix=prefix)}
+{runs}.endc
 .end
 """
 
@@ -457,9 +456,13 @@ def bench(runs, folder, seed):
     terms, kappa, noise_gain = noise_terms(model_fit.read_raw(os.path.join(folder, "model_noise.raw")), probes)
 
     runs.finish("model_rings")
-    rings = complete(read_record(os.path.join(folder, "model_rings.dat")), "model_rings",
-                     RING_DWELL_NS * len(RING_LEVELS_VD) * 1e-9)
-    ring_fits = model_fit.ring_curves(model_fit.ring_levels(rings, RING_WINDOW_S))
+    levels = {"p": [], "n": []}
+    for index in range(len(RING_LEVELS_VD)):
+        rings = complete(read_record(os.path.join(folder, f"model_rings_{index}.dat")), "model_rings",
+                         RING_DWELL_NS * 1e-9)
+        for side, points in model_fit.ring_levels(rings, RING_WINDOW_S).items():
+            levels[side] += points
+    ring_fits = model_fit.ring_curves(levels)
     cubics = model_fit.compose(pair_fits, ring_fits, sweep_vd)
 
     # PARAMETERS
