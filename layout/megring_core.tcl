@@ -10,19 +10,18 @@ set if_fingers 160
 set cas_w 10.0                  ;# mirror cascode
 set cas_l 0.5
 set cas_fingers 40
-set rb_r_w 2.0                  ;# ring-bias rppd
-set rb_r_l 2.0
-set md_w 6.25                   ;# ring-bias diode stack, 4 fingers a device
+set md_w 6.25                   ;# ring-bias NMOS diode stack, 12 devices of 12 fingers
 set md_l 1.0
-set md_nf 4
-set mm_w 8.75                   ;# vsn branch stack, 4 devices of 2 fingers
+set md_nf 12
+set md_units 12
+set mm_w 8.75                   ;# vsp copy stack, 12 devices of 6 fingers
 set mm_l 1.0
-set mm_nf 2
-set mm_units 4
-set mp_w 12.0                   ;# vsp branch stack, 3 devices of 4 fingers
+set mm_nf 6
+set mm_units 12
+set mp_w 12.0                   ;# PMOS diode stack, 9 devices of 12 fingers
 set mp_l 0.5
-set mp_nf 4
-set mp_units 3
+set mp_nf 12
+set mp_units 9
 set msp_w 4.4                   ;# stage vsp starve, 4 fingers
 set msp_l 0.5
 set msp_nf 4
@@ -216,6 +215,7 @@ proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
     lappend gnets {*}$gboth
     foreach net [lsort -unique $gp] {if {$net ni $gboth} {lappend gnets $net}}
     set has_n [expr {[llength $gn] > 0}]
+    set has_p [expr {[llength $gp] > 0}]
 
     # heights
     set nh 0; set ph 0
@@ -235,6 +235,8 @@ proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
     set vdd0 [expr {max($y, $pbot + $ph + 0.8)}]
     set vdd [expr {$vdd0 + 0.4}]
     set height [expr {$vdd0 + 0.8}]
+    # A row of NMOS alone ends 0.6 um over its last gate track, with no well.
+    if {!$has_p} {set height [expr {$pbot - 0.6}]}
 
     # devices, with an N device's first gate under its P device's first gate
     set x 1.2
@@ -297,16 +299,19 @@ proc row {cell slots {gap 1.3} {ports all} {quiet {}}} {
         hwire metal1 0 $width 0.4 0.8
         tap_strip p 0.3 [expr {$width - 0.3}] 0.15 0.65
     }
-    hwire metal1 0 $width $vdd 0.8
-    tap_strip n 0.3 [expr {$width - 0.3}] [expr {$vdd0 + 0.15}] [expr {$vdd0 + 0.65}]
-    foreach xt $well_taps {
-        tap_strip n [expr {$xt + 0.15}] [expr {$xt + 0.75}] [expr {$pbot - 0.1}] [expr {$vdd0 + 0.15}]
-        vwire metal1 [expr {$xt + 0.45}] [expr {$pbot - 0.1}] $vdd 0.6
+    if {$has_p} {
+        hwire metal1 0 $width $vdd 0.8
+        tap_strip n 0.3 [expr {$width - 0.3}] [expr {$vdd0 + 0.15}] [expr {$vdd0 + 0.65}]
+        foreach xt $well_taps {
+            tap_strip n [expr {$xt + 0.15}] [expr {$xt + 0.75}] [expr {$pbot - 0.1}] [expr {$vdd0 + 0.15}]
+            vwire metal1 [expr {$xt + 0.45}] [expr {$pbot - 0.1}] $vdd 0.6
+        }
+        rect nwell 0 [expr {$pbot - 0.9}] $width [expr {$height + 0.1}]
     }
-    rect nwell 0 [expr {$pbot - 0.9}] $width [expr {$height + 0.1}]
     save $cell
 
-    set result [dict create width $width height $height vdd $vdd vss 0.4 xend $xend]
+    set result [dict create width $width height $height vss 0.4 xend $xend]
+    if {$has_p} {dict set result vdd $vdd}
     foreach band {ny gy py} {foreach {net y} [array get $band] {dict set result $band.$net $y}}
     return $result
 }
@@ -641,14 +646,23 @@ proc mirror_block {cell} {
 }
 
 # RING BIAS
-# The diode stacks of both rings alternate as P0 N0 N1 P1 P2 N2 N3 P3 between two dummies. The vsp
-# branches follow in the same pattern, each vsn-branch device under one vsp-branch device where there is one.
-proc centroid_order {units} {
-    set order {}
-    for {set k 0} {$k < $units} {incr k 2} {
-        lappend order p$k n$k n[expr {$k + 1}] p[expr {$k + 1}]
+# Each stack has rows of its own: the NMOS diodes at the bottom, the vsp copies over them and the
+# PMOS diodes on top. Units of ring P and N alternate P N N P along a row, the next row starts with
+# the other ring, and a two-finger dummy closes each end. Nine PMOS units a ring can't share one
+# centroid on a grid, so ring P's sits a ninth of a unit left of ring N's.
+set md_per_row 4
+set mm_per_row 8
+set mp_per_row 6
+set dummy_nf 2
+
+# Ring of each unit, row by row.
+proc centroid_rows {per_row rows} {
+    set pattern [lmap k [iota $per_row] {lindex {p n n p} [expr {$k % 4}]}]
+    set result {}
+    foreach r [iota $rows] {
+        if {$r % 2} {lappend result [lmap u $pattern {expr {$u eq "p" ? "n" : "p"}}]} else {lappend result $pattern}
     }
-    return $order
+    return $result
 }
 
 # Units from top to bottom, the net between units k-1 and k named by inner with k.
@@ -663,34 +677,121 @@ proc series_stack {device gate top bottom inner units} {
     return $stack
 }
 
-proc ringbias_row {cell} {
-    foreach v {md_w md_l md_nf mm_w mm_l mm_nf mm_units mp_w mp_l mp_nf mp_units} {global $v}
+proc dummy {kind w l rail} {
+    return [concat $kind $w $l $::dummy_nf $rail [lrepeat [expr {$::dummy_nf + 1}] $rail]]
+}
+
+# Rows of one stack for both rings, on the N or P side of their slots. A net that leaves its row,
+# a bias net or a link to the next row, gets a port on its gate track if it has one.
+proc stack_rows {prefix side stack_p stack_n per_row dummy} {
+    set count [expr {2 * [llength $stack_p] / $per_row}]
+    set next(p) 0
+    set next(n) 0
+    set units {}
+    foreach pattern [centroid_rows $per_row $count] {
+        set row_units {}
+        foreach u $pattern {
+            lappend row_units [lindex [set stack_$u] $next($u)]
+            incr next($u)
+        }
+        lappend units $row_units
+    }
+
+    foreach row_units $units r [iota $count] {
+        foreach dev $row_units {
+            foreach net [lrange $dev 4 end] {
+                if {$net ni {vdd vss}} {dict lappend rows_of $net $r}
+            }
+        }
+    }
+
+    set rows {}
+    foreach row_units $units r [iota $count] {
+        set slots {}
+        set gates {}
+        foreach dev [concat [list $dummy] $row_units [list $dummy]] {
+            if {$side eq "p"} {lappend slots [list $dev ""]} else {lappend slots [list "" $dev]}
+            lappend gates [lindex $dev 4]
+        }
+        if {$side eq "p"} {set slots [concat tap $slots tap]}
+        set ports {}
+        dict for {net in_rows} $rows_of {
+            if {$r ni $in_rows} continue
+            if {[string match vs?_? $net] || [llength [lsort -unique $in_rows]] > 1} {
+                lappend ports [expr {$net in $gates ? "gy.$net" : "${side}y.$net"}]
+            }
+        }
+        set cell ${prefix}_row$r
+        lappend rows $cell [dict merge [row $cell $slots 0.6 $ports] [list leaving $ports]]
+    }
+    return $rows
+}
+
+# Bias lines stand left of the rows at the x of the mirror's lines, vsn of each ring over its
+# mirror's output. Links between rows of one stack take one of two lanes of their ring by row.
+proc ringbias_block {cell} {
+    foreach v {md_w md_l md_nf md_units mm_w mm_l mm_nf mm_units mp_w mp_l mp_nf mp_units
+               md_per_row mm_per_row mp_per_row} {global $v}
     set md [list sg13_lv_nmos $md_w $md_l $md_nf]
     set mm [list sg13_lv_nmos $mm_w $mm_l $mm_nf]
     set mp [list sg13_lv_pmos $mp_w $mp_l $mp_nf]
     foreach r {p n} {
-        foreach {name device gate top bottom units} [list md $md vsn_$r vsn_$r vss 4 \
-                mm $mm vsn_$r vsp_$r vss $mm_units mp $mp vsp_$r vsp_$r vdd $mp_units] {
-            foreach k [iota $units] unit [series_stack $device $gate $top $bottom ${name}%d_$r $units] {
-                set dev($name$r$k) $unit
+        set md_$r [series_stack $md vsn_$r vsn_$r vss md%d_$r $md_units]
+        set mm_$r [series_stack $mm vsn_$r vsp_$r vss mm%d_$r $mm_units]
+        set mp_$r [series_stack $mp vsp_$r vsp_$r vdd mp%d_$r $mp_units]
+    }
+    set groups [list \
+        [stack_rows ringbias_md n $md_p $md_n $md_per_row [dummy sg13_lv_nmos $md_w $md_l vss]] \
+        [stack_rows ringbias_mm n $mm_p $mm_n $mm_per_row [dummy sg13_lv_nmos $mm_w $mm_l vss]] \
+        [stack_rows ringbias_mp p $mp_p $mp_n $mp_per_row [dummy sg13_lv_pmos $mp_w $mp_l vdd]]]
+    load $cell
+
+    # lines
+    foreach net {lane_p0 lane_p1 lane_n0 lane_n1 vsp_p vsp_n vsn_p vsn_n} k [iota 8] {
+        set line($net) [expr {-1.2 - 0.8 * $k}]
+    }
+    set xvdd [expr {$line(vsn_n) - 2.0}]
+
+    # rows, with each port's track taken to its line
+    set y 0
+    set width 0
+    set placed {}
+    foreach group $groups {
+        foreach {rcell ports} $group r [iota [expr {[llength $group] / 2}]] {
+            place_cell $rcell 0 $y
+            foreach key [dict get $ports leaving] {
+                set net [lindex [split $key .] 1]
+                if {![info exists line($net)]} {
+                    set line($net) $line(lane_[string index $net end][expr {$r % 2}])
+                }
+                track_to $ports $key 0 $y $line($net)
+                lappend ys($net) [expr {$y + [dict get $ports $key]}]
             }
+            if {[dict exists $ports vdd]} {rail_to $ports vdd 0 $y $xvdd}
+            lappend placed $y $ports
+            set width [expr {max($width, [dict get $ports width])}]
+            set y [expr {$y + [dict get $ports height] + 0.6}]
         }
     }
-    set dummy [concat $md vss [lrepeat [expr {$md_nf + 1}] vss]]
-    set slots [list [list "" $dummy]]
-    foreach o [centroid_order 4] {lappend slots [list "" $dev(md$o)]}
-    lappend slots [list "" $dummy]
-    set porder [centroid_order $mp_units]
-    foreach o [centroid_order $mm_units] k [iota [expr {2 * $mm_units}]] {
-        set pdev ""
-        if {$k < 2 * $mp_units} {set pdev $dev(mp[lindex $porder $k])}
-        lappend slots [list $pdev $dev(mm$o)]
+    set height [expr {$y - 0.6}]
+
+    foreach {net values} [array get ys] {
+        set ys_sorted [lsort -real $values]
+        if {[string match vs?_? $net]} {
+            set y0 [expr {[string match vsn* $net] ? 0 : [lindex $ys_sorted 0] - 0.15}]
+            vwire metal4 $line($net) $y0 $height $::wire
+        } else {
+            vwire metal4 $line($net) [expr {[lindex $ys_sorted 0] - 0.15}] [expr {[lindex $ys_sorted end] + 0.15}] $::wire
+        }
     }
-    set ::ringbias [row $cell $slots]
+    vwire metal4 $xvdd 0 $height 2.0
+    save $cell
+    set ::ringbias [dict create width $width height $height vdd $xvdd rows $placed \
+        lines [list vsn_p $line(vsn_p) vsn_n $line(vsn_n) vsp_p $line(vsp_p) vsp_n $line(vsp_n)]]
 }
 
 # CORE
-# Mirrors at the bottom, the ring-bias row over them, and the two rings on top, ring N mirrored so
+# Mirrors at the bottom, the ring-bias rows over them, and the two rings on top, ring N mirrored so
 # that their supply straps face each other across the grounded shield. Supplies and rst_n leave on
 # M5 bars along the top edge, taps on M3 at the sides, and the front-end nets on M4 at the bottom.
 # Stacked vias keep 0.6 um pads on the inner metals for their minimum area.
@@ -706,24 +807,22 @@ proc bar_via {x y w} {
 }
 
 proc core {} {
-    global wire rb_r_w rb_r_l
+    global wire
     unit_cell
     ring_column megring_ring
     mirror_block megring_mirrors
-    ringbias_row megring_ringbias2
-    set rname [resistor $rb_r_w $rb_r_l]
-    set rg $::geometry($rname)
+    ringbias_block megring_ringbias2
     set m $::mirror; set b $::ringbias; set r $::ring
     load megring_core
 
     # floorplan
     set xm [expr {5.0 - [dict get $m left]}]
     set ym 4.0
+    set xb $xm
     set yb [expr {$ym + [dict get $m height] + 3.0}]
     set xp [expr {$xm + 6.0 - [dict get $r left]}]
     set xn [expr {$xp + 2 * ([dict get $r vss] + 1.0) + 5.0}]
-    set xb [expr {$xp + [dict get $r vsp] + 1.0}]
-    set yr [expr {$yb + [dict get $b height] + 3.0}]
+    set yr [expr {$yb + [dict get $b height] + 6.0}]
     set yt [expr {$yr + [dict get $r height]}]
     set right [expr {max($xm + [dict get $m width], $xb + [dict get $b width], $xn - [dict get $r left]) + 6.0}]
     set height [expr {$yt + 10.0}]
@@ -742,37 +841,23 @@ proc core {} {
         pin $net metal4 $mline($net) 0.3
     }
 
-    # ring-bias resistors left of the row: iin at the bottom from the cascode, vsn at the top
-    set rh [expr {[lindex $rg 1 3] - [lindex $rg 0 1]}]
-    foreach side {p n} k {0 1} {
-        set net vsn_$side
-        set ytrack [expr {$yb + [dict get $b gy.$net]}]
-        set xr [expr {$xb - 2.5 - 3.5 * $k}]
-        set yr0 [expr {$yb + 2.0 + 4.0 * $k - [lindex $rg 0 1]}]
-        place_cell $rname $xr $yr0 xrb$side
-        set ybot [expr {$yr0 + ([lindex $rg 0 1] + [lindex $rg 0 3]) / 2.0}]
-        set ytop [expr {$yr0 + ([lindex $rg 1 1] + [lindex $rg 1 3]) / 2.0}]
-        via via2 $xr $ybot
-        hwire metal3 [expr {$mline(ir$side) - 0.15}] $xr $ybot $wire
-        via via3 $mline(ir$side) $ybot
-        vwire metal4 $mline(ir$side) [expr {$ym + [dict get $m height]}] $ybot $wire
-        vwire metal2 $xr $ytop $ytrack $wire
-        via via2 $xr $ytrack
-        hwire metal3 [expr {$xr - 0.15}] $xb $ytrack $wire
+    # mirror outputs up to the vsn lines
+    foreach side {p n} {
+        vwire metal4 $mline(ir$side) [expr {$ym + [dict get $m height]}] [expr {$yb + 0.15}] $wire
     }
 
-    # bias lines from the row to the rings
+    # bias lines to the rings, each on its own M3 jog over the ring-bias rows
+    set y [expr {$yb + [dict get $b height] + 1.0}]
     foreach side {p n} x0 [list $xp $xn] sign {1 -1} {
         foreach net {vsp vsn} {
             set x [expr {$x0 + $sign * [dict get $r $net]}]
-            set y [expr {$yb + [dict get $b gy.${net}_$side]}]
-            vwire metal4 $x $y [expr {$yr - 1.0}] $wire
-            if {$x < $xb} {
-                hwire metal3 [expr {$x - 0.15}] $xb $y $wire
-            } elseif {$x > $xb + [dict get $b xend]} {
-                hwire metal3 $xb [expr {$x + 0.15}] $y $wire
-            }
+            set xl [expr {$xb + [dict get $b lines ${net}_$side]}]
+            vwire metal4 $xl [expr {$yb + [dict get $b height]}] $y $wire
+            via via3 $xl $y
+            hwire metal3 [expr {$xl - 0.15}] [expr {$x + 0.15}] $y $wire
             via via3 $x $y
+            vwire metal4 $x $y [expr {$yr - 1.0}] $wire
+            set y [expr {$y + 0.8}]
         }
     }
 
@@ -809,18 +894,22 @@ proc core {} {
     # mirror and ring-bias vdd: an M5 strap up the left side, under the vss bar on M4
     set xv [expr {$xm + [dict get $m vdd]}]
     vwire metal5 $xv [expr {$ym - 1.0}] [expr {$yvss - 2.0}] 2.0
-    for {set y [expr {$ym + 1.0}]} {$y < $ym + [dict get $m height] - 1.0} {set y [expr {$y + 8.0}]} {bar_via $xv $y 2.0}
-    vwire metal4 $xv [expr {$ym + [dict get $m height] - 1.0}] [expr {$yb + [dict get $b vdd] + 0.5}] 2.0
-    rail_to $b vdd $xb $yb [expr {$xv + 0.4}]
+    for {set y [expr {$ym + 1.0}]} {$y < $yb + [dict get $b height] - 1.0} {set y [expr {$y + 8.0}]} {bar_via $xv $y 2.0}
+    vwire metal4 $xv [expr {$ym + [dict get $m height] - 1.0}] [expr {$yb + 1.0}] 2.0
     vwire metal4 $xv [expr {$yvss - 3.0}] [expr {$yvdd + 1.0}] 2.0
     bar_via $xv [expr {$yvss - 2.5}] 2.0
     bar_via $xv $yvdd 2.0
 
     # ring-bias vss and the tap ring: an M5 strap up the ring's right side to the vss bar
     set xs [expr {$right - 1.1}]
-    rail_to $b vss $xb $yb [expr {$xs - 0.4}]
-    vwire metal4 [expr {$xs - 0.4}] [expr {$yb - 0.4}] [expr {$yb + 1.2}] 2.0
-    bar_via $xs [expr {$yb + 0.4}] 1.2
+    set rails {}
+    foreach {y ports} [dict get $b rows] {
+        if {[dict exists $ports vdd]} continue
+        rail_to $ports vss $xb [expr {$yb + $y}] [expr {$xs - 0.4}]
+        bar_via $xs [expr {$yb + $y + 0.4}] 1.2
+        lappend rails [expr {$yb + $y + 0.4}]
+    }
+    vwire metal4 [expr {$xs - 0.4}] [expr {[lindex $rails 0] - 0.8}] [expr {[lindex $rails end] + 0.8}] 2.0
     vwire metal5 $xs 0.5 [expr {$yvss + 1.0}] 1.2
     tap_ring 0.5 0.5 [expr {$right - 0.5}] [expr {$height - 0.5}]
     for {set y 2.0} {$y < $yb - 2.0} {set y [expr {$y + 10.0}]} {via_stack $xs $y {via1 via2 via3 via4}}
@@ -882,11 +971,12 @@ if {$top eq "megring_mirrors"} {
 }
 
 if {$top eq "megring_ringbias2"} {
-    ringbias_row megring_ringbias2
+    ringbias_block megring_ringbias2
     load megring_ringbias2
-    foreach n {vsp_p vsn_p vsp_n vsn_n} {pin $n metal3 0.2 [dict get $ringbias gy.$n]}
-    pin vdd metal1 0.2 [dict get $ringbias vdd]
-    pin vss metal1 0.2 [dict get $ringbias vss]
+    set top_y [expr {[dict get $ringbias height] - 0.3}]
+    foreach {n x} [dict get $ringbias lines] {pin $n metal4 $x $top_y}
+    pin vdd metal4 [dict get $ringbias vdd] $top_y
+    pin vss metal1 0.2 0.4
     finish megring_ringbias2
     quit -noprompt
 }
