@@ -11,8 +11,8 @@ xring iin rst_n t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd 0 megring_
 * The input current comes from the supply with 20 MOhm across it, and an ammeter reads what the ring takes.
 vsup vsupply 0 {vdd}
 rsup vsupply vdd 1
-iring vsupply isrc PWL(0 88u 100n 88u 100.1n 90u 200n 90u 200.1n 95u 300n 95u 300.1n 100u 400n 100u 400.1n
-+ 105u 500n 105u 500.1n 110u 600n 110u)
+iring vsupply isrc PWL(0 88u 300n 88u 300.1n 90u 600n 90u 600.1n 95u 900n 95u 900.1n 100u 1200n 100u 1200.1n
++ 105u 1500n 105u 1500.1n 110u 1800n 110u)
 riring vsupply isrc 20meg
 vmeter isrc iin 0
 vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
@@ -45,7 +45,7 @@ ctap14 t14 0 1.42f
 set num_threads=1
 save i(vmeter) v(vdd) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4) v(xring.n5) v(xring.n6) v(xring.n7)
 + v(xring.n8) v(xring.n9) v(xring.n10) v(xring.n11) v(xring.n12) v(xring.n13) v(xring.n14)
-tran 20p 600n
+tran 20p 1800n
 rusage time
 
 * RECORD

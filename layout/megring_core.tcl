@@ -3,13 +3,13 @@
 # The kit's MOS model covers fingers up to 10 um wide. A 50/1 PMOS finger simulates with about
 # a hundredth of the current of five 10/1 fingers, so no finger is drawn wider.
 set mir_r_w 20.0                ;# mirror degeneration rppd
-set mir_r_l 48.05
+set mir_r_l 30.75
 set if_w 10.0                   ;# mirror source IF
 set if_l 1.0
 set if_fingers 160
 set cas_w 10.0                  ;# mirror cascode
 set cas_l 0.5
-set cas_fingers 40
+set cas_fingers 80
 set md_w 6.25                   ;# ring-bias NMOS diode stack, 12 devices of 12 fingers
 set md_l 1.0
 set md_nf 12
