@@ -5,18 +5,20 @@ megring tuning: vd stepped -0.1 to +0.1 V in 11 steps, ring frequencies from cro
 .include benches/wavefront_analog.spi
 
 * STIMULUS
-* A first step below full scale gives every measured step the same history. 100 ns a step.
+* Two steps below full scale come first, so every measured step has the same history, because the ring
+* bias's stacks settle in about 100 ns. 100 ns a step.
 * vin reaches the pins through 10 kOhm and about 3 pF of pair gate (31 to 33 ns). Each step therefore
 * overdrives the source by 2.15 times for 20 ns, which lands the pins on the new level, because the
 * C dV/dt currents of a pin still settling in the window read as curvature.
 * The source below is written by scripts/tuning_stimulus.py with its defaults.
 vsup vsupply 0 {vdd}
-vinsrc vinsrc 0 PWL(0 0.58 100n 0.58 100.1n 0.62303 120n 0.62303 120.1n 0.6 200n 0.6 200.1n 0.64303
-+ 220n 0.64303 220.1n 0.62 300n 0.62 300.1n 0.66303 320n 0.66303 320.1n 0.64 400n 0.64 400.1n 0.68303
-+ 420n 0.68303 420.1n 0.66 500n 0.66 500.1n 0.70303 520n 0.70303 520.1n 0.68 600n 0.68 600.1n 0.72303
-+ 620n 0.72303 620.1n 0.7 700n 0.7 700.1n 0.74303 720n 0.74303 720.1n 0.72 800n 0.72 800.1n 0.76303
-+ 820n 0.76303 820.1n 0.74 900n 0.74 900.1n 0.78303 920n 0.78303 920.1n 0.76 1000n 0.76 1000.1n 0.80303
-+ 1020n 0.80303 1020.1n 0.78 1100n 0.78 1100.1n 0.82303 1120n 0.82303 1120.1n 0.8 1200n 0.8)
+vinsrc vinsrc 0 PWL(0 0.56 100n 0.56 100.1n 0.60303 120n 0.60303 120.1n 0.58 200n 0.58 200.1n 0.62303
++ 220n 0.62303 220.1n 0.6 300n 0.6 300.1n 0.64303 320n 0.64303 320.1n 0.62 400n 0.62 400.1n 0.66303
++ 420n 0.66303 420.1n 0.64 500n 0.64 500.1n 0.68303 520n 0.68303 520.1n 0.66 600n 0.66 600.1n 0.70303
++ 620n 0.70303 620.1n 0.68 700n 0.68 700.1n 0.72303 720n 0.72303 720.1n 0.7 800n 0.7 800.1n 0.74303
++ 820n 0.74303 820.1n 0.72 900n 0.72 900.1n 0.76303 920n 0.76303 920.1n 0.74 1000n 0.74 1000.1n 0.78303
++ 1020n 0.78303 1020.1n 0.76 1100n 0.76 1100.1n 0.80303 1120n 0.80303 1120.1n 0.78 1200n 0.78
++ 1200.1n 0.82303 1220n 0.82303 1220.1n 0.8 1300n 0.8)
 vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 
 .control
@@ -24,7 +26,7 @@ set num_threads=1
 save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd)
 + v(xanalog.xcore.xringp_n0) v(xanalog.xcore.xringp_n1) v(xanalog.xcore.xringp_n2) v(xanalog.xcore.xringp_n3) v(xanalog.xcore.xringp_n4) v(xanalog.xcore.xringp_n5) v(xanalog.xcore.xringp_n6) v(xanalog.xcore.xringp_n7) v(xanalog.xcore.xringp_n8) v(xanalog.xcore.xringp_n9) v(xanalog.xcore.xringp_n10) v(xanalog.xcore.xringp_n11) v(xanalog.xcore.xringp_n12) v(xanalog.xcore.xringp_n13) v(xanalog.xcore.xringp_n14)
 + v(xanalog.xcore.xringn_n0) v(xanalog.xcore.xringn_n1) v(xanalog.xcore.xringn_n2) v(xanalog.xcore.xringn_n3) v(xanalog.xcore.xringn_n4) v(xanalog.xcore.xringn_n5) v(xanalog.xcore.xringn_n6) v(xanalog.xcore.xringn_n7) v(xanalog.xcore.xringn_n8) v(xanalog.xcore.xringn_n9) v(xanalog.xcore.xringn_n10) v(xanalog.xcore.xringn_n11) v(xanalog.xcore.xringn_n12) v(xanalog.xcore.xringn_n13) v(xanalog.xcore.xringn_n14)
-tran 20p 1200n
+tran 20p 1300n
 rusage time
 let vstep = v(vinsrc) - v(vrefsrc)
 let vd = v(vin) - v(vref)

@@ -4,9 +4,9 @@
 import argparse
 import math
 
-FIRST_V = 0.58
+FIRST_V = 0.56
 STEP_V = 0.02
-STEPS = 12
+STEPS = 13
 
 
 def corners(dwell_ns, boost_ns, tau_ns):

@@ -210,15 +210,15 @@ def test_ring_split_needs_five_levels_across_the_swing():
 # TUNING STIMULUS
 def test_overdrive_lands_a_single_pole_on_each_level():
     points = tuning_stimulus.corners(100.0, 20.0, 32.0)
-    time = np.arange(0.0, 1200.0, 0.01)
+    time = np.arange(0.0, 100.0 * tuning_stimulus.STEPS, 0.01)
     source = np.interp(time, [t for t, _ in points], [v for _, v in points])
     pin = np.empty_like(source)
     pin[0] = source[0]
     for index in range(1, len(time)):
         pin[index] = pin[index - 1] + (source[index - 1] - pin[index - 1]) * 0.01 / 32.0
-    for step in range(1, 12):
+    for step in range(1, tuning_stimulus.STEPS):
         landed = np.interp(step * 100.0 + 20.2, time, pin)
-        assert landed == pytest.approx(0.58 + 0.02 * step, abs=2e-4)
+        assert landed == pytest.approx(tuning_stimulus.FIRST_V + 0.02 * step, abs=2e-4)
     assert max(v for _, v in points) == pytest.approx(0.78 + 2.1517 * 0.02, abs=1e-5)
     assert len(tuning_stimulus.deck_line(points).splitlines()) > 1
 
