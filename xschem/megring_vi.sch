@@ -52,15 +52,17 @@ Weak inversion keeps Vgs near 0.3 V at ss.
 conductance, which bent the top of the line
 once x moved down, and gives the vin-side
 pair 9 Ut at vin = 0.8 V.} 520 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 160 -10 3 0 {name=R1 w=2e-6 l=70.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {9.2 kohm between the sources. It sets the
+C {sg13g2_pr/rppd.sym} 160 -10 3 0 {name=R1 w=2e-6 l=64.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {8.4 kohm between the sources. It sets the
 transconductance, since gm R is large, and the
-gain over corners follows rppd.} 520 -60 0 0 0.2 0.2 {}
+gain over corners follows rppd. The typical gain
+sits near 145 MHz/V, so the signal stands over
+the noise of the mirrors and rings behind it.} 520 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M3 l=10u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X ad=45.6p as=46.8p pd=262.8u ps=271.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 60 0 1 {name=M4 l=10u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X ad=45.6p as=46.8p pd=262.8u ps=271.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {Tails, 60 fingers of 4/10 against 10 in the
 bias reference, so 60 uA each. The pair swings
-y = +-0.14 of its tail, which keeps its cubic
+y = +-0.15 of its tail, which keeps its cubic
 small where gm R is lowest (ff_hot). 10 um
 length because the vin-side drain follows vin.} 520 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=4e-6 l=18.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
