@@ -65,9 +65,10 @@ bias reference, so 60 uA each. The pair swings
 y = +-0.15 of its tail, which keeps its cubic
 small where gm R is lowest (ff_hot). 10 um
 length because the vin-side drain follows vin.} 520 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=4e-6 l=18.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R3 w=4e-6 l=18.36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {1.19 kohm, 72 mV of tail degeneration. It raises
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=4e-6 l=22.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R3 w=4e-6 l=22.03e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.43 kohm, 86 mV of tail degeneration. It raises
 the vin-side tail's output resistance, whose current
 follows vin and splits the signal unequally between
-the rings, each curved on its own.} 520 112 0 0 0.2 0.2 {}
+the rings, each curved on its own. The tail keeps
+0.05 V beyond its edge at ss, 1.08 V, 100 C.} 520 112 0 0 0.2 0.2 {}
