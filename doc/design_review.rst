@@ -207,3 +207,50 @@ built yet, the row says so, and that part is listed in signoff/pending.
        line beside the others, and the sndr row. In the final CI run the IF line read 40.2 nV/rtHz white and
        21.4 nV/rtHz of 1/f as an in-band equivalent at ff_hot, within its 45 nV/rtHz, while the 1/f of the ring
        biases and stages exceeded its budget (the datasheet's noise table).
+   * - 26
+     - high
+     - Counter relation after reset. A ring parks at state 15, so tap 0's first edge clocks counter B, while the
+       model parks at state 0 and clocks A first. A decoder checked only against the model would read every A
+       one turn low on transistors, about 540 counts rms at -0.089 V.
+     - The decoder learns the A-to-B offset from clocks where both counters are safe, and the model parks at
+       state 15.5.
+     - Not built yet. The ring cycle counters and their decoder come next, with a reset test parked at 15.5 and
+       0.5 and with B's first count dropped, and a convert reference from tap 0's crossing count. Until then
+       step_sign and trusted_overrange stay in signoff/pending.
+   * - 27
+     - high
+     - Noise margin by four times the starve devices' area brings back the drain charge sharing that cut the
+       first ring's gain, and 60 dB at ss_cold needs about 63.4 dB from the front end.
+     - The starve devices keep their area. The ring bias's static stacks (NMOS diode, vsp copy, PMOS diode) get
+       nine times their gate at the same W/L, density, unit length and finger width. The cascodes' room at ss,
+       1.08 V, 100 C comes from the cascode path: no ring-bias series resistor, x raised by the cascode-gate
+       resistor, a cascode twice as wide, and 400 ohm of IF degeneration, because the path alone came about
+       30 mV short (doc/failures.md).
+     - `make split` (the README's table at tt, ss_cold, ff_hot and ss, 1.08 V, 100 C), the tuning_gain and
+       power rows, the margin rows at 1.08 V, 0 C and 100 C at every process corner, and sndr_margin, which
+       stays in signoff/pending at ss_cold until the even-order correction is built.
+   * - 28
+     - high
+     - Calibration switch distortion. A 2/0.13 um gate in series with the pair at ss, 1.08 V, 0 C runs from 7.1
+       to 2.4 kOhm over the input range and gives HD2 of -60 dBc at 50 kHz into 3 pF of pair gate.
+     - The gate is sized from its resistance slope for -80 dBc at 50 kHz, its leakage checked at ff, 100 C, and
+       the term goes into the model.
+     - Not built yet. megring_inmux and its transient bench come with the calibration work, listed in
+       signoff/pending.
+   * - 29
+     - medium
+     - Correction arithmetic. A one-bit-a-clock multiplier needs 48 to 56 clocks against 32, a gain over 1 wraps
+       a saturated word, and the reference design's droop taps peak by 0.94 dB here.
+     - Parallel or radix-4 multiplier or two-word pipeline, one saturation at the end of a chain wide enough
+       for y^3, droop taps (-1/8, 1 + 1/4, -1/8).
+     - Not built yet. The correction and its rtl bench cases come with the calibration work, listed in
+       signoff/pending.
+   * - 30
+     - medium
+     - Dead band in the wrong place. The clock's pull recurs wherever a ring runs at k/15 of the clock, and at
+       tt both rings idle just above 28/15 of the clock, so a band may sit within a few mV of vd = 0.
+     - The fitted pull goes into the model, which sizes every band at each corner against 0.1 mV, with two
+       4 us transistor runs at tt to confirm it. A band is mended by keeping the samplers' and counters' clock
+       current off the rings' supply.
+     - Not built yet. It comes with the ring cycle counters. dead_band stays in signoff/pending with the
+       figures of `make dead-band` (doc/dead_band.md).

@@ -86,7 +86,7 @@ Other targets, none of them run by CI:
 | `make core-netlist` | the core's self-contained schematic for LVS, and its extraction with parallel fingers merged for the benches |
 | `make layout-png` | doc/megring_core_layout.png from the GDS, with scripts/layout_png.py in KLayout |
 | `make rtl-bench` | the rtl bench in Icarus, printing its figures |
-| `make split` | the linearity split: the front end's differential current and one ring's frequency against its own current at tt, ss_cold and ff_hot |
+| `make split` | the linearity split: the front end's differential current and one ring's frequency against its own current at tt, ss_cold, ff_hot and ss, 1.08 V, 100 C |
 | `make crossings` | the crossing runs, written to doc/crossings.md by scripts/crossings_table.py |
 | `make cpu` | time steps a simulated microsecond of the whole converter |
 
@@ -94,8 +94,9 @@ The project needs these tools, all on the machine's image: `signoff` (the projec
 last line is the verdict and of which only SIGNOFF PASS is signed off), ngspice 45 with its XSPICE code models
 and the Icarus shim for d_cosim, xschem, Magic, KLayout, Icarus Verilog, OpenROAD, OpenSTA and Yosys with the
 stock OpenROAD flow scripts under /opt/orfs/flow, Python 3 with numpy, pytest, matplotlib and the klayout
-module, and the IHP SG13G2 PDK under /opt/pdk. `.ci/run` installs pytest, numpy, matplotlib and klayout from
-PyPI and make from Debian where they are missing.
+module, and the IHP SG13G2 PDK under /opt/pdk. `.ci/run` installs make and python3-venv from Debian where they
+are missing, and pytest, numpy, matplotlib and klayout from PyPI into its own virtual environment (.venv), because
+a system python3 may refuse pip.
 
 ## Blocks
 
@@ -104,10 +105,10 @@ PyPI and make from Debian where they are missing.
 | megring_bias | xschem/megring_bias.sch | iref vbn vbp vbpc vdd vss |
 | megring_vi | xschem/megring_vi.sch | vin vref vbn xp xn vss |
 | megring_mirror | xschem/megring_mirror.sch | x iout vbp vbpc vdd |
-| megring_ringbias | xschem/megring_ringbias.sch | iin vsp vsn vdd vss |
+| megring_ringbias | xschem/megring_ringbias.sch | vsn vsp vdd vss |
 | megring_stage | xschem/megring_stage.sch | in out vsp vsn rst_n vdd vss |
 | megring_tap | xschem/megring_tap.sch | in out vdd vss |
-| megring_ring | spice/megring_ring.spice | iin rst_n t14..t0 vdd vss |
+| megring_ring | spice/megring_ring.spice | vsn rst_n t14..t0 vdd vss |
 | megring_core | spice/megring_core.spice, layout/megring_core.tcl | xp xn vbp vbpc rst_n tp14..tp0 tn14..tn0 vdd vss |
 | megring_analog | spice/megring_analog.spice | vin vref iref rst_n tp14..tp0 tn14..tn0 vdd vss |
 | megring_sampler | spice/megring_sampler.spice | clk rst_n t14..t0 q14..q0 vdd vss |
@@ -158,6 +159,8 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 - **Model agreement from three short runs.** The transistor side of model_agreement runs the extracted
   megring_analog from its operating point at each of -0.09, 0 and +0.09 V, because after a 90 mV step of vin
   the rings at ff_hot were still moving 75 ns later, and a stepped run read 0.63% of full scale off the model.
+  The model's four ring levels run the same way, each from its own operating point, since the ring bias's stacks
+  settle too slowly for stepped levels.
 - **Model fault.** The planted circuit fault that moves a figure of the model swaps the core's xp and xn on its
   instance in megring_analog. It targets model_agreement, which the model bench's own block runs do not share.
 - **Flow constraints.** The flow's SDC reads signoff's SDC helpers for the port delays from the clock tree's
@@ -170,12 +173,24 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   with a 0.2 us ramp needs the bias lines charged faster than the 10 uA reference can charge the tails' and IF's
   gates, so M8 and M9 conduct from vbp and vbpc into vbn while iref sits above vbn, and carry nanoamperes once R2
   (400 kOhm, no DC current) brings iref and vbn together.
-- **x at vdd - 0.28 V.** The cascode-gate replica runs at a higher current density than the cascode, so x sits
-  about 0.28 V under vdd (0.80 V at ss_cold) rather than the plan's 0.83 V, because IF needs its margin at ff_hot.
-- **Degeneration and tails.** The tails carry 60 uA over 72 mV of degeneration, and the pair is 320/6, to bring
-  linearity at ff_hot within its limit. The resistor between the pair's sources went from 9.8 to 9.2 kOhm once the
-  core was extracted, because its ring nodes carry about 16 fF of wire and the gain at ss_cold had fallen to
-  100.7 MHz/V.
+- **Ring-bias stacks at nine times their gate.** The 1/f of the ring bias's static stacks led the input noise,
+  so the NMOS diode, its vsp copy and the PMOS diode became twelve, twelve and nine units in series at the old
+  W/L, current density, unit length and finger width (900, 630 and 648 um2 of gate). The starve devices keep
+  their area, because more gate on their drains brings back the charge sharing that cut the first ring's gain.
+  The stacks put tens of pF on vsn and vsp, whose poles near 5 MHz lie far above the band, but stepped benches
+  must wait about 100 ns for them.
+- **Headroom at 1.08 V and 100 C.** At ss, 1.08 V, 100 C the cascode path alone could not give the cascodes the
+  plan's 0.07 V: IF and the cascode each need about 0.14 V of saturation voltage in weak inversion, and with the
+  ring bias's series resistor removed the branch was still about 30 mV short. So the IF degeneration went from
+  625 to 400 ohm (64 mV rather than 0.1 V), the cascode from 40 to 80 fingers, and the cascode-gate resistor
+  from 15 to 8.6 kOhm, which puts x near vdd - 0.24 V (0.84 V at ss_cold). The ring bias has no input resistor,
+  so the mirror drives vsn directly, and its ports are vsn vsp vdd vss. The margin rows hold at 1.08 V, 0 C and
+  100 C at every process corner, with IF tightest at ff and the cascodes at ss.
+- **Degeneration and tails.** The tails carry 60 uA over 86 mV of degeneration, and the pair is 320/6, to bring
+  linearity at ff_hot within its limit and even out the signal split between the rings. The resistor between the
+  pair's sources is 8.4 kOhm, which centres the typical gain near 145 MHz/V. It was 9.2 kOhm until the IF
+  degeneration was cut, and the higher gain lifts the signal over the noise of the mirrors, ring biases and
+  stages behind the pair.
 - **Headroom margins.** The margin rows come from the frontend bench, a DC sweep of bias, vi, both mirrors and
   both ring biases from their schematics, because the extracted core has no device names for the tuning bench's
   old operating-point probes. Extraction adds only capacitance, so the DC operating point is the same.
@@ -192,7 +207,8 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   margin rows catch.
 - **Measurement.** The tuning and offset benches take each ring's frequency from every rising and falling edge
   of its 15 nodes over whole periods, with vd averaged at the pins over the same periods. Each tuning step
-  overdrives the source for 20 ns so the pins land within the step (scripts/tuning_stimulus.py writes the steps).
+  overdrives the source for 20 ns so the pins land within the step (scripts/tuning_stimulus.py writes the steps),
+  and the sweep starts two steps below full scale so every measured step carries the same ring-bias lag.
 
 ## CPU
 

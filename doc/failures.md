@@ -35,7 +35,8 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **Tuning gain 100.7 MHz/V at ss_cold with the extracted core, 2.7% over the floor.** The drawn ring nodes carry 15.8 to 17.1 fF of wire against the 5 fF estimated on the schematic, which lowered the gain from 107.6 to 100.7 MHz/V at ss_cold and from 136.1 to 127.5 at tt (tuning bench, extracted core, first clean-clone CI run). The resistor between the pair's sources went from 9.8 to 9.2 kOhm. A scratch run with it read 106.1 MHz/V and 0.0098% at ss_cold, and 146.4 MHz/V and 0.039% at ff_hot (tuning bench, extracted core), with the IF margin at ff_hot moving from 0.0551 to 0.0550 V (frontend bench).
 
-- **Tuning gain 89.1 MHz/V at ss, 1.08 V, 100 C (crossing, extracted core), against 98.** Both mirror cascodes sit 19 to 20 mV inside triode there, with x at 0.769 V over the ring bias's input, and the vin-side pair keeps 2.9 Ut at vin = 0.8 V (frontend bench at the crossing). The other five crossings and five mismatch samples at tt hold gain and linearity (doc/crossings.md). Not fixed. Lowering the ring bias's input voltage would give the cascode its room, and it is listed in signoff/pending.
+- **Tuning gain 89.1 MHz/V at ss, 1.08 V, 100 C (crossing, extracted core), against 98.** Both mirror cascodes sit 19 to 20 mV inside triode there, with x at 0.769 V over the ring bias's input, and the vin-side pair keeps 2.9 Ut at vin = 0.8 V (frontend bench at the crossing). The other five crossings and five mismatch samples at tt hold gain and linearity (doc/crossings.md). Fixed by the headroom work below.
+- **No room for both margins at ss, 1.08 V, 100 C within the cascode path alone.** IF and the cascode each need about 0.14 V of saturation voltage there (4.4 Ut, weak inversion) plus their 0.05 V, over a ring-bias diode at 0.60 to 0.61 V, and IF's degeneration took 0.11 V with rppd at its high corner. That came to about 30 mV more than 1.08 V, wherever x sat. With the ring bias's series resistor gone (31 mV back) the frontend bench (DC, schematic) still read the cascodes at 0.010 V and IF at 0.059 V there, while IF at ff, 1.08 V, 100 C read 0.051 V, so raising x by R5 alone could not serve both. A wider cascode helps little (80 fingers save 7 mV of Vdsat, 160 fingers 11 mV), and so does a wider IF (6 mV at twice the gate). IF's degeneration therefore went from 625 to 400 ohm (64 mV at 160 uA), the cascode from 40 to 80 fingers, and R5 from 15 to 8.6 kOhm, which raises x by about 40 mV. The frontend bench then reads at least 0.055 V for IF and 0.053 V for the cascodes at 1.08 V, 0 C and 100 C, at every process corner. The cost is IF noise: 39.7 nV/rtHz white and 25.7 of 1/f at ss_cold against 36.5 and 20.2 with 625 ohm (model bench .noise, estimates). The model's SNDR at ss_cold fell from 59.67 to 59.09 dB (scratch runs, extracted core), which the next note recovers.
 
 ## Logic and its check
 
@@ -62,6 +63,9 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 ## Benches
 
+- **The ring split read 0.17% of span on one ring after the ring bias grew nine times.** By a hand estimate from the gate areas, the stacks put about 25 pF on vsn and 12 pF on vsp, which settle with time constants near 30 ns, and the split's current levels (2 then 5 uA steps, 100 ns each) were still settling in their windows by amounts that followed the step. With 300 ns levels the same ring reads 0.0022% at tt against 0.0015% for the old ring bias (ringsplit bench, schematic, scratch runs).
+- **The tuning bench read 0.076% of span at ff_hot after the ring bias grew (extracted core, scratch run).** The first measured step followed a level settled at the operating point, while every later step carried the ring bias's lag from the step before. Leaving that step out gave 0.015%. The sweep now starts two steps below full scale (1.3 us in place of 1.2 us).
+
 - **A whole-converter bench cost 2,170 CPU-seconds a simulated microsecond at tt.** ngspice spent 12 ms an iteration loading about 1,350 PSP devices, 71% of them in the 30 sampler flip-flops, at about 52,000 time points a microsecond and 3.6 iterations a point. Looser tolerances (reltol 1e-3, vntol 1e-5, trap) saved at most 15%. The tuning, offset and start-up benches now hold megring_analog, the converter less its samplers, with each tap loaded by its flip-flop's D-pin capacitance. The power and convert benches keep the real samplers.
 - **A tuning sweep with input steps through 10 kOhm read settling as curvature.** The pair's gate capacitance and the source resistance give a tail that the first step, settled at the operating point, did not share. The sweep now starts one step below full scale, vd is read at the pins over the same whole ring periods as each frequency, and each ring gets its own line.
 - **A stepped agreement run read 0.63% of full scale off the model at ff_hot.** After a 90 mV step of vin the rings were still moving 75 ns later. The agreement's transistor side now runs each of the three levels from its own operating point, which settles in about 30 ns at the same CPU cost.
@@ -71,3 +75,6 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **The model missed the sndr row at ss_cold and ff_hot (first model bench run).** It read 58.2 dB at tt, 57.5 dB at ss_cold and 58.0 dB at ff_hot against 58. The front end's share was 58.3 to 58.9 dB, led by the 1/f noise of the ring biases' vsp branches (76 to 81 nV/rtHz at the input as an in-band equivalent), the ring-bias diodes (35 to 41) and the ring stages' own 1/f (40 to 44), against 25 budgeted for all 1/f. These are estimates from .noise of the schematic leaves. The vsp branch sets every starve PMOS of its ring, and at 35 uA in 35 um2 (MM) and 36 um2 (MP) of gate it was the noisiest current in the ring.
 - **Attempt 1: four times the vsp branch's gate area at the same W/L.** The copy stack went from four 8.75/1 units to eight 17.5/1 units, and the PMOS diode from three 24/0.5 to six 48/0.5 units. With only the noise run changed, ss_cold read 58.6 dB (front-end share 60.2 dB). With the core drawn and extracted that way, ss_cold read 57.2 dB and ff_hot 54.2 dB, the differential cubic at ff_hot grew from -26.5 to -61.6 MHz/V^3 and the quadratic from 1.5 to 4.9 MHz/V^2, and model_agreement reached 0.26% at ff_hot. The eight-unit copy no longer tracks the four-unit diode over the ring's current range, so the PMOS starve current bent against the NMOS one. Model bench at ss_cold and ff_hot, scratch runs, not a sign-off run.
 - **Attempt 2 (kept): twice the vsp branch's current at the same density.** The copy stack keeps four units, now 17.5/1 with 2 fingers, and the PMOS diode keeps three units, now 48/0.5 with 4 fingers. The branch carries 70 uA, which halves its relative white and 1/f noise, and the stacks still track the diode. The model bench then read 58.5 dB at ss_cold and 59.4 dB at ff_hot, with the agreement within 0.011% (scratch runs, extracted core). The power budget takes the extra 2 x 35 uA.
+- **Nine times the ring bias's static gate.** The NMOS diode and its vsp copy became twelve units each (75/1 and 52.5/1) and the PMOS diode nine units of 144/0.5, at the old W/L, density and finger widths, with the starve devices unchanged. With the 625 ohm IF, the ring bias's 1/f fell from 41.3 to 13.9 nV/rtHz (diodes) and from 57.0 to 19.2 (vsp branches) at ss_cold, and the model read 59.89 dB there (scratch run on the old extracted core).
+- **SNDR at ss_cold 59.09 dB after the IF degeneration cut, against 59.3 aimed for.** The model's distortion share, led by the differential quadratic from the vin-side tail's current, was 65.6 dB and the front end's 61.7 dB. The resistor between the pair's sources went from 9.2 to 8.4 kOhm, which centres the typical gain near 145 MHz/V (the specification's typical is 140) and lifts the signal over every noise behind the pair. The tail degeneration went from 72 to 86 mV, which cuts the vin-side tail's common-mode current from 7.3 to 6.6 uA/V at ss_cold (frontend bench, DC) and keeps the tail 0.056 V beyond its edge at ss, 1.08 V, 100 C. The model then read 60.38 / 59.40 / 60.40 dB at tt / ss_cold / ff_hot (scratch runs, extracted core). The project's sndr_margin row asks 60 dB and stays open at ss_cold until the even-order correction is built.
+
