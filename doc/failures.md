@@ -37,6 +37,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **Tuning gain 89.1 MHz/V at ss, 1.08 V, 100 C (crossing, extracted core), against 98.** Both mirror cascodes sit 19 to 20 mV inside triode there, with x at 0.769 V over the ring bias's input, and the vin-side pair keeps 2.9 Ut at vin = 0.8 V (frontend bench at the crossing). The other five crossings and five mismatch samples at tt hold gain and linearity (doc/crossings.md). Fixed by the headroom work below.
 - **No room for both margins at ss, 1.08 V, 100 C within the cascode path alone.** IF and the cascode each need about 0.14 V of saturation voltage there (4.4 Ut, weak inversion) plus their 0.05 V, over a ring-bias diode at 0.60 to 0.61 V, and IF's degeneration took 0.11 V with rppd at its high corner. That came to about 30 mV more than 1.08 V, wherever x sat. With the ring bias's series resistor gone (31 mV back) the frontend bench (DC, schematic) still read the cascodes at 0.010 V and IF at 0.059 V there, while IF at ff, 1.08 V, 100 C read 0.051 V, so raising x by R5 alone could not serve both. A wider cascode helps little (80 fingers save 7 mV of Vdsat, 160 fingers 11 mV), and so does a wider IF (6 mV at twice the gate). IF's degeneration therefore went from 625 to 400 ohm (64 mV at 160 uA), the cascode from 40 to 80 fingers, and R5 from 15 to 8.6 kOhm, which raises x by about 40 mV. The frontend bench then reads at least 0.055 V for IF and 0.053 V for the cascodes at 1.08 V, 0 C and 100 C, at every process corner. The cost is IF noise: 39.7 nV/rtHz white and 25.7 of 1/f at ss_cold against 36.5 and 20.2 with 625 ohm (model bench .noise, estimates). The model's SNDR at ss_cold fell from 59.67 to 59.09 dB (scratch runs, extracted core), which the next note recovers.
+- **Tuning gain 95.5 MHz/V at ss, 1.08 V, 100 C with the cascodes in saturation (crossing, extracted core), against 98.** The cascodes keep 0.054 V there, but the ring's own df/dI is 0.705 MHz/uA against 0.796 at ss_cold (ringsplit bench, schematic, `make split`), and the front end's transconductance is 158 uA/V against 171 (frontend bench, DC). With 7.9 kOhm between the pair's sources the gain there became 100.2 MHz/V, but the linearity at ff_hot read 0.048% of span against 0.05 (tuning bench, extracted core, scratch runs), and 150 ns steps left it at 0.049%, so the curvature is real and not the bench's. We kept 8.4 kOhm, and the crossing stays listed in signoff/pending.
 
 ## Logic and its check
 
