@@ -22,8 +22,9 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - The pair drain joins megring_mirror at the cascode's source x. The vin-side branch is sized as one stack at
        both ends of vin and at 0 C and 100 C.
      - margin_pair and margin_tail rows (frontend bench) at every corner, and the linearity row (tuning bench).
-       The ss, 1.08 V, 100 C crossing misses: the pair keeps 2.9 Ut at vin = 0.8 V and both cascodes sit about
-       20 mV inside triode, and the gain falls to 89.1 MHz/V (doc/crossings.md, listed in signoff/pending).
+       The margin rows at 1.08 V, 0 C and 100 C hold at every process corner. The ss, 1.08 V, 100 C crossing
+       misses on gain alone: the cascodes keep 0.054 V and the pair 4.1 Ut, and the gain is 95.5 MHz/V
+       (doc/crossings.md, listed in signoff/pending).
    * - 2
      - high
      - Linearity at ff_hot. gm R falls to about 7.4 with rppd at its low corner, and the pair cubic alone reaches
