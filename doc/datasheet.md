@@ -55,8 +55,8 @@ low until the rail is within its range, and the first three words after rst_n ri
 ## Output
 
 The word is the sinc2 sum of the steps, with a DC gain of 1024 counts a state a clock. At the typical gain of
-134 MHz/V, full scale (vd = +-0.1 V) gives about +-8.0 states a clock, or about +-8,240 counts. One state a
-clock corresponds to vd = 50 MHz / (30 x gain), 12.4 mV at typical. The sinc2 droops 1.8 dB at the 390 kHz
+145 MHz/V, full scale (vd = +-0.1 V) gives about +-8.7 states a clock, or about +-8,900 counts. One state a
+clock corresponds to vd = 50 MHz / (30 x gain), 11.5 mV at typical. The sinc2 droops 1.8 dB at the 390 kHz
 band edge. Gain and offset are not trimmed on the chip.
 
 ## Results
@@ -138,12 +138,14 @@ are the vsp branches, the ring stages and the ring-bias diodes, which the archit
   +21 mV with full-scale input steps. A typical part's largest step stays well inside the window.
 - **Overrange.** A step past +-15 folds and over stays low. The same part, ramped past +0.1 V, folds first at
   vd = 117.7 mV (rtl bench). A ring cycle counter for overrange that can be trusted is not built.
-- **SNDR margin.** The model clears 58 dB by 0.5 dB at ss_cold, and its noise terms are estimates.
-- **Crossing.** At ss, 1.08 V, 100 C the tuning gain is 89.1 MHz/V against 98 to 182, because both mirror
-  cascodes sit about 20 mV inside triode (doc/crossings.md, extracted core before the vsp branches were doubled).
-  Linearity and start-up hold there.
+- **SNDR margin.** The model clears 58 dB by 1.4 dB at ss_cold but misses the project's own 60 dB there, and
+  its noise terms are estimates. The distortion share is led by the differential quadratic.
+- **Crossing.** At ss, 1.08 V, 100 C the tuning gain is 95.5 MHz/V against 98 to 182, because the ring's own
+  df/dI falls with temperature at the slow corner (doc/crossings.md). Headroom, linearity and start-up hold
+  there.
 - **Trim.** Gain, offset and the even-order term are not trimmed on the chip.
 - **Clock pull.** With 2 nH in each supply lead, each ring's frequency swings by about 50 kHz with its phase to
   the clock edges near its 100 MHz crossing at tt, which would lock it over 1.7 to 2.0 mV of vd if the pull
   locks (doc/dead_band.md). The crossings lie at +104 mV for ring P and -95 mV for ring N at tt. No lock was
-  seen in runs of 0.7 us, and the model has no term for it.
+  seen in runs of 0.7 us, and the model has no term for it. That run was made on the core before its ring
+  bias grew, and has not been repeated.
