@@ -36,8 +36,9 @@ The agreement levels vd = -0.09, 0 and +0.09 V are kept out of every fit.
 
 - A DC sweep of bias, vi and core with rst_n low gives each pair current against vd, through ammeters
   between vi and the core.
-- Bias and core with both pair currents forced by sinks at four levels in one transient give each ring's
-  frequency against its pair current, from the crossing times of its 15 nodes over whole periods.
+- Bias and core with both pair currents forced by sinks at four levels, one transient a level from its own
+  operating point, give each ring's frequency against its pair current, from the crossing times of its 15
+  nodes over whole periods. The ring bias's stacks settle too slowly for stepped levels.
 - Each ring's cubic in vd is the least-squares cubic of its frequency curve taken through its pair current.
 
 The noise terms are estimates from .noise of the schematic leaves, because ngspice has no periodic noise
