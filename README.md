@@ -65,6 +65,20 @@ Only SIGNOFF PASS is signed off. The open items in signoff/pending are the step-
 the fixed step window, which wait for the ring cycle counter, the dead band that `make dead-band` found likely at
 tt (doc/dead_band.md), and the miss at the ss, 1.08 V, 100 C crossing (doc/crossings.md).
 
+## Linearity split
+
+`make split` measures the front end's differential current against vd (frontend bench, DC) and one ring's
+frequency against its own input current (ringsplit bench, five 300 ns levels), both from the schematic leaves.
+The figures below are from its run on the final sizes. The ring's df/dI falls by 11% from ss_cold to ss, 1.08 V,
+100 C, which is why that crossing's gain misses (signoff/pending).
+
+| Corner | ring df/dI (MHz/uA) | ring idle, schematic (MHz) | ring odd part (% of span) | front end gm (uA/V) | front end alone (% of span) |
+|---|---|---|---|---|---|
+| tt | 0.981 | 118.7 | 0.0022 | 182.2 | 0.027 |
+| ss_cold | 0.796 | 116.8 | 0.0030 | 170.8 | 0.037 |
+| ff_hot | 1.011 | 98.6 | 0.0057 | 187.8 | 0.025 |
+| ss, 1.08 V, 100 C | 0.705 | 114.2 | 0.0122 | 158.2 | 0.032 |
+
 ## Set-up and use
 
 Two commands do all of it on a fresh machine of this project's kind:
