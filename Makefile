@@ -198,8 +198,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
+# The configurations run side by side, because the core's runs fit in the cores left idle while the model
+# fault reruns the model bench. Each log is printed whole once its run ends, in the order of CONFIGS.
 signoff: netlists rtl layout core-netlist
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@runs=""; for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/signoff-$$(basename $$config .toml).log 2>&1 & runs="$$runs $$!:$$config"; done; \
+	status=0; for run in $$runs; do config=$${run#*:}; wait $${run%%:*} || status=1; \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$(basename $$config .toml).log; done; exit $$status
 
 check: netlists rtl test signoff
 	@echo "== signoff/pending"
