@@ -205,9 +205,10 @@ built yet, the row says so, and that part is listed in signoff/pending.
        budgeted.
      - IF line re-budgeted at 45 nV/rtHz with about 0.1 V of degeneration.
      - Model bench .noise of vi, mirrors and ring biases at every corner, ff_hot included, which prints the IF
-       line beside the others, and the sndr row. In the final CI run the IF line read 40.2 nV/rtHz white and
-       21.4 nV/rtHz of 1/f as an in-band equivalent at ff_hot, within its 45 nV/rtHz, while the 1/f of the ring
-       biases and stages exceeded its budget (the datasheet's noise table).
+       line beside the others, and the sndr row. IF's degeneration is now 64 mV, which is what fits under x at
+       ss, 1.08 V, 100 C (finding 27). In the final CI run the IF line read 43.2 nV/rtHz white and 26.3 nV/rtHz
+       of 1/f as an in-band equivalent at ff_hot, white within its 45 nV/rtHz but the two together above it
+       (the datasheet's noise table).
    * - 26
      - high
      - Counter relation after reset. A ring parks at state 15, so tap 0's first edge clocks counter B, while the

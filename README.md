@@ -26,44 +26,51 @@ iref ──► bias┴──────────────────┘ 
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| sndr, at least 58 dB | 59.30 | 58.50 | 59.37 | model fitted from the extracted core, noise terms estimated from .noise, model bench |
-| sndr_typical, stretch 64 dB | 59.30 (missed, gates nothing) | | | model, model bench |
-| model_agreement, at most 0.3% of full scale | 0.0034 | 0.0009 | 0.0109 | model against the extracted core, model bench |
-| linearity, at most 0.05% of span | 0.0072 | 0.0135 | 0.0399 | extracted core, tuning bench |
-| tuning_gain, 98 to 182 MHz/V | 134.2 | 106.1 | 146.4 | extracted core, tuning bench |
-| offset_sigma, at most 7 mV | 3.44 (30 samples, mean 0.45) | | | extracted core with the kit's mismatch, offset bench |
-| startup, at most 0.3 us | 0 (clean before 90%) | 0.037 | 0 (clean before 90%) | extracted core, startup bench |
-| power, at most 1.2 mW | 1.079 | | | extracted core, power bench |
+| sndr, at least 58 dB | 60.38 | 59.40 | 60.40 | model fitted from the extracted core, noise terms estimated from .noise, model bench |
+| sndr_margin (project row), at least 60 dB | 60.38 | 59.40 (missed, in signoff/pending) | 60.40 | model, model bench |
+| sndr_typical, stretch 64 dB | 60.38 (missed, gates nothing) | | | model, model bench |
+| model_agreement, at most 0.3% of full scale | 0.0734 | 0.0582 | 0.0697 | model against the extracted core, model bench |
+| linearity, at most 0.05% of span | 0.0117 | 0.0099 | 0.0400 | extracted core, tuning bench |
+| tuning_gain, 98 to 182 MHz/V | 145.3 | 114.3 | 158.5 | extracted core, tuning bench |
+| offset_sigma, at most 7 mV | 3.28 (30 samples, mean -0.09) | | | extracted core with the kit's mismatch, offset bench |
+| startup, at most 0.3 us | 0.031 | 0.083 | 0 (clean before 90%) | extracted core, startup bench |
+| power, at most 1.2 mW | 1.080 | | | extracted core, power bench |
 | function, 0 clocks off by more than 2 states | 0 of 30 | 0 of 30 | 0 of 30 | extracted core, convert bench |
-| function_typical, at most 0.5% of full scale | 0 (one word) | (0.0174) | (0.0116) | extracted core, convert bench, judged at tt only |
+| function_typical, at most 0.5% of full scale | 0 (one word) | (0.0233) | (0.0174) | extracted core, convert bench, judged at tt only |
 | logic_bench, logic_coverage, logic_reset | 0 failures, 12,419 checked, 0 unknown outputs | | | RTL with the model, rtl bench in Icarus, no corners |
 | flow_violations, flow_setup, flow_hold | 0 violations, 4.110 ns setup, 0.095 ns hold | | | stock OpenROAD flow, slow and fast Liberty with a 5% derate, no transistor corners |
-| ring_match, at most 0.35% (megring_core configuration) | 0.0053 | 0.0016 | 0.0215 | extracted core, core bench |
+| ring_match, at most 0.35% (megring_core configuration) | 0.0017 | 0.0008 | 0.0067 | extracted core, core bench |
 | reset_edges, at most 0 ring edges under reset | 0 | 0 | 0 | extracted core, startup bench |
-| margin_if_p / margin_if_n, at least 0.05 V | 0.063 / 0.063 | 0.066 / 0.065 | 0.055 / 0.055 | schematic, frontend bench (DC) |
-| margin_cascode_p / margin_cascode_n, at least 0.05 V | 0.216 / 0.215 | 0.070 / 0.069 | 0.323 / 0.321 | schematic, frontend bench (DC) |
-| margin_tail at vin = 0.6 V, at least 0.05 V | 0.112 | 0.073 | 0.151 | schematic, frontend bench (DC) |
-| margin_pair at vin = 0.8 V, at least 8 Ut | 10.75 | 9.02 | 9.09 | schematic, frontend bench (DC) |
+| margin_if_p / margin_if_n, at least 0.05 V | 0.061 / 0.060 | 0.061 / 0.061 | 0.058 / 0.058 | schematic, frontend bench (DC) |
+| margin_cascode_p / margin_cascode_n, at least 0.05 V | 0.290 / 0.289 | 0.148 / 0.147 | 0.388 / 0.387 | schematic, frontend bench (DC) |
+| margin_tail at vin = 0.6 V, at least 0.05 V | 0.099 | 0.058 | 0.139 | schematic, frontend bench (DC) |
+| margin_pair at vin = 0.8 V, at least 8 Ut | 12.25 | 10.85 | 10.07 | schematic, frontend bench (DC) |
+| margin_if_p_low / margin_if_n_low at 1.08 V, worst of 0 C and 100 C, at least 0.05 V | 0.058 / 0.058 | 0.061 / 0.060 | 0.055 / 0.055 | schematic, frontend bench (DC) at tt, ss and ff |
+| margin_cascode_p_low / margin_cascode_n_low at 1.08 V, worst of 0 C and 100 C, at least 0.05 V | 0.107 / 0.106 | 0.055 / 0.054 | 0.157 / 0.156 | schematic, frontend bench (DC) at tt, ss and ff |
+| margin_tail_low at 1.08 V, worst of 0 C and 100 C, at least 0.05 V | 0.096 | 0.056 | 0.134 | schematic, frontend bench (DC) at tt, ss and ff |
 
-The figures come from the final clean-clone run of `.ci/run`, on commit 8f49975 (`make check`, reports in
-build/signoff/megring/report.json and build/signoff/megring_core/report.json). The run before it, on aa75f34
-with the same design, gave the same figures. Both configurations end with
-SIGNOFF PASS: every row of megring is met at every corner, and megring_core is DRC clean, matches 300 devices
-and 37 ports in LVS, and carries 5,103 fF of extracted wiring over 70,602 um2. The items left in signoff/pending
-are the project's own, listed below. "Extracted core" means megring_core from its layout, with megring_bias and
-megring_vi from their schematics, which are not drawn. The margins come from the schematic leaves, because
-extraction adds only capacitance and leaves the DC operating point alone.
+The figures come from the final clean-clone run of `.ci/run`, on commit 84deba4 (`make check`, reports in
+build/signoff/megring/report.json and build/signoff/megring_core/report.json). The run before it, on 10cb676
+with the same design, gave the same figures. megring ends with SIGNOFF OPEN, because sndr_margin, the project's
+own 60 dB row, is missed at ss_cold and listed in signoff/pending. Every row of the specification and every
+other project row is met at every corner. megring_core ends with SIGNOFF PASS: it is DRC clean, matches 342
+devices and 37 ports in LVS, and carries 7,598 fF of extracted wiring over 76,704 um2. "Extracted core" means
+megring_core from its layout, with megring_bias and megring_vi from their schematics, which are not drawn. The
+margins come from the schematic leaves, because extraction adds only capacitance and leaves the DC operating
+point alone. The _low margin rows run the frontend bench at 1.08 V, 0 C and 100 C at each process corner
+through signoff's `at` key, and IF is tightest at ff, 100 C while the cascodes are tightest at ss, 100 C.
 
 The four planted faults are caught in that run:
-- the bias's cascode-gate resistor drawn ten times too short fails margin_if_p;
+- the bias's cascode-gate resistor drawn ten times too short fails margin_if_p (-0.016 to -0.022 V);
 - the core's xp and xn swapped on its instance in megring_analog fails model_agreement, because the model bench
-  wires its own blocks (a scratch run at tt read 86.3% of full scale);
-- the step window's sign rule reading a zero step as positive fails logic_bench (140 failures in a scratch run);
+  wires its own blocks (73.6 to 101.8% of full scale);
+- the step window's sign rule reading a zero step as positive fails logic_bench (140 failures);
 - one IF finger of mirror P drawn into xn fails LVS.
 
-Only SIGNOFF PASS is signed off. The open items in signoff/pending are the step-sign and overrange limits of
-the fixed step window, which wait for the ring cycle counter, the dead band that `make dead-band` found likely at
-tt (doc/dead_band.md), and the miss at the ss, 1.08 V, 100 C crossing (doc/crossings.md).
+Only SIGNOFF PASS is signed off. The open items in signoff/pending are sndr_margin at ss_cold, the step-sign and
+overrange limits of the fixed step window, which wait for the ring cycle counter, the dead band that
+`make dead-band` found likely at tt (doc/dead_band.md), the gain at the ss, 1.08 V, 100 C crossing
+(doc/crossings.md), and the calibration and correction, which are not built yet.
 
 ## Linearity split
 
@@ -137,10 +144,12 @@ device. The Makefile netlists them into build/.
 
 ## Layout
 
-megring_core (142.1 x 497.2 um, 70,602 um2) is drawn by layout/megring_core.tcl from Magic's own SG13G2 device
+megring_core (111.6 x 687.6 um, 76,704 um2) is drawn by layout/megring_core.tcl from Magic's own SG13G2 device
 generators. The IF devices of the two mirrors are interdigitated finger by finger in P N N P order with dummies
-at both ends, and so are the two cascodes, the units of the two ring-bias diodes and the units of the two vsp
-branches. The rings sit side by side,
+at both ends, and so are the two cascodes. The ring bias's three stacks have rows of their own (NMOS diodes,
+vsp copies, PMOS diodes), with the units of ring P and ring N in P N N P order, each row starting with the other
+ring than the row below, and a two-finger dummy at both ends. Nine PMOS units a ring cannot share one centroid
+on a grid, so ring P's sits a ninth of a unit (about 1.2 um) left of ring N's. The rings sit side by side,
 each a column of 15 stage and tap cells in folded order, so every ring node has the same wire. A vss shield of
 metal over a substrate tap ring runs around the core and between the rings, and each ring's supply straps run
 separately to the core's vdd and vss bars. signoff/megring_core.toml holds its DRC, LVS and extraction and the
@@ -148,9 +157,9 @@ ring_match row.
 
 ![megring_core](doc/megring_core_layout.png)
 
-Magic extracts every finger as its own transistor, 928 in all. layout/merge_fingers.py writes the extraction
+Magic extracts every finger as its own transistor, 1,628 in all. layout/merge_fingers.py writes the extraction
 again with each group of more than four parallel fingers as one device with its ng, as the schematic writes them,
-and the benches simulate that netlist (499 devices) through the `extracted` key. Groups of four or fewer (every
+and the benches simulate that netlist (495 devices) through the `extracted` key. Groups of four or fewer (every
 ring-stage device) stay as drawn, because the kit divides fringe capacitance by ng and merging them made the ring
 2.5% fast. signoff's LVS and its capacitance rule judge the merged netlist against the schematic. A merged device takes one mismatch draw
 for all its fingers, as the schematic's device does. That matches fingers drawn apart only where the kit scales

@@ -61,28 +61,31 @@ band edge. Gain and offset are not trimmed on the chip.
 
 ## Results
 
-The figures come from the clean-clone CI run on commit 8f49975 (`make check`), which ends with SIGNOFF PASS for
-both configurations. "Extracted" means megring_core simulated from its layout, with megring_bias and megring_vi
-from their schematics. The specification's limits are in the first column.
+The figures come from the clean-clone CI run on commit 84deba4 (`make check`). megring_core ends with SIGNOFF
+PASS, and megring ends with SIGNOFF OPEN, because the project's own 60 dB SNDR row is missed at ss_cold. Every
+row of the specification is met. "Extracted" means megring_core simulated from its layout, with megring_bias and
+megring_vi from their schematics. The specification's limits are in the first column.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| SNDR, -1 dBFS, 390 kHz band (at least 58 dB) | 59.3 | 58.5 | 59.4 | model fitted from the extracted core, noise from .noise estimates |
-| SNDR at typical, stretch (64 dB) | 59.3, missed | | | model |
-| model against transistors, mean step at -0.09, 0, +0.09 V (at most 0.3% of full scale) | 0.0034 | 0.0009 | 0.0109 | model and extracted |
-| deviation from a straight line over full scale (at most 0.05% of span) | 0.0072 | 0.0135 | 0.0399 | extracted |
-| differential tuning gain (98 to 182 MHz/V) | 134.2 | 106.1 | 146.4 | extracted |
-| input offset sigma before trim, 30 samples (at most 7 mV) | 3.44 | | | extracted, the kit's mismatch |
-| start-up after the supply reaches 90% (at most 0.3 us) | 0 | 0.037 | 0 | extracted |
+| SNDR, -1 dBFS, 390 kHz band (at least 58 dB) | 60.4 | 59.4 | 60.4 | model fitted from the extracted core, noise from .noise estimates |
+| SNDR, project row (at least 60 dB) | 60.4 | 59.4, missed | 60.4 | model |
+| SNDR at typical, stretch (64 dB) | 60.4, missed | | | model |
+| model against transistors, mean step at -0.09, 0, +0.09 V (at most 0.3% of full scale) | 0.0734 | 0.0582 | 0.0697 | model and extracted |
+| deviation from a straight line over full scale (at most 0.05% of span) | 0.0117 | 0.0099 | 0.0400 | extracted |
+| differential tuning gain (98 to 182 MHz/V) | 145.3 | 114.3 | 158.5 | extracted |
+| input offset sigma before trim, 30 samples (at most 7 mV) | 3.28 | | | extracted, the kit's mismatch |
+| start-up after the supply reaches 90% (at most 0.3 us) | 0.031 | 0.083 | 0 | extracted |
 | ring edges while rst_n is low (at most 0) | 0 | 0 | 0 | extracted |
-| power of the analog blocks and samplers (at most 1.2 mW) | 1.079 | | | extracted |
+| power of the analog blocks and samplers (at most 1.2 mW) | 1.080 | | | extracted |
 | clocks whose step is off by more than 2 states, 30 clocks (at most 0) | 0 | 0 | 0 | extracted, with the logic |
-| decimated word against the rings' own phase (at most 0.5% of full scale) | 0 | 0.0174 | 0.0116 | extracted, with the logic, judged at tt |
+| decimated word against the rings' own phase (at most 0.5% of full scale) | 0 | 0.0233 | 0.0174 | extracted, with the logic, judged at tt |
+| headroom of IF, cascodes and tails at 1.08 V, 0 C and 100 C (at least 0.05 V) | 0.058 | 0.054 | 0.055 | schematic, DC, worst of the three devices |
 | logic bench: failures, words and steps checked, unknown outputs after reset | 0, 12,419, 0 | | | RTL with the model |
 | stock OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5% derate | 0, 4.110 ns, 0.095 ns | | | megring_dsp routed |
 
 megring_dsp routes to 0 violations in the kit's stock flow at 40% utilisation. The core measures
-142.1 x 497.2 um (70,602 um2).
+111.6 x 687.6 um (76,704 um2).
 
 ## Curves
 
@@ -109,27 +112,28 @@ band. The shares are the SNDR that each term would leave alone.
 | Input-referred noise (nV/rtHz), white / 1/f | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | pair | 4.7 / 2.0 | 4.3 / 2.0 | 5.8 / 2.2 |
-| tails | 17.4 / 4.0 | 18.0 / 4.2 | 17.2 / 3.7 |
-| degeneration resistor | 13.4 / 0 | 13.3 / 0 | 14.3 / 0 |
-| mirror sources IF with their resistors | 36.9 / 20.3 | 36.5 / 20.2 | 40.2 / 21.4 |
-| cascodes | 0.4 / 0.7 | 0.4 / 0.7 | 0.6 / 0.7 |
-| ring-bias diodes | 23.4 / 38.1 | 24.4 / 41.3 | 23.3 / 34.7 |
-| vsp branches | 26.3 / 53.8 | 27.2 / 57.0 | 27.1 / 52.6 |
-| ring stages (white part in the jitter term) | - / 41.3 | - / 44.3 | - / 39.8 |
-| total | 55.7 / 80.5 | 56.5 / 85.7 | 58.6 / 77.7 |
+| tails | 15.2 / 3.3 | 15.8 / 3.5 | 15.2 / 3.1 |
+| degeneration resistor | 12.8 / 0 | 12.8 / 0 | 13.7 / 0 |
+| mirror sources IF with their resistors | 40.0 / 25.4 | 39.8 / 25.7 | 43.2 / 26.3 |
+| cascodes | 0.4 / 0.6 | 0.4 / 0.6 | 0.7 / 0.6 |
+| ring-bias diodes | 21.8 / 11.9 | 22.7 / 12.9 | 21.7 / 10.9 |
+| vsp branches | 24.5 / 16.9 | 25.0 / 17.9 | 25.5 / 16.6 |
+| ring stages (white part in the jitter term) | - / 38.1 | - / 40.8 | - / 36.9 |
+| total | 55.6 / 50.4 | 56.1 / 53.2 | 58.6 / 49.6 |
 
 | SNDR share (dB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| quantization (model, noise off) | 71.9 | 69.9 | 72.2 |
-| distortion (model, noise off) | 68.0 | 66.6 | 67.2 |
-| ring jitter (estimate from .noise) | 68.1 | 66.6 | 69.4 |
-| front end and ring bias (estimate from .noise) | 60.2 | 59.8 | 60.3 |
-| SNDR of the model with every term | 59.3 | 58.5 | 59.4 |
+| quantization (model, noise off) | 72.9 | 68.8 | 72.6 |
+| distortion (model, noise off) | 66.2 | 65.0 | 65.9 |
+| ring jitter (estimate from .noise) | 68.8 | 67.3 | 70.0 |
+| front end and ring bias (estimate from .noise) | 62.7 | 62.4 | 62.5 |
+| SNDR of the model with every term | 60.4 | 59.4 | 60.4 |
 
-The ring jitter comes from .noise of one stage at its switching point, as a white-FM term of 0.91 to 0.94 fs
-(kappa squared), or about 0.012 states rms a clock. The front end's 1/f noise sets the SNDR. Its largest parts
-are the vsp branches, the ring stages and the ring-bias diodes, which the architecture's budget had put at
-25 nV/rtHz in all.
+The ring jitter comes from .noise of one stage at its switching point, as a white-FM term of 0.89 to 0.94 fs
+(kappa squared), or about 0.012 states rms a clock. The ring bias's stacks carry nine times the gate of the first
+design, so the ring stages' own 1/f and the mirror sources now lead the front end's noise. IF carries 64 mV of
+degeneration, which is what fits under x at ss, 1.08 V, 100 C. The distortion share is led by the differential
+quadratic, which the planned even-order correction is to remove.
 
 ## Limitations
 
