@@ -200,8 +200,8 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   so the NMOS diode, its vsp copy and the PMOS diode became twelve, twelve and nine units in series at the old
   W/L, current density, unit length and finger width (900, 630 and 648 um2 of gate). The starve devices keep
   their area, because more gate on their drains brings back the charge sharing that cut the first ring's gain.
-  The stacks put tens of pF on vsn and vsp, whose poles near 5 MHz lie far above the band, but stepped benches
-  must wait about 100 ns for them.
+  By a hand estimate from the gate areas the stacks put tens of pF on vsn and vsp, with poles near 5 MHz, far
+  above the band. Stepped benches must wait about 100 ns for them.
 - **Headroom at 1.08 V and 100 C.** At ss, 1.08 V, 100 C the cascode path alone could not give the cascodes the
   plan's 0.07 V: IF and the cascode each need about 0.14 V of saturation voltage in weak inversion, and with the
   ring bias's series resistor removed the branch was still about 30 mV short. So the IF degeneration went from

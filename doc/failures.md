@@ -65,7 +65,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 ## Benches
 
 - **The ring split read 0.17% of span on one ring after the ring bias grew nine times.** By a hand estimate from the gate areas, the stacks put about 25 pF on vsn and 12 pF on vsp, which settle with time constants near 30 ns, and the split's current levels (2 then 5 uA steps, 100 ns each) were still settling in their windows by amounts that followed the step. With 300 ns levels the same ring reads 0.0022% at tt against 0.0015% for the old ring bias (ringsplit bench, schematic, scratch runs).
-- **The tuning bench read 0.076% of span at ff_hot after the ring bias grew (extracted core, scratch run).** The first measured step followed a level settled at the operating point, while every later step carried the ring bias's lag from the step before. Leaving that step out gave 0.015%. The sweep now starts two steps below full scale (1.3 us in place of 1.2 us).
+- **The tuning bench read 0.076% of span at ff_hot after the ring bias grew (extracted core, scratch run).** The first measured step followed a level settled at the operating point, while every later step carried the ring bias's lag from the step before. Leaving that step out gave 0.015%. The sweep now starts two steps below full scale (1.3 us in place of 1.2 us). On the final sizes it reads 0.040% at ff_hot, where ring N's curve bends near vin = 0.6 V, and with 150 ns steps (scratch run, 7.9 kOhm between the pair's sources) the figure moved by less than 0.001%, so the steps now settle and what is left is the circuit's.
 
 - **A whole-converter bench cost 2,170 CPU-seconds a simulated microsecond at tt.** ngspice spent 12 ms an iteration loading about 1,350 PSP devices, 71% of them in the 30 sampler flip-flops, at about 52,000 time points a microsecond and 3.6 iterations a point. Looser tolerances (reltol 1e-3, vntol 1e-5, trap) saved at most 15%. The tuning, offset and start-up benches now hold megring_analog, the converter less its samplers, with each tap loaded by its flip-flop's D-pin capacitance. The power and convert benches keep the real samplers.
 - **A tuning sweep with input steps through 10 kOhm read settling as curvature.** The pair's gate capacitance and the source resistance give a tail that the first step, settled at the operating point, did not share. The sweep now starts one step below full scale, vd is read at the pins over the same whole ring periods as each frequency, and each ring gets its own line.
