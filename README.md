@@ -235,30 +235,30 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 
 ## CPU
 
-CPU-seconds are ngspice's own analysis time from the final CI run (commit 8f49975), with up to eight runs at
-once on eight cores. The whole converter (megring_adc with the extracted core) costs about 2,200 CPU-seconds a
-simulated microsecond at tt, set by the ring edges.
+CPU-seconds are ngspice's own analysis time from the final CI run (commit 84deba4), with the two configurations
+running side by side on eight cores. The whole converter (megring_adc with the extracted core) costs about 2,200
+CPU-seconds a simulated microsecond at tt, set by the ring edges.
 
 | Bench | Holds | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | megring_analog | 1.2 us | 621 s | 597 s | 646 s |
-| offset | megring_analog | 0.15 us a sample | 2,305 s for 30 samples | | |
-| startup | megring_analog | 2 x 0.55 us | 790 s | 745 s | 760 s |
-| power | megring_adc | 0.19 us | 441 s | | |
-| convert | megring_adc with megring_dsp | 0.665 us | 1,502 s | 1,458 s | 1,548 s |
-| model | frontend DC, rings at four currents, .noise, three agreement runs, and two 4096-word model runs in Icarus | | 275 s and 44 s in Icarus | 282 s and 45 s | 261 s and 45 s |
-| frontend | bias, vi, mirrors, ring biases | DC sweep | 0.1 s | 0.2 s | 0.1 s |
-| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 186 s for the three | | |
-| faults | the model fault reruns the model bench at the three corners | | 963 s with Icarus | | |
+| tuning | megring_analog | 1.3 us | 752 s | 792 s | 723 s |
+| offset | megring_analog | 0.15 us a sample | 2,469 s for 30 samples | | |
+| startup | megring_analog | 2 x 0.55 us | 776 s | 774 s | 741 s |
+| power | megring_adc | 0.19 us | 471 s | | |
+| convert | megring_adc with megring_dsp | 0.665 us | 1,482 s | 1,388 s | 1,499 s |
+| model | frontend DC, rings at four currents, .noise, three agreement runs, and two 4096-word model runs in Icarus | | 300 s and 46 s in Icarus | 324 s and 48 s | 306 s and 46 s |
+| frontend | bias, vi, mirrors, ring biases, at the corner and at 1.08 V, 0 C and 100 C | DC sweep | under 1 s for the nine | | |
+| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 367 s for the three | | |
+| faults | the model fault reruns the model bench at the three corners | | 695 s and 118 s in Icarus | | |
 | rtl | RTL with the model in Icarus | 12,419 checks | about 4 s | | |
-| flow | megring_dsp through the stock OpenROAD flow | | about 200 CPU-s on 2 threads | | |
+| flow | megring_dsp through the stock OpenROAD flow | | 174 CPU-s | | |
 
-The simulations of the run add up to about 13,300 CPU-seconds of ngspice and 270 of Icarus, and the whole of
-`.ci/run` took 45 minutes 34 seconds of wall time (214 CPU-minutes) from a clean clone. The longest single run
-is convert at ff_hot, 1,548 s. The run before it (commit aa75f34) shared the machine with the four simulations of
-`make dead-band` for its first 25 minutes, and took 49 minutes 56 seconds, with 40 to 70% more CPU time in the
-benches that ran during the sweep. The model bench's ngspice runs take 261 to 282 s a corner, against the 250 s
-planned.
+The simulations of the run add up to about 13,900 CPU-seconds of ngspice and 260 of Icarus, and the whole of
+`.ci/run` took 44 minutes 17 seconds of wall time from a clean clone. The longest single run is convert at
+ff_hot, 1,499 s. The run before it (commit 10cb676, the same design with the two configurations run one after
+the other) took 45 minutes 22 seconds and about 13,000 CPU-seconds of ngspice. Against the previous design the
+tuning sweep grew by 0.1 us and the model's ring levels each start from their own operating point, which adds
+about 55 s a corner.
 
 ## Documents
 
