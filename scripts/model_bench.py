@@ -24,8 +24,8 @@ SWEEP_V = (0.6, 0.8, 0.008)
 # RING LEVELS
 # Pair currents forced at xp and xn as at these vd, one 80 ns transient a level from its own operating
 # point, measured over the last 45 ns. The window holds two whole periods of every node down to 67 MHz.
-# The ring bias's stacks put about 25 pF on vsn, so a stepped run would still be settling 80 ns after
-# each step, while the rings settle from their start in about 30 ns.
+# By a hand estimate the ring bias's stacks put about 25 pF on vsn, so a stepped run would still be
+# settling 80 ns after each step, while the rings settle from their start in about 30 ns.
 RING_LEVELS_VD = (-0.1, -0.0333, 0.0333, 0.1)
 RING_DWELL_NS = 80.0
 RING_WINDOW_S = 45e-9
