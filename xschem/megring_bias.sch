@@ -116,7 +116,7 @@ M5's extra Vsg grows with temperature, as the
 IF saturation voltage does. R5 sets the split
 between IF and the cascode at 1.08 V, 100 C:
 IF is tightest at ff and the cascode at ss,
-0.055 and 0.053 V beyond their edges.
+0.055 and 0.054 V beyond their edges.
 M6 and R6 sink iref like the reference.} 680 220 0 0 0.2 0.2 {}
 N 1140 -160 1160 -160 {lab=iref}
 N 1200 -220 1200 -190 {lab=vbp}
