@@ -458,7 +458,7 @@ def bench(runs, folder, seed):
     runs.finish("model_rings")
     levels = {"p": [], "n": []}
     for index in range(len(RING_LEVELS_VD)):
-        rings = complete(read_record(os.path.join(folder, f"model_rings_{index}.dat")), "model_rings",
+        rings = complete(read_record(os.path.join(folder, f"model_rings_{index}.dat")), f"model_rings_{index}",
                          RING_DWELL_NS * 1e-9)
         for side, points in model_fit.ring_levels(rings, RING_WINDOW_S).items():
             levels[side] += points
