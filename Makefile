@@ -8,7 +8,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := megring_bias megring_vi megring_mirror megring_ringbias megring_stage megring_tap
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-RTL := rtl/megring_decode.sv rtl/megring_sinc2.sv rtl/megring_dsp.sv
+RTL := rtl/megring_decode.sv rtl/megring_ringphase.sv rtl/megring_sinc2.sv rtl/megring_dsp.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -6,19 +6,24 @@ module megring_dsp (
     input  logic               rst_n,
     input  logic [14:0]        qp,
     input  logic [14:0]        qn,
-    output logic signed [5:0]  step,
+    input  logic [1:0]         ap,
+    input  logic [1:0]         bp,
+    input  logic [1:0]         an,
+    input  logic [1:0]         bn,
+    output logic signed [7:0]  step,
     output logic signed [15:0] data,
     output logic               valid,
     output logic               over
 );
 
-    localparam logic signed [15:0] OVER_LIMIT = 16'sd14336;   // 14 states a clock
-
-    logic [14:0]        qp_retimed, qn_retimed;
-    logic [4:0]         state_p, state_n;
-    logic [4:0]         phase_next, phase, last_phase;
-    logic [4:0]         delta;
-    logic signed [5:0]  step_next;
+    logic [14:0] qp_retimed, qn_retimed;
+    logic [1:0]  ap_retimed, bp_retimed, an_retimed, bn_retimed;
+    logic [4:0]  state_p, state_n;
+    logic [6:0]  phase_p, phase_n, last_phase_p, last_phase_n;
+    logic [6:0]  advance_p, advance_n;
+    logic        known_p, known_n, last_known;
+    logic        steps_known;
+    logic        live;
 
     // RETIMING
     // The samplers launch on the rising edge, so their bits are taken on the
@@ -27,58 +32,93 @@ module megring_dsp (
         if (!rst_n) begin
             qp_retimed <= '0;
             qn_retimed <= '0;
+            ap_retimed <= '0;
+            bp_retimed <= '0;
+            an_retimed <= '0;
+            bn_retimed <= '0;
         end else begin
             qp_retimed <= qp;
             qn_retimed <= qn;
+            ap_retimed <= ap;
+            bp_retimed <= bp;
+            an_retimed <= an;
+            bn_retimed <= bn;
         end
+    end
+
+    // The samplers and the retiming flops leave reset cleared, and the retimed
+    // word of the first rising edge after reset is still that cleared word.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            live <= 1'b0;
+        else
+            live <= 1'b1;
     end
 
     // DECODE
     megring_decode decode_p (.taps(qp_retimed), .state(state_p));
     megring_decode decode_n (.taps(qn_retimed), .state(state_n));
 
-    // PHASE DIFFERENCE MOD 30
-    assign phase_next = (state_p >= state_n) ? state_p - state_n
-                                             : state_p + 5'd30 - state_n;
+    megring_ringphase ring_p (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .live    (live),
+        .state   (state_p),
+        .count_a (ap_retimed),
+        .count_b (bp_retimed),
+        .phase   (phase_p),
+        .known   (known_p)
+    );
+
+    megring_ringphase ring_n (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .live    (live),
+        .state   (state_n),
+        .count_a (an_retimed),
+        .count_b (bn_retimed),
+        .phase   (phase_n),
+        .known   (known_n)
+    );
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase      <= '0;
-            last_phase <= '0;
+            last_phase_p <= '0;
+            last_phase_n <= '0;
+            last_known   <= 1'b0;
         end else begin
-            phase      <= phase_next;
-            last_phase <= phase;
+            last_phase_p <= phase_p;
+            last_phase_n <= phase_n;
+            last_known   <= known_p && known_n;
         end
     end
 
-    // STEP WINDOW
-    // The first difference is taken mod 30 into -15 .. +14. A residue of 15
-    // follows the sign of the previous step, so a run of +15 steps at the top
-    // of the range still reads as +15.
-    assign delta = (phase >= last_phase) ? phase - last_phase
-                                         : phase + 5'd30 - last_phase;
+    // ADVANCE MOD 120
+    assign advance_p = (phase_p >= last_phase_p) ? phase_p - last_phase_p : phase_p + 7'd120 - last_phase_p;
+    assign advance_n = (phase_n >= last_phase_n) ? phase_n - last_phase_n : phase_n + 7'd120 - last_phase_n;
 
-    assign step_next = (delta < 5'd15)  ? $signed({1'b0, delta})
-                     : (delta > 5'd15)  ? $signed({1'b0, delta}) - 6'sd30
-                     : (step > 6'sd0)   ? 6'sd15
-                     :                    -6'sd15;
+    // STEP
+    // Zero until both rings hold a learned offset on both phases of the difference.
+    assign steps_known = known_p && known_n && last_known;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             step <= '0;
+        else if (steps_known)
+            step <= $signed({1'b0, advance_p}) - $signed({1'b0, advance_n});
         else
-            step <= step_next;
+            step <= '0;
     end
 
     // DECIMATION
     megring_sinc2 sinc2 (
         .clk   (clk),
         .rst_n (rst_n),
+        .hold  (!steps_known),
         .step  (step),
         .data  (data),
-        .valid (valid)
+        .valid (valid),
+        .over  (over)
     );
-
-    assign over = (data > OVER_LIMIT) || (data < -OVER_LIMIT);
 
 endmodule
