@@ -10,6 +10,7 @@ module model_tb;
     localparam int  WORD_CLOCKS  = 32;
     localparam int  SETTLE_WORDS = 4;
     localparam int  RESET_CLOCKS = 4;
+    localparam int  VALID_CLOCKS = 64 * 32;                       // longest wait for valid
 
     logic               clk = 1'b0;
     logic               rst_n = 1'b0;
@@ -17,7 +18,8 @@ module model_tb;
     real                amplitude_v = 0.089;             // -1 dBFS of 0.1 V
     real                offset_v = 0.0;
     logic [14:0]        qp, qn;
-    logic signed [5:0]  step;
+    logic [1:0]         ap, bp, an, bn;
+    logic signed [7:0]  step;
     logic signed [15:0] data;
     logic               valid, over;
 
@@ -27,7 +29,11 @@ module model_tb;
         .clk   (clk),
         .rst_n (rst_n),
         .qp    (qp),
-        .qn    (qn)
+        .qn    (qn),
+        .ap    (ap),
+        .bp    (bp),
+        .an    (an),
+        .bn    (bn)
     );
 
     megring_dsp dsp (
@@ -35,6 +41,10 @@ module model_tb;
         .rst_n (rst_n),
         .qp    (qp),
         .qn    (qn),
+        .ap    (ap),
+        .bp    (bp),
+        .an    (an),
+        .bn    (bn),
         .step  (step),
         .data  (data),
         .valid (valid),
@@ -58,7 +68,7 @@ module model_tb;
 
     // WORDS
     integer words = 4096;
-    integer file, kept;
+    integer file, kept, waited;
     string  path;
 
     initial begin
@@ -75,7 +85,13 @@ module model_tb;
         rst_n = 1'b1;
 
         // A word is taken on the falling edge after the rising edge that loads it.
-        do @(negedge clk); while (valid !== 1'b1);
+        // The wait is bounded, because a ring whose sampled state stays within
+        // 29 .. 2 or 14 .. 17 never learns its counter offset and valid stays low.
+        for (waited = 0; valid !== 1'b1; waited++) begin
+            if (waited == VALID_CLOCKS)
+                $fatal(1, "model_tb: valid never rose in %0d clocks", VALID_CLOCKS);
+            @(negedge clk);
+        end
         repeat (SETTLE_WORDS * WORD_CLOCKS) @(negedge clk);
         for (kept = 0; kept < words; kept++) begin
             if ($isunknown(data))

@@ -7,7 +7,11 @@ module megring_model (
     input  logic         clk,
     input  logic         rst_n,
     output logic [14:0]  qp,
-    output logic [14:0]  qn
+    output logic [14:0]  qn,
+    output logic [1:0]   ap,                     // sampled Johnson bits {x1, x0} of counters A and B
+    output logic [1:0]   bp,
+    output logic [1:0]   an,
+    output logic [1:0]   bn
 );
 
     localparam int  STATES      = 30;
@@ -32,6 +36,22 @@ module megring_model (
     real flicker_v2    = 0.0;                    // input-referred 1/f, S(f) = flicker_v2 / f
     integer seed       = 1;
 
+    // RAIL TABLE
+    // Points of each ring's frequency out to the rails, taking over from the
+    // cubic outside cubic_low_v .. cubic_high_v. Empty means the cubic alone.
+    real rail_vd_v [$];
+    real rail_p_hz [$];
+    real rail_n_hz [$];
+    real cubic_low_v   = -0.1;
+    real cubic_high_v  = 0.1;
+
+    // RESET AND COUNTERS
+    // The transistor rings park with node 0 high, in state 15. Each counter
+    // output moves about one state after its tap 0 edge, its own clock-to-Q.
+    real park_phase    = 15.5;                   // states
+    bit  drop_first_b  = 1'b0;                   // B misses its first edge on reset recovery
+    real counter_lag_states = 1.0;
+
     // STATE
     real phase_p, phase_n;                       // unwrapped, in states
     real sampled_phase_p, sampled_phase_n;       // at the last rising edge
@@ -41,13 +61,62 @@ module megring_model (
     bit  running;
 
     // FREQUENCIES
-    function automatic real ring_p_hz(input real vd);
+    function automatic real cubic_p_hz(input real vd);
         return idle_p_hz + vd * (gain_p_hz_v + vd * (curve2_p_hz_v2 + vd * curve3_p_hz_v3));
     endfunction
 
-    function automatic real ring_n_hz(input real vd);
+    function automatic real cubic_n_hz(input real vd);
         return idle_n_hz + vd * (gain_n_hz_v + vd * (curve2_n_hz_v2 + vd * curve3_n_hz_v3));
     endfunction
+
+    // Linear between points, flat beyond the table's ends
+    function automatic real rail_hz(input bit ring_n, input real vd);
+        int  last;
+        real share;
+        last = rail_vd_v.size() - 1;
+        if (vd <= rail_vd_v[0])
+            return ring_n ? rail_n_hz[0] : rail_p_hz[0];
+        if (vd >= rail_vd_v[last])
+            return ring_n ? rail_n_hz[last] : rail_p_hz[last];
+        for (int point = 1; point < last; point++)
+            if (vd < rail_vd_v[point]) begin
+                last = point;
+                break;
+            end
+        share = (vd - rail_vd_v[last - 1]) / (rail_vd_v[last] - rail_vd_v[last - 1]);
+        return ring_n ? rail_n_hz[last - 1] + share * (rail_n_hz[last] - rail_n_hz[last - 1])
+                      : rail_p_hz[last - 1] + share * (rail_p_hz[last] - rail_p_hz[last - 1]);
+    endfunction
+
+    // Outside its bounds the cubic hands over to the table, shifted to meet it
+    function automatic real ring_p_hz(input real vd);
+        if (rail_vd_v.size() == 0 || (vd >= cubic_low_v && vd <= cubic_high_v))
+            return cubic_p_hz(vd);
+        if (vd < cubic_low_v)
+            return cubic_p_hz(cubic_low_v) + rail_hz(1'b0, vd) - rail_hz(1'b0, cubic_low_v);
+        return cubic_p_hz(cubic_high_v) + rail_hz(1'b0, vd) - rail_hz(1'b0, cubic_high_v);
+    endfunction
+
+    function automatic real ring_n_hz(input real vd);
+        if (rail_vd_v.size() == 0 || (vd >= cubic_low_v && vd <= cubic_high_v))
+            return cubic_n_hz(vd);
+        if (vd < cubic_low_v)
+            return cubic_n_hz(cubic_low_v) + rail_hz(1'b1, vd) - rail_hz(1'b1, cubic_low_v);
+        return cubic_n_hz(cubic_high_v) + rail_hz(1'b1, vd) - rail_hz(1'b1, cubic_high_v);
+    endfunction
+
+    task automatic check_rail_table(input string source);
+        if (rail_p_hz.size() != rail_vd_v.size() || rail_n_hz.size() != rail_vd_v.size())
+            $fatal(1, "megring_model: rail table in %s has %0d rail_vd_v, %0d rail_p_hz and %0d rail_n_hz",
+                   source, rail_vd_v.size(), rail_p_hz.size(), rail_n_hz.size());
+        if (rail_vd_v.size() == 1)
+            $fatal(1, "megring_model: rail table in %s has a single point", source);
+        for (int point = 1; point < rail_vd_v.size(); point++)
+            if (rail_vd_v[point] <= rail_vd_v[point - 1])
+                $fatal(1, "megring_model: rail_vd_v in %s does not increase at point %0d", source, point);
+        if (cubic_low_v >= cubic_high_v)
+            $fatal(1, "megring_model: cubic_low_v is not below cubic_high_v in %s", source);
+    endtask
 
     // SEEDED GAUSSIAN
     function automatic real uniform_open();
@@ -74,6 +143,37 @@ module megring_model (
         for (int tap = 0; tap < 15; tap++)
             level[tap] = ((state - tap - 1 + STATES) % STATES) < 15;
         return level ^ 15'h2aaa;
+    endfunction
+
+    // COUNTER BITS
+    // Edges of tap 0 passed since the ring left its park, each seen
+    // counter_lag_states late
+    function automatic longint edges_passed(input real phase, input real edge_state);
+        longint passed;
+        passed = longint'($floor((phase - counter_lag_states - edge_state) / STATES))
+               - longint'($floor((park_phase - edge_state) / STATES));
+        return (passed < 0) ? 0 : passed;
+    endfunction
+
+    function automatic logic [1:0] johnson(input longint count);
+        case (count % 4)
+            0:       return 2'b00;
+            1:       return 2'b01;
+            2:       return 2'b11;
+            default: return 2'b10;
+        endcase
+    endfunction
+
+    function automatic logic [1:0] counter_a_of(input real phase);
+        return johnson(edges_passed(phase, 1.0));
+    endfunction
+
+    function automatic logic [1:0] counter_b_of(input real phase);
+        longint count;
+        count = edges_passed(phase, 16.0);
+        if (drop_first_b && count > 0)
+            count--;
+        return johnson(count);
     endfunction
 
     // PARAMETER FILE
@@ -109,6 +209,11 @@ module megring_model (
             else if (name == "gain_n_hz_v")    gain_n_hz_v = value;
             else if (name == "curve2_n_hz_v2") curve2_n_hz_v2 = value;
             else if (name == "curve3_n_hz_v3") curve3_n_hz_v3 = value;
+            else if (name == "rail_vd_v")      rail_vd_v.push_back(value);
+            else if (name == "rail_p_hz")      rail_p_hz.push_back(value);
+            else if (name == "rail_n_hz")      rail_n_hz.push_back(value);
+            else if (name == "cubic_low_v")    cubic_low_v = value;
+            else if (name == "cubic_high_v")   cubic_high_v = value;
             else if (name == "kappa2_p_s")     kappa2_p_s = value;
             else if (name == "kappa2_n_s")     kappa2_n_s = value;
             else if (name == "white_v2_hz")    white_v2_hz = value;
@@ -117,6 +222,7 @@ module megring_model (
                 $fatal(1, "megring_model: unknown parameter %s in %s", name, path);
         end
         $fclose(file);
+        check_rail_table(path);
     endtask
 
     initial begin
@@ -163,20 +269,27 @@ module megring_model (
     endtask
 
     // RESET
-    // The rings park with the wavefront at node 0, half a state in, and the
-    // samplers clear. The 1/f processes restart from their stationary spread,
-    // because device noise does not stop under reset.
+    // The rings park at park_phase, and the counters and samplers clear. The
+    // 1/f processes restart from their stationary spread, because device
+    // noise does not stop under reset.
     task automatic park();
         running = 1'b0;
-        phase_p = 0.5;
-        phase_n = 0.5;
+        phase_p = park_phase;
+        phase_n = park_phase;
         vd_noise = 0.0;
         qp <= '0;
         qn <= '0;
+        ap <= '0;
+        bp <= '0;
+        an <= '0;
+        bn <= '0;
     endtask
 
+    // A park_phase set under reset takes effect here
     task automatic start_rings();
         running = 1'b1;
+        phase_p = park_phase;
+        phase_n = park_phase;
         last_time_s = $realtime * 1e-9;
         last_freq_p = ring_p_hz(vin - vref);
         last_freq_n = ring_n_hz(vin - vref);
@@ -210,6 +323,10 @@ module megring_model (
             sampled_phase_n = phase_n;
             qp <= #(CLOCK_TO_Q) taps_of(phase_p);
             qn <= #(CLOCK_TO_Q) taps_of(phase_n);
+            ap <= #(CLOCK_TO_Q) counter_a_of(phase_p);
+            bp <= #(CLOCK_TO_Q) counter_b_of(phase_p);
+            an <= #(CLOCK_TO_Q) counter_a_of(phase_n);
+            bn <= #(CLOCK_TO_Q) counter_b_of(phase_n);
             update_noise(period_s);
         end
     end

@@ -12,7 +12,7 @@ from model_fit import CHECK_VD, CLOCK_HZ, STATES
 from ringmeas import RecordError, read_record, run
 
 ROOT = os.getcwd()
-SOURCES = ["rtl/megring_decode.sv", "rtl/megring_sinc2.sv", "rtl/megring_dsp.sv",
+SOURCES = ["rtl/megring_decode.sv", "rtl/megring_ringphase.sv", "rtl/megring_sinc2.sv", "rtl/megring_dsp.sv",
            "model/megring_model.sv", "benches/model_tb.sv"]
 PARAMETERS = "megring_model.params"
 QUIET_PARAMETERS = "megring_model_quiet.params"

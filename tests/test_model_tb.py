@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import model_fit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["rtl/megring_decode.sv", "rtl/megring_sinc2.sv", "rtl/megring_dsp.sv",
+SOURCES = ["rtl/megring_decode.sv", "rtl/megring_ringphase.sv", "rtl/megring_sinc2.sv", "rtl/megring_dsp.sv",
            "model/megring_model.sv", "benches/model_tb.sv"]
 SINC2_SQUARES = 2 * sum(k * k for k in range(1, 32)) + 32 * 32    # sum of the filter's taps squared
 TYPICAL = {"idle_p_hz": 100e6, "idle_n_hz": 100e6, "gain_p_hz_v": 70e6, "gain_n_hz_v": -70e6}
@@ -94,11 +94,32 @@ def test_noise_free_words_hold_still(testbench, tmp_path):
 # PARAMETER FILE
 def test_comments_are_skipped_and_bad_files_stop_the_run(testbench, tmp_path):
     good = "# first\n# second line\nidle_p_hz 1e8\nidle_n_hz 1e8\n"
-    assert convert(testbench, tmp_path, {}, words=4, text=good)[0].returncode == 0
+    assert convert(testbench, tmp_path, {}, words=4, offset=0.01, text=good)[0].returncode == 0
     for text in ("idle_p_hz 1e8\nbogus_hz 3\n", "idle_p_hz\n", "idle_p_hz fast\n"):
         result, _ = convert(testbench, tmp_path, {}, words=4, text=text)
         assert result.returncode != 0
         assert "megring_model" in result.stdout + result.stderr
+
+
+def test_rail_table_takes_over_beyond_the_cubic(testbench, tmp_path):
+    # The table is shifted by -0.5 MHz on ring P and +0.5 MHz on ring N to meet the cubic at +0.1 V
+    table = "".join(f"rail_vd_v {vd}\nrail_p_hz {p}\nrail_n_hz {n}\n"
+                    for vd, p, n in ((-0.7, 60e6, 140e6), (0.1, 107.5e6, 92.5e6), (0.5, 140e6, 60e6)))
+    text = "".join(f"{name} {value}\n" for name, value in TYPICAL.items()) + table
+    _, words = convert(testbench, tmp_path, {}, words=16, offset=0.3, text=text)
+    # halfway along the upper segment at +0.3 V
+    ring_p, ring_n = 123.75e6 - 0.5e6, 76.25e6 + 0.5e6
+    assert words.mean() == pytest.approx(1024 * 30 * (ring_p - ring_n) / 50e6, abs=1.0)
+    result, _ = convert(testbench, tmp_path, {}, words=4, text=text + "rail_vd_v 0.6\n")
+    assert result.returncode != 0 and "rail table" in result.stdout
+
+
+def test_rings_frozen_in_an_unsafe_state_never_turn_valid(testbench, tmp_path):
+    # Both rings at exactly twice the clock keep the state they park in, 15, where the decoder cannot learn
+    # the offset between its counters.
+    result, _ = convert(testbench, tmp_path, {"idle_p_hz": 100e6, "idle_n_hz": 100e6}, words=4)
+    assert result.returncode != 0
+    assert "valid never rose" in result.stdout
 
 
 def test_missing_parameter_file_stops_the_run(testbench, tmp_path):

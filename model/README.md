@@ -1,10 +1,23 @@
 # Real-number model
 
-megring_model.sv stands in for vi, the two mirrors, the two rings and the samplers. It takes vin and vref as
-reals and hands megring_dsp the tap words qp and qn of each ring 0.3 ns after every rising clock edge. Each
-ring's frequency is a cubic in vd = vin - vref. Both ring phases are integrated by the trapezoid rule over
-each half period, so the tap words carry the same 30 states a cycle as the rings' own taps. While rst_n is
-low the rings park half a state in and the taps read zero.
+megring_model.sv stands in for vi, the two mirrors, the two rings, their cycle counters and the samplers. It
+takes vin and vref as reals and hands megring_dsp the tap words qp and qn and the counter bits ap, bp, an and
+bn of each ring 0.3 ns after every rising clock edge. Each ring's frequency is a cubic in vd = vin - vref,
+and beyond the cubic's bounds it follows a table out to the rails when one is given. Both ring phases are
+integrated by the trapezoid rule over each half period, so the tap words carry the same 30 states a cycle
+as the rings' own taps.
+
+Counter A counts as a ring's phase passes 30k + 1 (tap 0 rising) and counter B as it passes 30k + 16 (tap 0
+falling). Each counter's bits move one state after its edge, for its own clock-to-Q, so a sampled counter
+bit is unsafe only near its own edge. While rst_n is low the rings park, the counters clear and the samplers
+read zero. The transistor rings park with node 0 held high, in state 15, so the model parks at 15.5 and
+counter B sees the first edge.
+
+## Rail table
+
+Outside cubic_low_v to cubic_high_v each ring follows the table, linear between its points and flat beyond
+its ends. The table is shifted to meet the cubic at the bound, so a ring's frequency is continuous. Without a
+table the cubic holds everywhere.
 
 The model bench (scripts/model_bench.py, bench model in signoff/megring.toml) fits the parameters at every
 corner and writes them to megring_model.params in the run's folder. model/megring_tt.params is the file it
@@ -25,6 +38,17 @@ an unreadable line stops the run.
 | kappa2_p_s, kappa2_n_s | s | white-FM jitter, a ring's timing variance a second |
 | white_v2_hz | V²/Hz | white noise at the input, one-sided, held for a clock |
 | flicker_v2 | V² | 1/f noise at the input, S(f) = flicker_v2 / f, from 13 poles between 10 Hz and 10 MHz |
+| rail_vd_v, rail_p_hz, rail_n_hz | V, Hz | one table point, each name repeated once a point, vd increasing |
+| cubic_low_v, cubic_high_v | V | range of the cubic when a table is given, -0.1 and +0.1 V unless set |
+
+A table whose three lists differ in length, has a single point or does not increase in vd stops the run.
+Benches can also set these variables of the model directly:
+
+| Variable | Default | Meaning |
+|---|---|---|
+| park_phase | 15.5 | ring phase in states while rst_n is low (0.5 parks in state 0, so counter A sees the first edge) |
+| drop_first_b | 0 | counter B misses its first edge, as on a slow reset recovery |
+| counter_lag_states | 1.0 | states from a counter's tap 0 edge to its bits |
 
 The plusargs are `+megring_params=FILE` and `+megring_seed=N`. benches/model_tb.sv also takes
 `+megring_words=FILE`, `+megring_count=N`, `+megring_amplitude_v=V` and `+megring_offset_v=V`.
