@@ -10,6 +10,7 @@ KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 # SOURCES
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(ROOT_DIR)/rtl/megring_decode.sv \
+                       $(ROOT_DIR)/rtl/megring_ringphase.sv \
                        $(ROOT_DIR)/rtl/megring_sinc2.sv \
                        $(ROOT_DIR)/rtl/megring_dsp.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc

@@ -10,10 +10,10 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # DRIVERS AND LOADS
-# The sampled taps come straight from the samplers' sg13g2_dfrbpq_1. The outputs drive a few gates
-# of the on-chip reader and its wiring, taken as 10 fF.
-set samples [get_ports {qp[*] qn[*]}]
-set inputs  [get_ports {rst_n qp[*] qn[*]}]
+# The sampled taps and counter bits come straight from the samplers' sg13g2_dfrbpq_1. The outputs
+# drive a few gates of the on-chip reader and its wiring, taken as 10 fF.
+set samples [get_ports {qp[*] qn[*] ap[*] bp[*] an[*] bn[*]}]
+set inputs  [get_ports {rst_n qp[*] qn[*] ap[*] bp[*] an[*] bn[*]}]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk rst_n}]
 set_driving_cell -lib_cell sg13g2_dfrbpq_1 -from_pin CLK -pin Q $samples
