@@ -146,6 +146,31 @@ def compose(pair_fits, ring_fits, vd):
     return cubics
 
 
+def rail_table(rail_record, levels, low=-0.5 * FULL_SCALE_V, high=0.5 * FULL_SCALE_V):
+    """Each ring's frequency beyond the cubic's range, from the wide DC sweep's pair currents.
+
+    levels holds each ring's (current, frequency) points, those of the fit and those at the rails. The
+    frequency is interpolated in current between them, since the pair current beyond full scale runs far
+    outside the fit's levels. Returns the vd points (the bounds and every sweep point beyond them) and each
+    ring's frequency there.
+    """
+    vd = column(rail_record, "vd")
+    if np.any(np.diff(vd) <= 0):
+        raise RecordError("the rail sweep does not rise in vd")
+    if not np.any(vd < low) or not np.any(vd > high):
+        raise RecordError("the rail sweep does not reach beyond full scale on both sides")
+    points = np.concatenate(([low], vd[vd < low], [high], vd[vd > high]))
+    points.sort()
+    table = {}
+    for side in ("p", "n"):
+        current = np.interp(points, vd, column(rail_record, f"pair{side}"))
+        known, frequency = (np.array(values) for values in zip(*sorted(levels[side])))
+        if current.min() < known.min() - 1e-9 or current.max() > known.max() + 1e-9:
+            raise RecordError(f"ring {side.upper()}: the rail sweep's currents leave the measured levels")
+        table[side] = np.interp(current, known, frequency)
+    return points, table
+
+
 def ring_hz(cubic, vd):
     idle, gain, curve2, curve3 = cubic
     return idle + vd * (gain + vd * (curve2 + vd * curve3))

@@ -174,6 +174,40 @@ def test_ring_curves_need_four_levels():
         model_fit.ring_curves(levels)
 
 
+# RAIL TABLE
+def rail_record(points=61):
+    vd = np.linspace(-0.7, 0.5, points)
+    steer = np.tanh(vd / 0.08)
+    return {"vd": vd, "pairp": 60e-6 * (1.0 + steer), "pairn": 60e-6 * (1.0 - steer)}
+
+
+def test_rail_table_interpolates_in_current_beyond_full_scale():
+    record = rail_record()
+    line = lambda current: 160e6 - 0.8e12 * current
+    levels = {side: [(current, line(current)) for current in (0.0, 50e-6, 70e-6, 120e-6)] for side in "pn"}
+    points, table = model_fit.rail_table(record, levels)
+    assert points[0] == pytest.approx(-0.7) and points[-1] == pytest.approx(0.5)
+    assert -0.1 in points and 0.1 in points
+    assert not np.any((points > -0.1) & (points < 0.1))
+    for side in "pn":
+        current = np.interp(points, record["vd"], record[f"pair{side}"])
+        assert table[side] == pytest.approx(line(current), rel=1e-9)
+
+
+def test_rail_table_refuses_currents_beyond_its_levels():
+    levels = {side: [(current, 100e6) for current in (10e-6, 50e-6, 70e-6, 110e-6)] for side in "pn"}
+    with pytest.raises(RecordError):
+        model_fit.rail_table(rail_record(), levels)
+
+
+def test_rail_table_needs_points_beyond_both_ends():
+    record = rail_record()
+    keep = record["vd"] <= 0.1
+    levels = {side: [(current, 100e6) for current in (0.0, 120e-6)] for side in "pn"}
+    with pytest.raises(RecordError):
+        model_fit.rail_table({name: value[keep] for name, value in record.items()}, levels)
+
+
 # SPECTRUM
 def tone_words(amplitude=7000.0, spurs=(), offset=12.0):
     index = np.arange(model_fit.WORDS)
