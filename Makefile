@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png datasheet-plots core-netlist crossings split dead-band test cpu signoff check clean
+.PHONY: all convert netlists rtl rtl-bench model-tone model-params model-agreement layout layout-png datasheet-plots core-netlist crossings split dead-band test cpu signoff check clean
 
 # MAIN JOB
 # The real-number model converts the -1 dBFS tone at the typical corner and prints its SNDR.
@@ -132,6 +132,17 @@ model-params: netlists layout core-netlist
 	  || grep -q ", missed on the" build/model-params.log || { tail -20 build/model-params.log; exit 1; }
 	@head -1 build/model-params.log
 	cp build/model-params/spec/model/tt/megring_model.params $(MODEL_PARAMS)
+
+# MODEL AGREEMENT AT TT
+# The model bench once at tt, for the fault that swaps the core's pins in megring_analog, which only the
+# agreement runs see. It prints the agreement figures and signoff's line for the model_agreement row, and
+# fails unless that row is met.
+model-agreement: netlists layout core-netlist
+	@mkdir -p build
+	@signoff sim signoff/megring.toml model --corner tt --out build/model-agreement > build/model-agreement.log 2>&1 || true
+	@sed -n 's/^model tt: //p' build/model-agreement.log | tr ',' '\n' | sed 's/^ *//' | grep -E 'step' || true
+	@grep '^row model_agreement,' build/model-agreement.log || { tail -5 build/model-agreement.log; echo "model-agreement: no line for the row" >&2; exit 1; }
+	@grep -q '^row model_agreement, met' build/model-agreement.log
 
 # CPU COST
 # Time steps a simulated microsecond of the whole converter, for the CPU table.
