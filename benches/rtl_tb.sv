@@ -194,8 +194,9 @@ module rtl_tb;
     // RAIL TABLE
     // A stand-in for the front end's DC sweep: 67.5 MHz/V a ring up to
     // +-0.1 V, then bending over to full steering at +-0.45 V, flat out to
-    // the rails. Fully steered, ring P runs at 60.3 MHz at vin = 0 V and at
-    // 140.1 MHz at vdd, and ring N the other way round.
+    // the rails. The table puts ring P at 60.3 MHz at vin = 0 V and at
+    // 140.1 MHz at vdd, ring N the other way round, and the model shifts it
+    // to meet each part's cubic.
     localparam real RAIL_CENTRE_HZ = 100.2e6;
     localparam real RAIL_SWING_HZ  = 39.9e6;
     localparam real RAIL_GAIN_HZ_V = 67.5e6;
@@ -356,32 +357,32 @@ module rtl_tb;
 
     task automatic place_flip(input int ring);
         real  phase;
-        int   state, counter, side, count, flipped;
+        int   state, counter, after, count, flip_bit;
         logic [1:0] bits;
         phase = ring ? model.sampled_phase_n : model.sampled_phase_p;
         state = model.state_of(phase);
         if (state == 1 || state == 2) begin
             counter = 0;
-            side = state - 1;
+            after = state - 1;
             bits = model.counter_a_of(phase);
         end else if (state == 16 || state == 17) begin
             counter = 1;
-            side = state - 16;
+            after = state - 16;
             bits = model.counter_b_of(phase);
         end else begin
             return;
         end
         count = count_of(bits);
-        flipped = flip_covered[ring][counter][count][side][0] ? 1 : 0;
-        if (flip_covered[ring][counter][count][side][flipped])
-            flipped = uniform(0, 1);
+        flip_bit = flip_covered[ring][counter][count][after][0] ? 1 : 0;
+        if (flip_covered[ring][counter][count][after][flip_bit])
+            flip_bit = uniform(0, 1);
         else
             flip_cover++;
-        flip_covered[ring][counter][count][side][flipped] = 1'b1;
+        flip_covered[ring][counter][count][after][flip_bit] = 1'b1;
         if (ring)
-            flip_n = 4'd1 << (2 * counter + flipped);
+            flip_n = 4'd1 << (2 * counter + flip_bit);
         else
-            flip_p = 4'd1 << (2 * counter + flipped);
+            flip_p = 4'd1 << (2 * counter + flip_bit);
         flip_clocks++;
     endtask
 

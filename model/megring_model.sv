@@ -1,4 +1,4 @@
-// Real-number model of Megring's front end, rings and samplers.
+// Real-number model of Megring's front end, rings, cycle counters and samplers.
 `timescale 1ns/1ps
 
 module megring_model (
