@@ -7,7 +7,7 @@ module rtl_tb;
     localparam real HALF_PERIOD = 10.0;          // ns
     localparam int  STATES      = 30;
     localparam int  WORD_CLOCKS = 32;
-    localparam int  VALID_WORDS = 4;             // valid from the fourth word edge with known steps
+    localparam int  VALID_WORDS = 4;             // valid from the fourth whole word of known steps
     localparam int  OVER_LIMIT  = 14336;
     localparam int  FULL_WORD   = 32767;
     localparam int  FULL_SCALE  = 17203;         // words for a span of 16.8 states a clock
@@ -111,17 +111,32 @@ module rtl_tb;
     // Step and sinc2 of the steps from the model's sampled phases, indexed by
     // the clock edge after which the dsp shows them. Edge 0 is the first
     // rising edge with rst_n high, and its capture is the first that counts.
-    // A step reads 0 until both rings have shown a both-safe state by the
-    // earlier of its two captures.
+    // A ring's advance between two captures is known once the ring has shown
+    // a both-safe state by the earlier capture, or where both captures read
+    // the same counter and the offset was not first learned in between. A
+    // step reads 0 unless both rings' advances are known.
     longint step_ref [0:MAX_EDGES];
     longint integral1 [0:MAX_EDGES];
     longint integral2 [0:MAX_EDGES];
     bit     bubbled [0:MAX_EDGES];
-    bit     known_both [0:MAX_EDGES];            // both rings have seen a both-safe state by this capture
-    bit     known_p, known_n;
-    int     known_words;                         // word edges with known steps
+    bit     step_known [0:MAX_EDGES];            // the step shown after this edge was known
+    bit     learned_p, learned_n;                // a both-safe state seen by the last capture
+    bit     read_a_p, read_a_n;                  // the last capture read counter A
+    int     known_words;                         // whole words of known steps in a row
     longint difference, last_difference;
     int     edge_number;
+
+    function automatic bit advance_known(input bit learned_before, input bit last_read_a, input int state);
+        return learned_before || (last_read_a && reads_a(state))
+            || (!last_read_a && !reads_a(state) && !both_safe(state));
+    endfunction
+
+    function automatic bit whole_word_known(input int word_edge);
+        for (int index = word_edge - WORD_CLOCKS + 1; index <= word_edge; index++)
+            if (index < 0 || !step_known[index])
+                return 1'b0;
+        return 1'b1;
+    endfunction
 
     function automatic longint integral2_at(input int index);
         return (index < 0) ? 0 : integral2[index];
@@ -277,10 +292,12 @@ module rtl_tb;
         for (int index = 0; index <= MAX_EDGES; index++) begin
             step_ref[index] = 0;
             bubbled[index] = 1'b0;
-            known_both[index] = 1'b0;
+            step_known[index] = 1'b0;
         end
-        known_p = 1'b0;
-        known_n = 1'b0;
+        learned_p = 1'b0;
+        learned_n = 1'b0;
+        read_a_p = 1'b0;
+        read_a_n = 1'b0;
         known_words = 0;
         integral1[0] = 0;
         integral2[0] = 0;
@@ -433,14 +450,18 @@ module rtl_tb;
         // known steps
         state_p = state_read(model.taps_of(model.sampled_phase_p) ^ bubble_p);
         state_n = state_read(model.taps_of(model.sampled_phase_n) ^ bubble_n);
-        known_p |= both_safe(state_p);
-        known_n |= both_safe(state_n);
-        known_both[edge_number] = known_p && known_n;
+        if (edge_number + 2 <= MAX_EDGES)
+            step_known[edge_number + 2] = edge_number >= 1
+                && advance_known(learned_p, read_a_p, state_p) && advance_known(learned_n, read_a_n, state_n);
+        learned_p |= both_safe(state_p);
+        learned_n |= both_safe(state_n);
+        read_a_p = reads_a(state_p);
+        read_a_n = reads_a(state_n);
         note_read(0, model.sampled_phase_p, state_p);
         note_read(1, model.sampled_phase_n, state_n);
 
         difference = longint'($floor(model.sampled_phase_p)) - longint'($floor(model.sampled_phase_n));
-        if (edge_number >= 1 && known_both[edge_number - 1] && edge_number + 2 <= MAX_EDGES)
+        if (edge_number + 2 <= MAX_EDGES && step_known[edge_number + 2])
             step_ref[edge_number + 2] = difference - last_difference;
         last_difference = difference;
 
@@ -499,8 +520,7 @@ module rtl_tb;
                 case_over_words++;
             if (data === 16'(FULL_WORD) || data === -16'(FULL_WORD))
                 case_saturated_words++;
-            if (edge_number >= 3 && known_both[edge_number - 3])
-                known_words++;
+            known_words = whole_word_known(edge_number) ? known_words + 1 : 0;
         end
         expected_valid = known_words >= VALID_WORDS;
         if (valid !== expected_valid)

@@ -19,9 +19,8 @@ module megring_dsp (
     logic [14:0] qp_retimed, qn_retimed;
     logic [1:0]  ap_retimed, bp_retimed, an_retimed, bn_retimed;
     logic [4:0]  state_p, state_n;
-    logic [6:0]  phase_p, phase_n, last_phase_p, last_phase_n;
     logic [6:0]  advance_p, advance_n;
-    logic        known_p, known_n, last_known;
+    logic        known_p, known_n;
     logic        steps_known;
     logic        live;
 
@@ -60,46 +59,30 @@ module megring_dsp (
     megring_decode decode_n (.taps(qn_retimed), .state(state_n));
 
     megring_ringphase ring_p (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .live    (live),
-        .state   (state_p),
-        .count_a (ap_retimed),
-        .count_b (bp_retimed),
-        .phase   (phase_p),
-        .known   (known_p)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .live          (live),
+        .state         (state_p),
+        .count_a       (ap_retimed),
+        .count_b       (bp_retimed),
+        .advance       (advance_p),
+        .advance_known (known_p)
     );
 
     megring_ringphase ring_n (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .live    (live),
-        .state   (state_n),
-        .count_a (an_retimed),
-        .count_b (bn_retimed),
-        .phase   (phase_n),
-        .known   (known_n)
+        .clk           (clk),
+        .rst_n         (rst_n),
+        .live          (live),
+        .state         (state_n),
+        .count_a       (an_retimed),
+        .count_b       (bn_retimed),
+        .advance       (advance_n),
+        .advance_known (known_n)
     );
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            last_phase_p <= '0;
-            last_phase_n <= '0;
-            last_known   <= 1'b0;
-        end else begin
-            last_phase_p <= phase_p;
-            last_phase_n <= phase_n;
-            last_known   <= known_p && known_n;
-        end
-    end
-
-    // ADVANCE MOD 120
-    assign advance_p = (phase_p >= last_phase_p) ? phase_p - last_phase_p : phase_p + 7'd120 - last_phase_p;
-    assign advance_n = (phase_n >= last_phase_n) ? phase_n - last_phase_n : phase_n + 7'd120 - last_phase_n;
-
     // STEP
-    // Zero until both rings hold a learned offset on both phases of the difference.
-    assign steps_known = known_p && known_n && last_known;
+    // Zero wherever either ring's advance is not known.
+    assign steps_known = known_p && known_n;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)

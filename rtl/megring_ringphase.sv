@@ -1,4 +1,4 @@
-// Phase of one ring mod 120 from its tap state and its two cycle counters.
+// Phase of one ring mod 120 from its tap state and its two cycle counters, and its advance a clock.
 `timescale 1ns/1ps
 
 module megring_ringphase (
@@ -8,12 +8,14 @@ module megring_ringphase (
     input  logic [4:0] state,
     input  logic [1:0] count_a,                 // Johnson code {x1, x0}
     input  logic [1:0] count_b,
-    output logic [6:0] phase,
-    output logic       known                    // phase holds a learned counter offset
+    output logic [6:0] advance,                 // 0 to 119 states
+    output logic       advance_known
 );
 
     logic [1:0] turns_a, turns_b, turns, offset, offset_now, measured;
     logic       read_a, both_safe, learned;
+    logic [6:0] phase, last_phase;
+    logic       sampled, last_sampled, known, last_known, through_a, last_through_a;
 
     // JOHNSON CODE
     // 00, 01, 11, 10 count 0 to 3
@@ -47,12 +49,34 @@ module megring_ringphase (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            phase <= '0;
-            known <= 1'b0;
+            phase          <= '0;
+            sampled        <= 1'b0;
+            known          <= 1'b0;
+            through_a      <= 1'b0;
+            last_phase     <= '0;
+            last_sampled   <= 1'b0;
+            last_known     <= 1'b0;
+            last_through_a <= 1'b0;
         end else begin
-            phase <= 7'd30 * {5'd0, turns} + {2'd0, state};
-            known <= live && (learned || both_safe);
+            phase          <= 7'd30 * {5'd0, turns} + {2'd0, state};
+            sampled        <= live;
+            known          <= live && (learned || both_safe);
+            through_a      <= read_a;
+            last_phase     <= phase;
+            last_sampled   <= sampled;
+            last_known     <= known;
+            last_through_a <= through_a;
         end
     end
+
+    // ADVANCE MOD 120
+    // Before the offset is first learned an advance is still exact where both
+    // phases came through the same counter, so a ring that sits in one
+    // counter's range from reset, as a ring locked to the clock may, still
+    // gives steps.
+    assign advance = (phase >= last_phase) ? phase - last_phase : phase + 7'd120 - last_phase;
+
+    assign advance_known = sampled && last_sampled
+                        && (last_known || (through_a && last_through_a) || (!through_a && !last_through_a && !known));
 
 endmodule

@@ -19,7 +19,8 @@ module megring_sinc2 (
     logic signed [WIDTH-1:0] last_integral2, last_comb1;
     logic signed [WIDTH-1:0] comb1, word;
     logic [4:0]              count;
-    logic [1:0]              words;             // words since the steps became known, saturating
+    logic [1:0]              words;             // whole words of known steps, saturating
+    logic                    held;              // a step of this word was not known
 
     // INTEGRATORS
     // Both wrap at WIDTH bits. The combs take differences modulo 2^WIDTH and
@@ -46,9 +47,11 @@ module megring_sinc2 (
             data           <= '0;
             over           <= 1'b0;
             words          <= '0;
+            held           <= 1'b0;
             valid          <= 1'b0;
         end else begin
             count <= count + 5'd1;
+            held  <= (held || hold) && (count != 5'd31);
             if (count == 5'd31) begin
                 last_integral2 <= integral2;
                 last_comb1     <= comb1;
@@ -56,11 +59,11 @@ module megring_sinc2 (
                 over           <= (word > OVER_LIMIT) || (word < -OVER_LIMIT);
 
                 // The first three words see a partly filled filter
-                if (hold)
+                if (hold || held)
                     words <= '0;
                 else if (words != 2'd3)
                     words <= words + 2'd1;
-                valid <= !hold && (words == 2'd3);
+                valid <= !(hold || held) && (words == 2'd3);
             end
         end
     end

@@ -114,12 +114,12 @@ def test_rail_table_takes_over_beyond_the_cubic(testbench, tmp_path):
     assert result.returncode != 0 and "rail table" in result.stdout
 
 
-def test_rings_frozen_in_an_unsafe_state_never_turn_valid(testbench, tmp_path):
+def test_rings_frozen_in_one_counters_range_turn_valid(testbench, tmp_path):
     # Both rings at exactly twice the clock keep the state they park in, 15, where the decoder cannot learn
-    # the offset between its counters.
-    result, _ = convert(testbench, tmp_path, {"idle_p_hz": 100e6, "idle_n_hz": 100e6}, words=4)
-    assert result.returncode != 0
-    assert "valid never rose" in result.stdout
+    # the offset between its counters, but every phase comes through counter A.
+    result, words = convert(testbench, tmp_path, {"idle_p_hz": 100e6, "idle_n_hz": 100e6}, words=4)
+    assert result.returncode == 0
+    assert np.all(words == 0)
 
 
 def test_missing_parameter_file_stops_the_run(testbench, tmp_path):
