@@ -6,22 +6,24 @@ accelerator die. It digitises a divided rail (vin, 0.6 to 0.8 V) against a 0.7 V
 vd = vin - vref into a small current change on each side. Each side's drain joins a wide-swing cascoded PMOS
 mirror at the cascode's source, so each ring receives a fixed bias current minus that side's pair current. The
 two currents starve two identical 15-stage rings, and ring P speeds up as vin rises. Kit flip-flops sample the
-15 taps of each ring, and the logic decodes each ring to one of 30 phase states, subtracts the two mod 30,
-takes the first difference into a fixed window of -15 to +14 states and decimates it by 32 in a sinc2 filter.
-Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in every bench.
+15 taps of each ring, and two 2-bit Johnson counters on each ring's buffered tap 0 count its whole turns, counter A
+on the rising edge and counter B on the falling edge, with four more flip-flops sampling their bits. The logic
+decodes each ring to its phase mod 120 from its 30 tap states and whichever counter has settled, takes each
+ring's advance a clock, subtracts the two into an 8-bit step and decimates it by 32 in a sinc2 filter whose word
+saturates at +-32,767. Decoding is exact from vin = 0 V to vdd, and over marks every word whose mean step passes
+14 states. Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in every bench.
 A real-number model of the front end, rings and samplers (model/megring_model.sv), fitted at each corner from
 block runs of the extracted core, runs with the RTL in Icarus for the SNDR. The datasheet is doc/datasheet.md.
 
 ```
-vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌──────────┐ qp[14:0] ┌──────────────┐
-      ├──┤   vi   ├────►│ mirror P IF-IM ├────►│ ring P ├─────────►│ samplers ├─────────►│ decode x2    │
-vref ─┘  │ split  │ xn  │ mirror N IF-IM ├────►│ ring N ├─────────►│  30 DFF  ├─────────►│ mod-30 diff  ├──► data[15:0]
-         │ tails  ├────►│     (core)     │ irn │ (core) │ tn[14:0] │          │ qn[14:0] │ sinc2 /32    ├──► valid
-         └───▲────┘     └───────▲────────┘     └───▲────┘          └────▲─────┘          └──────────────┘
-iref ──► bias┴──────────────────┘           rst_n ─┘               clk ─┘
-         └──────────── megring_analog ─────────────┘
+vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌───────────┐ qp, ap, bp ┌───────────────┐
+      ├──┤   vi   ├────►│ mirror P IF-IM ├────►│ ring P ├─────────►│ samplers  ├───────────►│ phase mod 120 │
+vref ─┘  │ split  │ xn  │ mirror N IF-IM ├────►│ ring N ├─────────►│ 38 DFF    ├───────────►│ x2, advances  ├──► data[15:0]
+         │ tails  ├────►│     (core)     │ irn │ (core) │ tn[14:0] │ counters  │ qn, an, bn │ step, sinc2   ├──► valid, over
+         └───▲────┘     └───────▲────────┘     └───▲────┘          │ 8 DFF     │            └───────────────┘
+iref ──► bias┴──────────────────┘           rst_n ─┘               └────▲──────┘
+         └──────────── megring_analog ─────────────┘              clk ──┘ (vddd)
 ```
-
 ## Results
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |

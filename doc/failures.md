@@ -47,9 +47,11 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **An inverted sampling clock went almost unseen by the check's tests (9 errors).** The dither of the synthetic rings was too small. It was widened to +-4 states, which gives 37 errors.
 - **Removing the step window went unnoticed by the check's tests.** A case with steps of 15 to 16 states after the first word was added. That case (a true step of 16) is overrange for the fixed window below and now folds to -14, so it stays in the tests as a listed expected failure. The full-scale and +-15 cases cover the window instead.
 - **The centred step window locked onto the wrong alias after a full-scale input step.** From vin = 0.6 V a jump to 0.8 V gave steps of +7 to +10 that decoded as -23 to -20, and the window, centred on the last word's mean step, followed them. The window is now fixed at -15 to +14, with a residue of 15 read by the sign of the previous step. The rtl bench gives 1,448 failures with the old RTL and 0 with the new one.
-- **A step of +15 right after a step of zero or less reads as -15.** The residue of 15 is then ambiguous on the taps alone. For the worst part (182 MHz/V, +21 mV) with full-scale input steps at random points in the clock, the rtl bench counts 2 wrong steps in 2,046 clocks (worst_step_wrong_steps), which spoil 4 words by up to 3.8% of span. Not fixed. The planned ring cycle counter resolves it, and the case is listed in signoff/pending.
+- **A step of +15 right after a step of zero or less reads as -15.** The residue of 15 is then ambiguous on the taps alone. For the worst part (182 MHz/V, +21 mV) with full-scale input steps at random points in the clock, the rtl bench counts 2 wrong steps in 2,046 clocks (worst_step_wrong_steps), which spoil 4 words by up to 3.8% of span. The ring cycle counters removed the window, and the same case now reads 0 wrong steps in 2,046 clocks (rtl bench).
 - **The model ignored its parameter file.** A case statement on a string compiled in Icarus 13 but matched no name, so every run kept the model's built-in values. The names are now compared one by one, and an unknown name stops the run.
 - **The model did not park when rst_n started low.** Its reset block waits for a change of rst_n, which never comes if rst_n is low from time zero. The model now parks from its initial block too, and the rtl bench leaves rst_n unknown until its first reset.
+- **The first counter decoder could hold valid low for good.** It zeroed every step until both rings had shown a state where both counters are settled (3 to 13 or 18 to 28), so a ring that sat from reset in 29 to 2 or 14 to 17, as a ring locked at twice the clock can, never let valid rise. The model's tone testbench stopped with valid low for both rings held at exactly 100 MHz and parked at state 15 (tests/test_model_tb.py). An advance is now also taken as known where both of its phases came through the same counter before the offset was first learned, because the offset then cancels, and the sinc2 restarts its word count after any word that held an unknown step.
+- **The reset word of the retimed taps taught the decoder a false counter offset.** The samplers and the retiming flops leave reset cleared, and a cleared tap word decodes as state 23, where both counters look settled, so the first decoder learned an offset of zero before any real sample and read whole turns wrong until the next safe state (scratch bench of the decoder with ideal rings). The decoder now ignores the word of the first rising edge after reset.
 
 ## Layout
 
