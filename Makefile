@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png datasheet-plots core-netlist crossings split dead-band test cpu signoff check clean
+.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png datasheet-plots core-netlist crossings split steered dead-band test cpu signoff check clean
 
 # MAIN JOB
 # The real-number model converts the -1 dBFS tone at the typical corner and prints its SNDR.
@@ -171,6 +171,27 @@ split: netlists
 	  signoff sim crossings/megring_crossings.toml $$bench --corner $$corner --out build/split/$$bench-$$corner \
 	    > build/split/$$bench-$$corner.log || grep -q ", missed on the" build/split/$$bench-$$corner.log || exit 1; \
 	  head -1 build/split/$$bench-$$corner.log | tee -a build/split/figures.txt; done; done
+
+# STEERED PAIR
+# Outside CI. Both rings with vin held at 0 V and at vdd, at tt and at ff, 1.32 V, 0 C with rppd low, where the
+# rings run fastest. The counters need every ring under 180 MHz. The figures and each run's CPU time are
+# collected in build/steered/figures.txt.
+STEERED_CORNERS := tt ff_cold_high
+
+steered: netlists layout core-netlist
+	@mkdir -p build/steered
+	@rm -f build/steered/figures.txt
+	@for corner in $(STEERED_CORNERS); do \
+	  rm -rf build/steered/$$corner; \
+	  signoff sim crossings/megring_crossings.toml steered --corner $$corner --at level=0,1 -j 2 \
+	    --out build/steered/$$corner > build/steered/$$corner.log || exit 1; \
+	  grep "^steered" build/steered/$$corner.log | tee -a build/steered/figures.txt; \
+	  test "$$(grep -c "^steered.*ring_max_mhz=" build/steered/$$corner.log)" = 2 || \
+	    { echo "steered: $$corner lacks a level's figures" >&2; exit 1; }; \
+	  for run in build/steered/$$corner/spec/steered/*/run.log; do \
+	    grep -q "^Total analysis time" $$run || { echo "steered: no analysis time in $$run" >&2; exit 1; }; \
+	    echo "$$run: $$(sed -n 's/^Total analysis time (seconds) = //p' $$run) CPU-s" | tee -a build/steered/figures.txt; \
+	  done; done
 
 # DEAD BAND
 # Outside CI. Package inductance in the supply leads, and vd stepped by 0.1 mV over +-2 mV around each ring's
