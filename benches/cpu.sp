@@ -1,5 +1,6 @@
 megring cpu: time steps of 50 ns of the whole converter, with the benches' own options
 .include spice/megring_sampler.spice
+.include spice/megring_counter.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice
 .include spice/megring_adc.spice

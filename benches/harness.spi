@@ -2,11 +2,14 @@
 xadc vin vref iref clk rst_n
 + qp14 qp13 qp12 qp11 qp10 qp9 qp8 qp7 qp6 qp5 qp4 qp3 qp2 qp1 qp0
 + qn14 qn13 qn12 qn11 qn10 qn9 qn8 qn7 qn6 qn5 qn4 qn3 qn2 qn1 qn0
-+ vdd 0 megring_adc
++ ap1 ap0 bp1 bp0 an1 an0 bn1 bn0
++ vdd vddd 0 megring_adc
 
 * DRIVE
-* Supply through 1 Ohm, vin through 10 kOhm, vref through 1 kOhm, clock and reset through 50 Ohm.
+* vdd and vddd from the same supply, each through its own 1 Ohm. vin through 10 kOhm, vref through 1 kOhm,
+* clock and reset through 50 Ohm.
 rsup vsupply vdd 1
+rsupd vsupply vddd 1
 rin vinsrc vin 10k
 vrefsrc vrefsrc 0 0.7
 rref vrefsrc vref 1k
@@ -47,3 +50,11 @@ xloadn11 ln11 qn11 vload 0 sg13g2_inv_1
 xloadn12 ln12 qn12 vload 0 sg13g2_inv_1
 xloadn13 ln13 qn13 vload 0 sg13g2_inv_1
 xloadn14 ln14 qn14 vload 0 sg13g2_inv_1
+xloadap1 lap1 ap1 vload 0 sg13g2_inv_1
+xloadap0 lap0 ap0 vload 0 sg13g2_inv_1
+xloadbp1 lbp1 bp1 vload 0 sg13g2_inv_1
+xloadbp0 lbp0 bp0 vload 0 sg13g2_inv_1
+xloadan1 lan1 an1 vload 0 sg13g2_inv_1
+xloadan0 lan0 an0 vload 0 sg13g2_inv_1
+xloadbn1 lbn1 bn1 vload 0 sg13g2_inv_1
+xloadbn0 lbn0 bn0 vload 0 sg13g2_inv_1

@@ -1,5 +1,6 @@
-megring power: supply current of the analog blocks and samplers at vd = 0, from a transient
+megring power: board supply current of the analog blocks, counters and samplers at vd = 0, from a transient
 .include spice/megring_sampler.spice
+.include spice/megring_counter.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice
 .include spice/megring_adc.spice
@@ -7,7 +8,7 @@ megring power: supply current of the analog blocks and samplers at vd = 0, from 
 .include benches/wavefront_adc.spi
 
 * STIMULUS
-* The reference current is drawn from the same supply, so it is counted.
+* vdd, vddd and the reference current are all drawn from vsup, so the figure is the whole board supply.
 vsup vsupply 0 {vdd}
 vinsrc vinsrc 0 0.7
 vclk clksrc 0 PULSE(0 {vdd} 2n 100p 100p 9.9n 20n)
@@ -15,7 +16,7 @@ vrst rstsrc 0 PWL(0 0 3n 0 3.1n {vdd})
 
 .control
 set num_threads=1
-save i(vsup) v(vsupply)
+save i(vsup) v(vsupply) v(vddd)
 * The supply current settles within 40 ns of the start at tt, so 0.15 us is averaged after that.
 tran 20p 190n
 rusage time
@@ -23,6 +24,10 @@ let supply_power = -i(vsup) * v(vsupply)
 meas tran power_w avg supply_power from=40n to=190n
 let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
+let digital_power = (v(vsupply) - v(vddd)) * v(vddd)
+meas tran digital_w avg digital_power from=40n to=190n
+let digital_mw = digital_w * 1e3
+echo "digital_mw = $&digital_mw"
 let steps = length(time)
 echo "time_steps = $&steps"
 .endc
