@@ -1,5 +1,6 @@
 megring convert: megring_adc on transistors with megring_dsp in d_cosim, vd = -0.09, 0 and +0.09 V
 .include spice/megring_sampler.spice
+.include spice/megring_counter.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice
 .include spice/megring_adc.spice
@@ -19,19 +20,25 @@ vrst rstsrc 0 PWL(0 0 15n 0 15.1n {vdd})
 * The Makefile builds the vvp from rtl/.
 * Both bridges switch at half the supply, so the dsp never sees an unknown bit.
 abits [clk rst_n qp14 qp13 qp12 qp11 qp10 qp9 qp8 qp7 qp6 qp5 qp4 qp3 qp2 qp1 qp0
-+ qn14 qn13 qn12 qn11 qn10 qn9 qn8 qn7 qn6 qn5 qn4 qn3 qn2 qn1 qn0]
++ qn14 qn13 qn12 qn11 qn10 qn9 qn8 qn7 qn6 qn5 qn4 qn3 qn2 qn1 qn0
++ ap1 ap0 bp1 bp0 an1 an0 bn1 bn0]
 + [dclk drst_n dqp14 dqp13 dqp12 dqp11 dqp10 dqp9 dqp8 dqp7 dqp6 dqp5 dqp4 dqp3 dqp2 dqp1 dqp0
-+ dqn14 dqn13 dqn12 dqn11 dqn10 dqn9 dqn8 dqn7 dqn6 dqn5 dqn4 dqn3 dqn2 dqn1 dqn0] halfsupply
++ dqn14 dqn13 dqn12 dqn11 dqn10 dqn9 dqn8 dqn7 dqn6 dqn5 dqn4 dqn3 dqn2 dqn1 dqn0
++ dap1 dap0 dbp1 dbp0 dan1 dan0 dbn1 dbn0] halfsupply
 .model halfsupply adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 adsp [dclk drst_n dqp14 dqp13 dqp12 dqp11 dqp10 dqp9 dqp8 dqp7 dqp6 dqp5 dqp4 dqp3 dqp2 dqp1 dqp0
-+ dqn14 dqn13 dqn12 dqn11 dqn10 dqn9 dqn8 dqn7 dqn6 dqn5 dqn4 dqn3 dqn2 dqn1 dqn0]
-+ [dstep5 dstep4 dstep3 dstep2 dstep1 dstep0 ddata15 ddata14 ddata13 ddata12 ddata11 ddata10 ddata9 ddata8 ddata7 ddata6 ddata5 ddata4 ddata3 ddata2 ddata1 ddata0 dvalid dover] megring_dsp
++ dqn14 dqn13 dqn12 dqn11 dqn10 dqn9 dqn8 dqn7 dqn6 dqn5 dqn4 dqn3 dqn2 dqn1 dqn0
++ dap1 dap0 dbp1 dbp0 dan1 dan0 dbn1 dbn0]
++ [dstep7 dstep6 dstep5 dstep4 dstep3 dstep2 dstep1 dstep0
++ ddata15 ddata14 ddata13 ddata12 ddata11 ddata10 ddata9 ddata8 ddata7 ddata6 ddata5 ddata4 ddata3 ddata2 ddata1 ddata0 dvalid dover] megring_dsp
 .model megring_dsp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/megring_dsp.vvp"] delay=100p
 
 * Outputs are recorded at 0 V and 1 V. An unknown bit shows as 0.5 V.
-aword [dstep5 dstep4 dstep3 dstep2 dstep1 dstep0 ddata15 ddata14 ddata13 ddata12 ddata11 ddata10 ddata9 ddata8 ddata7 ddata6 ddata5 ddata4 ddata3 ddata2 ddata1 ddata0 dvalid dover]
-+ [step5 step4 step3 step2 step1 step0 data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid over] onevolt
+aword [dstep7 dstep6 dstep5 dstep4 dstep3 dstep2 dstep1 dstep0
++ ddata15 ddata14 ddata13 ddata12 ddata11 ddata10 ddata9 ddata8 ddata7 ddata6 ddata5 ddata4 ddata3 ddata2 ddata1 ddata0 dvalid dover]
++ [step7 step6 step5 step4 step3 step2 step1 step0
++ data15 data14 data13 data12 data11 data10 data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid over] onevolt
 .model onevolt dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p
 
 
@@ -44,7 +51,8 @@ save v(vdd) v(rst_n) v(xadc.xsampp.clkb)
 + v(xadc.tp8) v(xadc.tp9) v(xadc.tp10) v(xadc.tp11) v(xadc.tp12) v(xadc.tp13) v(xadc.tp14)
 + v(xadc.tn0) v(xadc.tn1) v(xadc.tn2) v(xadc.tn3) v(xadc.tn4) v(xadc.tn5) v(xadc.tn6) v(xadc.tn7)
 + v(xadc.tn8) v(xadc.tn9) v(xadc.tn10) v(xadc.tn11) v(xadc.tn12) v(xadc.tn13) v(xadc.tn14)
-+ v(step5) v(step4) v(step3) v(step2) v(step1) v(step0)
++ v(ap1) v(ap0) v(bp1) v(bp0) v(an1) v(an0) v(bn1) v(bn0)
++ v(step7) v(step6) v(step5) v(step4) v(step3) v(step2) v(step1) v(step0)
 + v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(valid) v(over)
 tran 20p 665n
@@ -63,7 +71,8 @@ set wr_vecnames
 wrdata convert.dat vdd sampclk rstn
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14
-+ step0 step1 step2 step3 step4 step5
++ ap1 ap0 bp1 bp0 an1 an0 bn1 bn0
++ step0 step1 step2 step3 step4 step5 step6 step7
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 valid over
 let steps = length(time)
 echo "time_steps = $&steps"

@@ -7,16 +7,24 @@ import numpy as np
 RECORD_NAME = "convert.dat"
 TAPS = 15
 STATES = 30
+TURNS = 4                   # counted by each 2-bit Johnson counter
+PHASES = TURNS * STATES
 ODD_TAPS = 0x2AAA
 WORD_CLOCKS = 32
-STEP_BITS = 6
+STEP_BITS = 8
 DATA_BITS = 16
+SINC_BITS = 18
+DATA_LIMIT = 32767
 FULL_SCALE = 17203          # word counts for a span of 16.8 states a clock
 STATE_TOLERANCE = 2         # each ring is quantized on its own
 RESET_GUARD_S = 1e-9
 # The samplers take D about one setup time before their clock's mid-swing (sg13g2_dfrbpq_1, setup on
 # the rising clock with the sharpest slews in the kit's typical Liberty), so the taps are read that early.
 SAMPLE_LEAD_S = 0.11e-9
+# Tap 0's edges are counted between 30% and 70% of the supply, so a wiggle at mid-swing can't add a turn.
+EDGE_LOW = 0.3
+EDGE_HIGH = 0.7
+RINGS = ("p", "n")
 
 
 class CheckError(Exception):
@@ -30,16 +38,18 @@ class CheckError(Exception):
 #   time              s
 #   vdd               supply at the adc pins
 #   sampclk           the samplers' buffered clock, sampling on its rising edge
-#   rstn              rst_n of the samplers and the dsp, low at the start, rising once
+#   rstn              rst_n of the samplers, counters and dsp, low at the start, rising once
 #   tp0 .. tp14       ring P tap voltages at the sampler inputs
 #   tn0 .. tn14       ring N tap voltages
-#   step0 .. step5    dsp step through dac_bridge at 0 V and 1 V, LSB first
+#   ap1 .. bn0        sampled counter bits {x1, x0} of counters A and B of each ring, as voltages
+#   step0 .. step7    dsp step through dac_bridge at 0 V and 1 V, LSB first
 #   data0 .. data15   dsp data, the same way
 # Both words are two's complement. A bit near 0.5 V is unknown.
 TAP_COLUMNS = [f"tp{i}" for i in range(TAPS)] + [f"tn{i}" for i in range(TAPS)]
+COUNTER_COLUMNS = [f"{counter}{ring}{bit}" for ring in RINGS for counter in "ab" for bit in (1, 0)]
 STEP_COLUMNS = [f"step{i}" for i in range(STEP_BITS)]
 DATA_COLUMNS = [f"data{i}" for i in range(DATA_BITS)]
-REQUIRED = ["time", "vdd", "sampclk", "rstn"] + TAP_COLUMNS + STEP_COLUMNS + DATA_COLUMNS
+REQUIRED = ["time", "vdd", "sampclk", "rstn"] + TAP_COLUMNS + COUNTER_COLUMNS + STEP_COLUMNS + DATA_COLUMNS
 
 
 def read_record(path):
@@ -75,11 +85,9 @@ def rising_crossings(time, value, level):
     return time[index] - v0 * (time[index + 1] - time[index]) / (v1 - v0)
 
 
-def sampling_edges(record):
-    """Rising edges of the sampling clock from the first one with rst_n high."""
+def reset_release(record):
     time = record["time"]
     half = 0.5 * record["vdd"]
-    edges = rising_crossings(time, record["sampclk"], half)
     if record["rstn"][0] > half[0]:
         raise CheckError("rst_n is high at the start of the record")
     releases = rising_crossings(time, record["rstn"], half)
@@ -87,13 +95,19 @@ def sampling_edges(record):
         raise CheckError(f"rst_n rises {len(releases)} times, expected once")
     if np.any(record["rstn"][time > releases[0]] < half[time > releases[0]]):
         raise CheckError("rst_n falls again after its release")
-    release = releases[0]
+    return releases[0]
+
+
+def sampling_edges(record):
+    """Rising edges of the sampling clock from the first one with rst_n high."""
+    edges = rising_crossings(record["time"], record["sampclk"], 0.5 * record["vdd"])
+    release = reset_release(record)
     if np.any(np.abs(edges - release) < RESET_GUARD_S):
         raise CheckError(f"rst_n rises within {RESET_GUARD_S * 1e9:g} ns of a clock edge")
     return edges[edges > release]
 
 
-# PHASE DECODE
+# PHASE STATE FROM THE TAPS
 def ring_state(bits):
     """Floor decode of one ring, bits[tap] true where the tap reads one."""
     level = sum(1 << tap for tap in range(TAPS) if bits[tap]) ^ ODD_TAPS
@@ -101,17 +115,109 @@ def ring_state(bits):
     return ones if level & 1 else (STATES - ones) % STATES
 
 
-def reference_phases(record, edges):
-    """(sP - sN) mod 30 from the tap voltages at each sampling edge."""
+def tap_states(record, times):
+    """Each ring's state 0 .. 29 from its tap voltages at the given times."""
     time = record["time"]
-    half = 0.5 * np.interp(edges, time, record["vdd"])
-    levels = {name: np.interp(edges, time, record[name]) > half for name in TAP_COLUMNS}
-    phases = []
-    for index in range(len(edges)):
-        state_p = ring_state([levels[f"tp{tap}"][index] for tap in range(TAPS)])
-        state_n = ring_state([levels[f"tn{tap}"][index] for tap in range(TAPS)])
-        phases.append((state_p - state_n) % STATES)
-    return phases
+    half = 0.5 * np.interp(times, time, record["vdd"])
+    states = {}
+    for ring in RINGS:
+        levels = [np.interp(times, time, record[f"t{ring}{tap}"]) > half for tap in range(TAPS)]
+        states[ring] = np.array([ring_state([level[index] for level in levels]) for index in range(len(times))])
+    return states
+
+
+# WHOLE PHASE FROM TAP 0'S EDGES
+def tap_edges(record, name, start):
+    """Times of the rising and falling edges of one tap after start, each where it passes mid-swing."""
+    time = record["time"]
+    fraction = record[name] / record["vdd"]
+    zone = np.where(fraction > EDGE_HIGH, 1, np.where(fraction < EDGE_LOW, -1, 0))
+    settled = np.nonzero(zone)[0]
+    changes = settled[1:][np.diff(zone[settled]) != 0]
+    previous = settled[:-1][np.diff(zone[settled]) != 0]
+    rising, falling = [], []
+    for before, after in zip(previous, changes):
+        # the last mid-swing crossing between the two settled points
+        middle = fraction[before:after + 1] - 0.5
+        index = before + np.nonzero(np.sign(middle[:-1]) != np.sign(middle[1:]))[0][-1]
+        v0, v1 = middle[index - before], middle[index - before + 1]
+        at = time[index] - v0 * (time[index + 1] - time[index]) / (v1 - v0)
+        if at > start:
+            (rising if zone[after] > 0 else falling).append(at)
+    return np.array(rising), np.array(falling)
+
+
+def whole_phases(record, times, states, release):
+    """Each ring's unwrapped phase in states from its park at state 15, with its tap 0 edge counts.
+
+    Tap 0 falls as the state enters 16 and rises as it enters 1, so after h edges the ring lies in
+    the half turn from 15 h + 1 to 15 h + 15 (state 0 closing the falling half). The taps give the
+    state within it, taken nearest the half turn's middle.
+    """
+    time = record["time"]
+    phases, rises, falls = {}, {}, {}
+    for ring in RINGS:
+        name = f"t{ring}0"
+        if np.interp(release, time, record[name]) < 0.5 * np.interp(release, time, record["vdd"]):
+            raise CheckError(f"ring {ring.upper()}'s tap 0 is low at the reset release, not parked")
+        rising, falling = tap_edges(record, name, release)
+        rises[ring] = np.searchsorted(rising, times)
+        falls[ring] = np.searchsorted(falling, times)
+        edges = rises[ring] + falls[ring]
+        middle = 15 * edges + 8
+        phases[ring] = middle + (states[ring] - middle + 15) % STATES - 15
+    return phases, rises, falls
+
+
+# SAMPLED COUNTERS
+JOHNSON = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
+
+
+def read_level(record, name, times):
+    time = record["time"]
+    fraction = np.interp(times, time, record[name]) / np.interp(times, time, record["vdd"])
+    unknown = np.abs(fraction - 0.5) < 0.25
+    if np.any(unknown):
+        raise CheckError(f"{name} is unknown at {times[np.argmax(unknown)] * 1e6:.4f} us")
+    return (fraction > 0.5).astype(int)
+
+
+def sampled_counters(record, times):
+    """Count 0 .. 3 of each sampled counter, as ap, bp, an, bn."""
+    counts = {}
+    for ring in RINGS:
+        for counter in "ab":
+            high = read_level(record, f"{counter}{ring}1", times)
+            low = read_level(record, f"{counter}{ring}0", times)
+            counts[f"{counter}{ring}"] = np.array([JOHNSON[bits] for bits in zip(high, low)])
+    return counts
+
+
+def reads_a(state):
+    return 8 <= state <= 22
+
+
+def both_safe(state):
+    return 3 <= state <= 13 or 18 <= state <= 28
+
+
+def counter_errors(states, rises, falls, counts):
+    """Clocks where the counter the decoder reads disagrees with tap 0's edge count.
+
+    B may lose its first count on its reset recovery, as the decoder allows, so B is judged through
+    its offset from the falling edge count at the ring's first clock where both counters are safe.
+    """
+    errors = np.zeros(len(states["p"]), dtype=bool)
+    for ring in RINGS:
+        count_a, count_b = counts[f"a{ring}"], counts[f"b{ring}"]
+        safe = [index for index, state in enumerate(states[ring]) if both_safe(state)]
+        offset = (count_b[safe[0]] - falls[ring][safe[0]]) % TURNS if safe else 0
+        for index, state in enumerate(states[ring]):
+            if reads_a(state):
+                errors[index] |= count_a[index] != rises[ring][index] % TURNS
+            else:
+                errors[index] |= (count_b[index] - falls[ring][index]) % TURNS != offset
+    return int(np.sum(errors))
 
 
 # DSP MODEL
@@ -120,32 +226,54 @@ def wrap(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
 
 
-def step_window(residue, last_step):
-    """Step from its residue mod 30, in -15 .. +14 with 15 read by the last step's sign."""
-    if residue == STATES // 2:
-        return STATES // 2 if last_step > 0 else -(STATES // 2)
-    return residue if residue < STATES // 2 else residue - STATES
+def saturate(value, limit):
+    return max(-limit, min(limit, value))
 
 
-def dsp_model(phases):
+def dsp_model(states, phases):
     """Step and data after each clock edge, register for register as megring_dsp.
 
-    Edge 0 is the first rising edge with rst_n high. The phase register takes at
-    edge n the sample of edge n - 1, and a zero at edge 0 because the samplers
-    and the retiming flops are cleared in reset.
+    states and phases hold each ring's sampled state and phase mod 120 at every sampling edge from
+    edge 0, the first rising edge with rst_n high. At edge n the ring's registers take the sample
+    of edge n - 1. At edge 0 they take the word cleared in reset, and learn nothing from it.
     """
-    phase = last_phase = step = 0
+    phase = {ring: 0 for ring in RINGS}
+    known = {ring: False for ring in RINGS}
+    learned = {ring: False for ring in RINGS}
+    last_phase = {ring: 0 for ring in RINGS}
+    last_known = False
+    step = 0
     integral1 = integral2 = last_integral2 = last_comb1 = data = 0
     steps, words = [], []
-    for edge, phase_in in enumerate([0] + list(phases[:-1])):
-        step_next = step_window((phase - last_phase) % STATES, step)
+    for edge in range(len(states["p"])):
+        # dsp
+        if known["p"] and known["n"] and last_known:
+            advance = {ring: (phase[ring] - last_phase[ring]) % PHASES for ring in RINGS}
+            step_next = advance["p"] - advance["n"]
+        else:
+            step_next = 0
+        last_known = known["p"] and known["n"]
+        last_phase = dict(phase)
 
+        # ring phase
+        for ring in RINGS:
+            if edge == 0:
+                phase[ring], known[ring] = 0, False
+                continue
+            sample = edge - 1
+            safe = both_safe(states[ring][sample])
+            known[ring] = learned[ring] or safe
+            learned[ring] = learned[ring] or safe
+            phase[ring] = int(phases[ring][sample]) % PHASES
+
+        # sinc2
         if edge % WORD_CLOCKS == WORD_CLOCKS - 1:
-            comb1 = wrap(integral2 - last_integral2, DATA_BITS)
-            data = wrap(comb1 - last_comb1, DATA_BITS)
+            comb1 = wrap(integral2 - last_integral2, SINC_BITS)
+            word = wrap(comb1 - last_comb1, SINC_BITS)
+            data = saturate(word, DATA_LIMIT)
             last_integral2, last_comb1 = integral2, comb1
-        integral1, integral2 = wrap(integral1 + step, DATA_BITS), wrap(integral2 + integral1, DATA_BITS)
-        phase, last_phase, step = phase_in, phase, step_next
+        integral1, integral2 = wrap(integral1 + step, SINC_BITS), wrap(integral2 + integral1, SINC_BITS)
+        step = step_next
 
         steps.append(step)
         words.append(data)
@@ -171,12 +299,17 @@ def check(record):
     edges = sampling_edges(record)
     if len(edges) < 2:
         raise CheckError("no sampling clock edge after rst_n rises")
+    release = reset_release(record)
 
     # outputs are read halfway to the next edge, so edge n's output needs edge n + 1
     middles = 0.5 * (edges[:-1] + edges[1:])
-    steps, words = dsp_model(reference_phases(record, edges[:-1] - SAMPLE_LEAD_S))
+    samples = edges[:-1] - SAMPLE_LEAD_S
+    states = tap_states(record, samples)
+    phases, rises, falls = whole_phases(record, samples, states, release)
+    steps, words = dsp_model(states, phases)
     dsp_steps = read_word(record, STEP_COLUMNS, middles)
     dsp_data = read_word(record, DATA_COLUMNS, middles)
+    counts = sampled_counters(record, middles)
 
     # the first sample reaches the step output at edge 2
     clocks = np.arange(2, len(middles))
@@ -188,11 +321,14 @@ def check(record):
 
     state_errors = int(np.sum(np.abs(dsp_steps[clocks] - np.array(steps)[clocks]) > STATE_TOLERANCE))
     word_error = np.abs(dsp_data[word_edges] - np.array(words)[word_edges])
+    advance = max(int(np.max(np.diff(phases[ring]))) for ring in RINGS) if len(samples) > 1 else 0
     return {
         "clocks": len(clocks),
         "words": len(word_edges),
         "state_errors": state_errors,
         "word_error_pct": 100.0 * float(np.max(word_error)) / FULL_SCALE,
+        "counter_errors": counter_errors(states, rises, falls, counts),
+        "advance_max": advance,
     }
 
 
@@ -207,6 +343,8 @@ def main(argv):
     print(f"words = {result['words']}")
     print(f"state_errors = {result['state_errors']}")
     print(f"word_error_pct = {result['word_error_pct']:.4f}")
+    print(f"counter_errors = {result['counter_errors']}")
+    print(f"advance_max = {result['advance_max']}")
     return 0
 
 

@@ -19,8 +19,13 @@ EDGE_RAMP = 100e-12
 OUTPUT_DELAY = 300e-12
 OUTPUT_RAMP = 20e-12
 TAP_RAMP = 0.1              # states
+PARK = 15.5                 # middle of state 15, node 0 high
 RING_N_ADVANCE = 57         # states a clock, ring N near 95 MHz
+FIRST_ADVANCE_N = 22        # from the park to state 7.5 at edge 0
 FULL_SCALE = 17203
+STEP_BITS = 8
+FIGURES = ("clocks", "words", "state_errors", "word_error_pct", "counter_errors", "advance_max")
+JOHNSON_BITS = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
 
 
 # SYNTHETIC RINGS
@@ -32,11 +37,19 @@ def step_pattern(clocks, levels=(-5, 0, 5), dither=4, seed=5):
     return level + rng.integers(-dither, dither + 1, size=clocks - 1)
 
 
-def ideal_outputs(first_phase, pattern, edges):
-    """Step and data after each edge from reset, by convolution rather than registers."""
+def both_safe(state):
+    return 3 <= state <= 13 or 18 <= state <= 28
+
+
+def ideal_outputs(pattern, edges, learned):
+    """Step and data after each edge from reset, by convolution rather than registers.
+
+    The step of the samples of edges k - 1 and k reaches the output at edge k + 2, once both rings
+    have met a safe state at edge learned or before.
+    """
     steps = np.zeros(edges, dtype=np.int64)
-    steps[2] = (first_phase + 15) % 30 - 15
-    steps[3:] = pattern[: edges - 3]
+    for edge in range(max(3, learned + 3), edges):
+        steps[edge] = pattern[edge - 3]
     integral1 = np.concatenate(([0], np.cumsum(steps)))[:edges]
     integral2 = np.concatenate(([0], np.cumsum(integral1)))[:edges]
     data = np.zeros(edges, dtype=np.int64)
@@ -44,7 +57,7 @@ def ideal_outputs(first_phase, pattern, edges):
     for edge in range(31, edges, 32):
         samples.append(integral2[edge - 1])
         value = samples[-1] - 2 * samples[-2] + samples[-3]
-        data[edge:] = value
+        data[edge:] = np.clip(value, -32767, 32767)
     return steps, data
 
 
@@ -70,10 +83,25 @@ def tap_levels(state):
     return taps
 
 
-def make_record(folder, clocks=140, pattern=None, first_phase=4, step_scale=1, data_scale=1,
-                output_shift=0, step_errors=(), word_errors=(), swap_rings=False,
-                invert_clock=False, supply=VDD):
-    """Write convert.dat for two ideal rings and a dsp that answers exactly; return the truth."""
+def counts(phase, drop_first_b=False):
+    """Counter A and B of an ideal ring at unwrapped phase, from its park at 15.5."""
+    count_a = np.floor((phase - 1) / 30).astype(int)
+    count_b = np.floor((phase + 14) / 30).astype(int)
+    if drop_first_b:
+        count_b = np.maximum(count_b - 1, 0)
+    return count_a % 4, count_b % 4
+
+
+def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n=FIRST_ADVANCE_N,
+                ring_n_advance=RING_N_ADVANCE, step_scale=1, data_scale=1, output_shift=0, step_errors=(),
+                word_errors=(), counter_errors=(), drop_first_b=False, swap_rings=False,
+                invert_clock=False, supply=VDD, park=PARK):
+    """Write convert.dat for two ideal rings, their counters and a dsp that answers exactly; return the truth.
+
+    Both rings sit at the park until rst_n rises, and at edge 0 ring N sits first_advance_n states on
+    and ring P first_phase states ahead of it. counter_errors holds (ring, counter, edge, error) added
+    to a sampled count.
+    """
     if pattern is None:
         pattern = step_pattern(clocks)
     absolute = FIRST_EDGE + PERIOD * np.arange(clocks + 2)
@@ -82,14 +110,18 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, step_scale=1, d
     count = len(edges)
 
     # ring phases sit half a state from any tap change at every edge
-    advance_n = np.full(len(absolute) - 1, RING_N_ADVANCE)
+    advance_n = np.full(count - 1, ring_n_advance)
     advance_p = advance_n.copy()
-    advance_p[first:first + len(pattern)] += pattern
-    state_n = 7.5 + np.concatenate(([0], np.cumsum(advance_n)))
-    state_p = state_n[0] + first_phase + np.concatenate(([0], np.cumsum(advance_p)))
-    state_p -= state_p[first] - (state_n[first] + first_phase)
+    advance_p[: len(pattern)] += pattern[: count - 1]
+    phase_n = park + first_advance_n + np.concatenate(([0], np.cumsum(advance_n)))
+    phase_p = phase_n[0] + first_phase + np.concatenate(([0], np.cumsum(advance_p)))
+    knots = np.concatenate(([0.0, RELEASE], edges))
+    knots_n = np.concatenate(([park, park], phase_n))
+    knots_p = np.concatenate(([park, park], phase_p))
+    learned = max(next(index for index, phase in enumerate(ring) if both_safe(int(phase) % 30))
+                  for ring in (phase_p, phase_n))
 
-    steps, data = ideal_outputs(first_phase, pattern, count)
+    steps, data = ideal_outputs(pattern, count, learned)
     steps = steps * step_scale
     data = data * data_scale
     if output_shift:
@@ -101,23 +133,33 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, step_scale=1, d
         start = 31 + 32 * word
         data[start:start + 32] += error
 
+    # sampled counters, cleared in reset
+    sampled = {}
+    for ring, phase in (("p", phase_p), ("n", phase_n)):
+        sampled[f"a{ring}"], sampled[f"b{ring}"] = counts(phase, drop_first_b)
+    for ring, counter, edge, error in counter_errors:
+        sampled[f"{counter}{ring}"][edge] = (sampled[f"{counter}{ring}"][edge] + error) % 4
+
     # time grid holding every corner of every waveform
-    slope_n = np.diff(state_n) / PERIOD
-    slope_p = np.diff(state_p) / PERIOD
-    stop = absolute[-1] + 0.5 * PERIOD
-    knots = np.concatenate(([0.0], absolute, [stop]))
-    knots_n = np.concatenate(([state_n[0] - slope_n[0] * absolute[0]], state_n, [state_n[-1] + slope_n[-1] * 0.5 * PERIOD]))
-    knots_p = np.concatenate(([state_p[0] - slope_p[0] * absolute[0]], state_p, [state_p[-1] + slope_p[-1] * 0.5 * PERIOD]))
-    corners = [knots, absolute - EDGE_RAMP / 2, absolute + EDGE_RAMP / 2,
+    stop = edges[-1] + 0.5 * PERIOD
+    corners = [knots, [stop], absolute - EDGE_RAMP / 2, absolute + EDGE_RAMP / 2,
                absolute + PERIOD / 2 - EDGE_RAMP / 2, absolute + PERIOD / 2 + EDGE_RAMP / 2,
                [RELEASE - 50e-12, RELEASE + 50e-12],
                edges + OUTPUT_DELAY, edges + OUTPUT_DELAY + OUTPUT_RAMP]
-    for knot_states in (knots_n, knots_p):
-        low, high = np.floor(knot_states[0]), np.ceil(knot_states[-1])
+    for knot_phases in (knots_n, knots_p):
+        low, high = np.ceil(park), np.ceil(knot_phases[-1])
         for offset in (-TAP_RAMP / 2, TAP_RAMP / 2):
-            corners.append(np.interp(np.arange(low, high) + offset, knot_states, knots))
+            corners.append(np.interp(np.arange(low, high) + offset, knot_phases[1:], knots[1:]))
     grid = np.unique(np.concatenate([np.ravel(c) for c in corners]))
     grid = grid[(grid >= 0) & (grid <= stop)]
+
+    # the last clock period runs on at the last advance
+    slope = {ring: (knot_phases[-1] - knot_phases[-2]) / PERIOD for ring, knot_phases in
+             (("n", knots_n), ("p", knots_p))}
+    extended = np.concatenate((knots, [stop]))
+
+    def ring_phase(knot_phases, ring):
+        return np.interp(grid, extended, np.concatenate((knot_phases, [knot_phases[-1] + slope[ring] * 0.5 * PERIOD])))
 
     # waveforms
     clock_time = np.ravel(np.column_stack((absolute - EDGE_RAMP / 2, absolute + EDGE_RAMP / 2,
@@ -128,8 +170,8 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, step_scale=1, d
     if invert_clock:
         clock = supply - clock
     reset = np.interp(grid, [RELEASE - 50e-12, RELEASE + 50e-12], [0.0, supply])
-    taps_n = [level * supply / VDD for level in tap_levels(np.interp(grid, knots, knots_n))]
-    taps_p = [level * supply / VDD for level in tap_levels(np.interp(grid, knots, knots_p))]
+    taps_n = [level * supply / VDD for level in tap_levels(ring_phase(knots_n, "n"))]
+    taps_p = [level * supply / VDD for level in tap_levels(ring_phase(knots_p, "p"))]
     if swap_rings:
         taps_p, taps_n = taps_n, taps_p
 
@@ -137,12 +179,22 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, step_scale=1, d
     columns = [grid, np.full(len(grid), supply), clock, reset]
     names += [f"tp{i}" for i in range(15)] + [f"tn{i}" for i in range(15)]
     columns += taps_p + taps_n
-    names += [f"step{i}" for i in range(6)] + [f"data{i}" for i in range(16)]
-    columns += bit_columns(steps, 6, edges + OUTPUT_DELAY, grid)
+    for ring in ("p", "n"):
+        for counter in "ab":
+            bits = np.array([JOHNSON_BITS[value] for value in sampled[f"{counter}{ring}"]])
+            for position, bit in ((0, 1), (1, 0)):
+                names.append(f"{counter}{ring}{bit}")
+                columns += [supply * column for column in
+                            bit_columns(bits[:, position], 1, edges + OUTPUT_DELAY, grid)]
+    names += [f"step{i}" for i in range(STEP_BITS)] + [f"data{i}" for i in range(16)]
+    columns += bit_columns(steps, STEP_BITS, edges + OUTPUT_DELAY, grid)
     columns += bit_columns(data, 16, edges + OUTPUT_DELAY, grid)
     np.savetxt(folder / "convert.dat", np.column_stack(columns), fmt="%.9e",
                header=" ".join(names), comments="")
-    return {"steps": steps, "data": data, "pattern": pattern, "edges": count - 1}
+    # the last edge only closes the last output, so its sample is not read
+    advance_max = int(max(np.max(np.diff(phase_p[:-1])), np.max(np.diff(phase_n[:-1]))))
+    return {"steps": steps, "data": data, "pattern": pattern, "edges": count - 1, "learned": learned,
+            "advance_max": advance_max}
 
 
 def run_check(folder):
@@ -159,6 +211,21 @@ def compared(truth):
     return np.arange(2, truth["edges"]), np.arange(31, truth["edges"], 32)
 
 
+def reference(folder):
+    record = convert_check.read_record(folder / "convert.dat")
+    edges = convert_check.sampling_edges(record)
+    release = convert_check.reset_release(record)
+    states = convert_check.tap_states(record, edges[:-1])
+    phases, _, _ = convert_check.whole_phases(record, edges[:-1], states, release)
+    return states, phases
+
+
+def assert_clean(figures, truth):
+    steps, words = compared(truth)
+    assert figures == {"clocks": len(steps), "words": len(words), "state_errors": 0, "word_error_pct": 0.0,
+                       "counter_errors": 0, "advance_max": truth["advance_max"]}
+
+
 # KNOWN ANSWER
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
@@ -169,84 +236,135 @@ def clean(tmp_path_factory):
 def test_clean_record_has_no_errors(clean):
     folder, truth = clean
     code, figures, _ = run_check(folder)
-    steps, words = compared(truth)
     assert code == 0
-    assert figures == {"clocks": len(steps), "words": len(words), "state_errors": 0, "word_error_pct": 0.0}
+    assert_clean(figures, truth)
 
 
 def test_reference_reads_the_known_steps(clean):
     folder, truth = clean
-    record = convert_check.read_record(folder / "convert.dat")
-    edges = convert_check.sampling_edges(record)
-    phases = convert_check.reference_phases(record, edges[:-1])
-    steps, words = convert_check.dsp_model(phases)
-    assert phases[0] == 4
+    states, phases = reference(folder)
+    steps, words = convert_check.dsp_model(states, phases)
+    assert phases["p"][0] - phases["n"][0] == 4
+    assert phases["n"][0] == PARK - 0.5 + FIRST_ADVANCE_N
+    assert steps[:3] == [0, 0, 0]
     assert steps[3:] == list(truth["pattern"][: len(steps) - 3])
     assert words == list(truth["data"][: len(words)])
 
 
+def test_whole_phase_counts_every_turn(clean):
+    folder, _ = clean
+    _, phases = reference(folder)
+    assert np.all(np.diff(phases["n"]) == RING_N_ADVANCE)
+
+
 def test_constant_step_gives_a_gain_of_1024(tmp_path):
     make_record(tmp_path, clocks=140, pattern=np.full(139, 6))
-    record = convert_check.read_record(tmp_path / "convert.dat")
-    edges = convert_check.sampling_edges(record)
-    _, words = convert_check.dsp_model(convert_check.reference_phases(record, edges[:-1]))
+    states, phases = reference(tmp_path)
+    _, words = convert_check.dsp_model(states, phases)
     assert [words[edge] for edge in (95, 127)] == [6144, 6144]
 
 
-@pytest.mark.xfail(strict=True, reason="a true step of 16 is overrange and folds to -14 in the fixed window")
-def test_large_steps_follow_the_window(tmp_path):
-    # steps of 15 and 16 after the first word
+def test_steps_past_fifteen_are_exact(tmp_path):
+    # steps of 15 and 16 after the first word, which the old fixed window folded
     rng = np.random.default_rng(11)
     pattern = np.concatenate((10 + rng.integers(-2, 3, 40), 13 + rng.integers(-3, 4, 99)))
     truth = make_record(tmp_path, pattern=pattern)
     assert np.max(pattern[40:]) >= 15
     code, figures, _ = run_check(tmp_path)
     assert code == 0
-    assert figures["state_errors"] == 0 and figures["word_error_pct"] == 0.0
+    assert_clean(figures, truth)
     assert truth["data"][-1] > 12 * 1024
 
 
-@pytest.mark.parametrize("residue, last_step, step", [
-    (15, 1, 15), (15, 15, 15), (15, 0, -15), (15, -1, -15), (15, -15, -15),
-    (14, -15, 14), (16, 15, -14), (0, 15, 0), (29, 1, -1), (1, -1, 1)])
-def test_step_window(residue, last_step, step):
-    assert convert_check.step_window(residue, last_step) == step
+@pytest.mark.parametrize("level", [-50, 45, 100])
+def test_steps_of_whole_turns_and_more(tmp_path, level):
+    # ring N slowed, so ring P's advance stays under 120 states
+    rng = np.random.default_rng(23)
+    pattern = level + rng.integers(-3, 4, 139)
+    truth = make_record(tmp_path, pattern=pattern, ring_n_advance=12 if level > 0 else 57)
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert_clean(figures, truth)
+
+
+def test_word_saturates(tmp_path):
+    pattern = np.full(139, 60)
+    truth = make_record(tmp_path, pattern=pattern, ring_n_advance=20)
+    states, phases = reference(tmp_path)
+    _, words = convert_check.dsp_model(states, phases)
+    assert words[95] == 32767 and words[127] == 32767
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert_clean(figures, truth)
 
 
 def test_full_scale_steps_in_both_directions(tmp_path):
-    # vin from 0.6 to 0.8 V and back; a window that follows the last word reads +8 as -22
     rng = np.random.default_rng(17)
     levels = np.repeat([-8, 8, -8], [64, 64, 71])
     pattern = levels + rng.integers(-2, 3, len(levels))
     truth = make_record(tmp_path, clocks=200, pattern=pattern)
     code, figures, _ = run_check(tmp_path)
     assert code == 0
-    assert figures["state_errors"] == 0 and figures["word_error_pct"] == 0.0
+    assert_clean(figures, truth)
     assert np.min(truth["data"]) < -7 * 1024 and np.max(truth["data"]) > 7 * 1024
 
 
-def test_fifteen_takes_the_sign_of_the_last_step(tmp_path):
-    pattern = np.tile([3, 15, 15, 9, 15, 0, -15, -15, -4, -15, 14, -14, 2, 12], 10)[:139]
-    truth = make_record(tmp_path, pattern=pattern)
-    record = convert_check.read_record(tmp_path / "convert.dat")
-    edges = convert_check.sampling_edges(record)
-    steps, _ = convert_check.dsp_model(convert_check.reference_phases(record, edges[:-1]))
-    assert steps[3:] == list(pattern[: len(steps) - 3])
+def test_steps_wait_for_both_rings_to_learn(tmp_path):
+    # ring N meets edges 0 to 2 at states 15, 16 and 17, none of them safe
+    pattern = np.concatenate(([1, 2], np.full(137, -3)))
+    truth = make_record(tmp_path, pattern=pattern, first_advance_n=0, ring_n_advance=31)
+    assert truth["learned"] == 3
+    states, phases = reference(tmp_path)
+    steps, _ = convert_check.dsp_model(states, phases)
+    assert steps[:6] == [0] * 6 and steps[6] == pattern[3]
     code, figures, _ = run_check(tmp_path)
     assert code == 0
-    assert figures["state_errors"] == 0 and figures["word_error_pct"] == 0.0
-    assert truth["edges"] > 130
+    assert_clean(figures, truth)
+
+
+def test_dropped_first_b_count_is_no_error(tmp_path):
+    truth = make_record(tmp_path, drop_first_b=True)
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert_clean(figures, truth)
 
 
 def test_supply_sets_the_threshold(tmp_path):
     truth = make_record(tmp_path, supply=1.08)
     code, figures, _ = run_check(tmp_path)
     assert code == 0
-    assert figures["state_errors"] == 0 and figures["word_error_pct"] == 0.0
-    assert figures["clocks"] == truth["edges"] - 2
+    assert_clean(figures, truth)
 
 
 # FAULTS IT MUST SEE
+def test_whole_turn_error_is_caught(tmp_path):
+    # the dsp reads 30 states short wherever the true step passes 30, as a decoder that lost a turn would,
+    # which a reference taken mod 30 accepts
+    rng = np.random.default_rng(29)
+    pattern = 36 + rng.integers(-8, 9, 139)
+    truth = make_record(tmp_path, pattern=pattern, ring_n_advance=30)
+    steps, _ = compared(truth)
+    short = [(edge, -30) for edge in steps if truth["steps"][edge] >= 30]
+    make_record(tmp_path, pattern=pattern, ring_n_advance=30, step_errors=short)
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert len(short) > 50
+    assert figures["state_errors"] == len(short)
+
+
+def test_counter_off_by_one_turn(tmp_path):
+    # (ring, counter, edge): A is read from states 8 to 22, B otherwise
+    clean = make_record(tmp_path)
+    states, _ = reference(tmp_path)
+    wrong = [("p", "a" if 8 <= states["p"][edge] <= 22 else "b", edge, 1) for edge in (20, 40, 60)]
+    wrong += [("n", "b" if 8 <= states["n"][edge] <= 22 else "a", edge, 1) for edge in (30, 50)]
+    truth = make_record(tmp_path, counter_errors=wrong)
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert figures["counter_errors"] == 3
+    assert figures["state_errors"] == 0 and truth["edges"] == clean["edges"]
+
+
 def test_doubled_step_and_word(tmp_path):
     truth = make_record(tmp_path, step_scale=2, data_scale=2)
     steps, words = compared(truth)
@@ -311,7 +429,7 @@ def test_missing_record(tmp_path):
     assert code != 0 and "missing" in message
 
 
-@pytest.mark.parametrize("damage", ["word", "short_row", "no_column", "empty", "backwards"])
+@pytest.mark.parametrize("damage", ["word", "short_row", "no_column", "no_counter", "empty", "backwards"])
 def test_garbled_record(tmp_path, damage):
     make_record(tmp_path, clocks=40)
     path = tmp_path / "convert.dat"
@@ -322,6 +440,8 @@ def test_garbled_record(tmp_path, damage):
         lines[300] = " ".join(lines[300].split()[:-3])
     elif damage == "no_column":
         lines[0] = lines[0].replace("tn7", "tn77")
+    elif damage == "no_counter":
+        lines[0] = lines[0].replace("bn0", "bn00")
     elif damage == "empty":
         lines = []
     elif damage == "backwards":
@@ -349,12 +469,19 @@ def test_record_without_reset_release(tmp_path):
     assert code != 0 and "rst_n" in message
 
 
-def test_unknown_output_bit(tmp_path):
+def test_ring_not_parked_at_release(tmp_path):
+    make_record(tmp_path, clocks=40, park=0.5, first_advance_n=37)
+    code, _, message = run_check(tmp_path)
+    assert code != 0 and "parked" in message
+
+
+@pytest.mark.parametrize("column", ["data3", "ap0"])
+def test_unknown_bit(tmp_path, column):
     make_record(tmp_path, clocks=40)
     path = tmp_path / "convert.dat"
     table = np.loadtxt(path, skiprows=1)
     header = path.read_text().splitlines()[0]
-    table[:, header.split().index("data3")] = 0.5
+    table[:, header.split().index(column)] = 0.5 * (VDD if column == "ap0" else 1.0)
     np.savetxt(path, table, fmt="%.9e", header=header, comments="")
     code, _, message = run_check(tmp_path)
     assert code != 0 and "unknown" in message
@@ -365,12 +492,65 @@ def test_taps_are_read_one_setup_time_before_the_clock(tmp_path, monkeypatch):
     record = convert_check.read_record(str(tmp_path / "convert.dat"))
     edges = convert_check.sampling_edges(record)
     seen = []
-    original = convert_check.reference_phases
+    original = convert_check.tap_states
 
     def spy(record, times):
         seen.append(np.array(times))
         return original(record, times)
 
-    monkeypatch.setattr(convert_check, "reference_phases", spy)
+    monkeypatch.setattr(convert_check, "tap_states", spy)
     convert_check.check(record)
     assert np.allclose(seen[0], edges[:-1] - 0.11e-9, rtol=0, atol=1e-15)
+
+
+# THE DSP MODEL AGAINST THE RTL
+JOHNSON_CODE = {count: (high << 1) | low for count, (high, low) in JOHNSON_BITS.items()}
+
+
+def tap_word(state):
+    """Sampled taps of a ring at state 0 .. 29."""
+    ones = state if state <= 15 else (30 - state) % 30
+    level = (1 << ones) - 1 if 1 <= state <= 15 else ((1 << 15) - 1) ^ ((1 << (15 - ones)) - 1)
+    return level ^ convert_check.ODD_TAPS
+
+
+@pytest.fixture(scope="module")
+def dsp_image(tmp_path_factory):
+    image = tmp_path_factory.mktemp("dsp") / "dsp_samples_tb.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "dsp_samples_tb",
+                    *sources, str(ROOT / "tests" / "cases" / "dsp_samples_tb.sv")], check=True)
+    return image
+
+
+@pytest.mark.parametrize("seed, advances, unsafe_start, drop_first_b", [
+    (1, (0, 120), False, False), (2, (40, 80), False, True), (3, (100, 120), True, False), (4, (0, 120), True, True)])
+def test_dsp_model_matches_the_rtl(dsp_image, tmp_path, seed, advances, unsafe_start, drop_first_b):
+    rng = np.random.default_rng(seed)
+    clocks = 200
+    phases = {}
+    for ring in ("p", "n"):
+        advance = rng.integers(*advances, clocks) if ring == "p" else rng.integers(0, 120, clocks)
+        if unsafe_start:
+            # states 15, 16, 17 and 18 at the first four edges, so the offset is learned late
+            advance[:3] = 1
+        start = 15 if unsafe_start else 15 + int(rng.integers(0, 60))
+        phases[ring] = start + np.concatenate(([0], np.cumsum(advance)))[:clocks]
+    rows = []
+    for sample in range(clocks):
+        row = [tap_word(int(phases[ring][sample]) % 30) for ring in ("p", "n")]
+        for ring in ("p", "n"):
+            count_a, count_b = counts(phases[ring][sample:sample + 1] + 0.5, drop_first_b)
+            row += [JOHNSON_CODE[int(count_a[0])], JOHNSON_CODE[int(count_b[0])]]
+        rows.append(" ".join(str(value) for value in row))
+    (tmp_path / "samples.txt").write_text("\n".join(rows) + "\n")
+    subprocess.run(["vvp", "-n", str(dsp_image), f"+samples={tmp_path / 'samples.txt'}",
+                    f"+outputs={tmp_path / 'outputs.txt'}"], check=True, capture_output=True)
+    rtl = np.loadtxt(tmp_path / "outputs.txt", dtype=np.int64, ndmin=2)
+
+    states = {ring: phases[ring] % 30 for ring in ("p", "n")}
+    steps, words = convert_check.dsp_model(states, {ring: phases[ring] % 120 for ring in ("p", "n")})
+    assert len(rtl) == clocks + 1
+    assert list(rtl[:clocks, 1]) == steps
+    assert list(rtl[:clocks, 2]) == words
+    assert max(abs(step) for step in steps) > 30
