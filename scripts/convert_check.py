@@ -230,41 +230,53 @@ def saturate(value, limit):
     return max(-limit, min(limit, value))
 
 
+def advance_known(ring):
+    """The dsp's rule for one ring's advance between its last two registered samples."""
+    if not (ring["sampled"] and ring["last_sampled"]):
+        return False
+    if ring["last_known"]:
+        return True
+    if ring["through_a"] and ring["last_through_a"]:
+        return True
+    return not ring["through_a"] and not ring["last_through_a"] and not ring["known"]
+
+
 def dsp_model(states, phases):
     """Step and data after each clock edge, register for register as megring_dsp.
 
     states and phases hold each ring's sampled state and phase mod 120 at every sampling edge from
     edge 0, the first rising edge with rst_n high. At edge n the ring's registers take the sample
-    of edge n - 1. At edge 0 they take the word cleared in reset, and learn nothing from it.
+    of edge n - 1. At edge 0 they take the word cleared in reset, and learn nothing from it. A ring's
+    advance is known once it has shown a both-safe state by the earlier of its two samples, or where
+    both samples read the same counter before the offset is first learned.
     """
-    phase = {ring: 0 for ring in RINGS}
-    known = {ring: False for ring in RINGS}
+    registers = ("phase", "sampled", "known", "through_a")
+    rings = {ring: {name: 0 for name in registers} | {f"last_{name}": 0 for name in registers} for ring in RINGS}
     learned = {ring: False for ring in RINGS}
-    last_phase = {ring: 0 for ring in RINGS}
-    last_known = False
     step = 0
     integral1 = integral2 = last_integral2 = last_comb1 = data = 0
     steps, words = [], []
     for edge in range(len(states["p"])):
         # dsp
-        if known["p"] and known["n"] and last_known:
-            advance = {ring: (phase[ring] - last_phase[ring]) % PHASES for ring in RINGS}
+        if all(advance_known(rings[ring]) for ring in RINGS):
+            advance = {ring: (rings[ring]["phase"] - rings[ring]["last_phase"]) % PHASES for ring in RINGS}
             step_next = advance["p"] - advance["n"]
         else:
             step_next = 0
-        last_known = known["p"] and known["n"]
-        last_phase = dict(phase)
 
         # ring phase
         for ring in RINGS:
+            registers_now = rings[ring]
+            for name in registers:
+                registers_now[f"last_{name}"] = registers_now[name]
             if edge == 0:
-                phase[ring], known[ring] = 0, False
+                registers_now.update(phase=0, sampled=False, known=False, through_a=False)
                 continue
             sample = edge - 1
             safe = both_safe(states[ring][sample])
-            known[ring] = learned[ring] or safe
+            registers_now.update(phase=int(phases[ring][sample]) % PHASES, sampled=True,
+                                 known=learned[ring] or safe, through_a=reads_a(states[ring][sample]))
             learned[ring] = learned[ring] or safe
-            phase[ring] = int(phases[ring][sample]) % PHASES
 
         # sinc2
         if edge % WORD_CLOCKS == WORD_CLOCKS - 1:

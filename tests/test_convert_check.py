@@ -41,15 +41,29 @@ def both_safe(state):
     return 3 <= state <= 13 or 18 <= state <= 28
 
 
-def ideal_outputs(pattern, edges, learned):
+def reads_a(state):
+    return 8 <= state <= 22
+
+
+def advance_known(phases, sample):
+    """A ring's advance from sample - 1 to sample: offset learned by then, or both through one counter."""
+    states = [int(phase) % 30 for phase in phases[: sample + 1]]
+    if any(both_safe(state) for state in states[:-1]):
+        return True
+    before, now = states[-2], states[-1]
+    return (reads_a(before) and reads_a(now)) or (not reads_a(before) and not reads_a(now) and not both_safe(now))
+
+
+def ideal_outputs(pattern, edges, rings):
     """Step and data after each edge from reset, by convolution rather than registers.
 
-    The step of the samples of edges k - 1 and k reaches the output at edge k + 2, once both rings
-    have met a safe state at edge learned or before.
+    The step of the samples of edges k - 1 and k reaches the output at edge k + 2 where both rings'
+    advances between them are known.
     """
     steps = np.zeros(edges, dtype=np.int64)
-    for edge in range(max(3, learned + 3), edges):
-        steps[edge] = pattern[edge - 3]
+    for edge in range(3, edges):
+        if all(advance_known(ring, edge - 2) for ring in rings):
+            steps[edge] = pattern[edge - 3]
     integral1 = np.concatenate(([0], np.cumsum(steps)))[:edges]
     integral2 = np.concatenate(([0], np.cumsum(integral1)))[:edges]
     data = np.zeros(edges, dtype=np.int64)
@@ -121,7 +135,7 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n
     learned = max(next(index for index, phase in enumerate(ring) if both_safe(int(phase) % 30))
                   for ring in (phase_p, phase_n))
 
-    steps, data = ideal_outputs(pattern, count, learned)
+    steps, data = ideal_outputs(pattern, count, (phase_p, phase_n))
     steps = steps * step_scale
     data = data * data_scale
     if output_shift:
@@ -309,17 +323,30 @@ def test_full_scale_steps_in_both_directions(tmp_path):
     assert np.min(truth["data"]) < -7 * 1024 and np.max(truth["data"]) > 7 * 1024
 
 
-def test_steps_wait_for_both_rings_to_learn(tmp_path):
-    # ring N meets edges 0 to 2 at states 15, 16 and 17, none of them safe
+def test_steps_through_one_counter_need_no_offset(tmp_path):
+    # ring N meets edges 0 to 2 at states 15, 16 and 17, none of them safe for learning, but all read
+    # through counter A, so the steps are known from the first pair of samples
     pattern = np.concatenate(([1, 2], np.full(137, -3)))
     truth = make_record(tmp_path, pattern=pattern, first_advance_n=0, ring_n_advance=31)
     assert truth["learned"] == 3
     states, phases = reference(tmp_path)
     steps, _ = convert_check.dsp_model(states, phases)
-    assert steps[:6] == [0] * 6 and steps[6] == pattern[3]
+    assert steps[:3] == [0] * 3 and steps[3:6] == list(pattern[:3])
     code, figures, _ = run_check(tmp_path)
     assert code == 0
     assert_clean(figures, truth)
+
+
+def test_steps_wait_for_the_offset_across_counters():
+    # ring N reads states 15 and 0 in turn, through counters A and B, until it reaches state 5 at sample 4
+    states = {"p": [5] * 10, "n": [15, 0, 15, 0, 5, 20, 5, 20, 5, 20]}
+    phases = {"p": [5 + 60 * index for index in range(10)],
+              "n": [15, 30, 45, 60, 95, 110, 125, 140, 155, 170]}
+    steps, _ = convert_check.dsp_model(states, phases)
+    # ring N first learns at sample 4, a read through B whose offset is set there, so the first known
+    # step is that of samples 4 and 5, at edge 7
+    assert steps[:7] == [0] * 7
+    assert steps[7:] == [60 - 15] * 3
 
 
 def test_dropped_first_b_count_is_no_error(tmp_path):
