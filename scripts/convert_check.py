@@ -9,6 +9,7 @@ TAPS = 15
 STATES = 30
 TURNS = 4                   # counted by each 2-bit Johnson counter
 PHASES = TURNS * STATES
+CLEARED_STATE = 23          # all taps low, as the samplers leave reset
 ODD_TAPS = 0x2AAA
 WORD_CLOCKS = 32
 STEP_BITS = 8
@@ -237,34 +238,37 @@ def dsp_model(states, phases):
     edge 0, the first rising edge with rst_n high. At edge n the ring's registers take the sample
     of edge n - 1. At edge 0 they take the word cleared in reset, and learn nothing from it.
     """
-    phase = {ring: 0 for ring in RINGS}
-    known = {ring: False for ring in RINGS}
-    learned = {ring: False for ring in RINGS}
-    last_phase = {ring: 0 for ring in RINGS}
-    last_known = False
+    cleared = {"phase": 0, "sampled": False, "known": False, "through_a": False}
+    ring_registers = {ring: dict(cleared, learned=False, **{f"last_{name}": value for name, value in cleared.items()})
+                      for ring in RINGS}
     step = 0
     integral1 = integral2 = last_integral2 = last_comb1 = data = 0
     steps, words = [], []
     for edge in range(len(states["p"])):
-        # dsp
-        if known["p"] and known["n"] and last_known:
-            advance = {ring: (phase[ring] - last_phase[ring]) % PHASES for ring in RINGS}
-            step_next = advance["p"] - advance["n"]
-        else:
-            step_next = 0
-        last_known = known["p"] and known["n"]
-        last_phase = dict(phase)
+        # step
+        advance, advance_known = {}, {}
+        for ring, registers in ring_registers.items():
+            advance[ring] = (registers["phase"] - registers["last_phase"]) % PHASES
+            through_a, last_through_a = registers["through_a"], registers["last_through_a"]
+            # before the offset is learned, two phases through the same counter still give an exact advance
+            advance_known[ring] = (registers["sampled"] and registers["last_sampled"]
+                                   and (registers["last_known"] or (through_a and last_through_a)
+                                        or (not through_a and not last_through_a and not registers["known"])))
+        step_next = advance["p"] - advance["n"] if all(advance_known.values()) else 0
 
         # ring phase
-        for ring in RINGS:
+        for ring, registers in ring_registers.items():
+            for name in cleared:
+                registers[f"last_{name}"] = registers[name]
             if edge == 0:
-                phase[ring], known[ring] = 0, False
+                registers.update(cleared, through_a=reads_a(CLEARED_STATE))
                 continue
-            sample = edge - 1
-            safe = both_safe(states[ring][sample])
-            known[ring] = learned[ring] or safe
-            learned[ring] = learned[ring] or safe
-            phase[ring] = int(phases[ring][sample]) % PHASES
+            state = states[ring][edge - 1]
+            registers["known"] = registers["learned"] or both_safe(state)
+            registers["learned"] = registers["known"]
+            registers["sampled"] = True
+            registers["through_a"] = reads_a(state)
+            registers["phase"] = int(phases[ring][edge - 1]) % PHASES
 
         # sinc2
         if edge % WORD_CLOCKS == WORD_CLOCKS - 1:

@@ -41,15 +41,29 @@ def both_safe(state):
     return 3 <= state <= 13 or 18 <= state <= 28
 
 
-def ideal_outputs(pattern, edges, learned):
+def advance_known(states, sample):
+    """Whether a ring's advance from sample - 1 to sample is exact in the decoder.
+
+    It is once the A-to-B offset was learned at or before sample - 1, or where both phases came
+    through the same counter with the same offset, which before any learning holds for counter B
+    only while the later sample can't be learned from either.
+    """
+    learned_before = any(both_safe(state) for state in states[:sample])
+    learned_now = learned_before or both_safe(states[sample])
+    through_a = [8 <= state <= 22 for state in states[sample - 1:sample + 1]]
+    return learned_before or all(through_a) or (not any(through_a) and not learned_now)
+
+
+def ideal_outputs(pattern, edges, states):
     """Step and data after each edge from reset, by convolution rather than registers.
 
-    The step of the samples of edges k - 1 and k reaches the output at edge k + 2, once both rings
-    have met a safe state at edge learned or before.
+    The step between the samples of edges k - 1 and k reaches the output at edge k + 2, where both
+    rings' advances are known.
     """
     steps = np.zeros(edges, dtype=np.int64)
-    for edge in range(max(3, learned + 3), edges):
-        steps[edge] = pattern[edge - 3]
+    for edge in range(3, edges):
+        if all(advance_known(ring, edge - 2) for ring in states):
+            steps[edge] = pattern[edge - 3]
     integral1 = np.concatenate(([0], np.cumsum(steps)))[:edges]
     integral2 = np.concatenate(([0], np.cumsum(integral1)))[:edges]
     data = np.zeros(edges, dtype=np.int64)
@@ -118,10 +132,8 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n
     knots = np.concatenate(([0.0, RELEASE], edges))
     knots_n = np.concatenate(([park, park], phase_n))
     knots_p = np.concatenate(([park, park], phase_p))
-    learned = max(next(index for index, phase in enumerate(ring) if both_safe(int(phase) % 30))
-                  for ring in (phase_p, phase_n))
-
-    steps, data = ideal_outputs(pattern, count, learned)
+    states = [[int(phase) % 30 for phase in ring] for ring in (phase_p, phase_n)]
+    steps, data = ideal_outputs(pattern, count, states)
     steps = steps * step_scale
     data = data * data_scale
     if output_shift:
@@ -193,8 +205,7 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n
                header=" ".join(names), comments="")
     # the last edge only closes the last output, so its sample is not read
     advance_max = int(max(np.max(np.diff(phase_p[:-1])), np.max(np.diff(phase_n[:-1]))))
-    return {"steps": steps, "data": data, "pattern": pattern, "edges": count - 1, "learned": learned,
-            "advance_max": advance_max}
+    return {"steps": steps, "data": data, "pattern": pattern, "edges": count - 1, "advance_max": advance_max}
 
 
 def run_check(folder):
@@ -309,14 +320,30 @@ def test_full_scale_steps_in_both_directions(tmp_path):
     assert np.min(truth["data"]) < -7 * 1024 and np.max(truth["data"]) > 7 * 1024
 
 
-def test_steps_wait_for_both_rings_to_learn(tmp_path):
-    # ring N meets edges 0 to 2 at states 15, 16 and 17, none of them safe
-    pattern = np.concatenate(([1, 2], np.full(137, -3)))
-    truth = make_record(tmp_path, pattern=pattern, first_advance_n=0, ring_n_advance=31)
-    assert truth["learned"] == 3
+def test_steps_wait_for_the_offset_across_counters(tmp_path):
+    # ring P stays parked until edge 0 and meets edges 0 to 3 at states 15, 0, 16 and 5, so no advance is
+    # exact before edge 4
+    pattern = np.concatenate(([18, 19, -8], np.full(136, -3)))
+    truth = make_record(tmp_path, pattern=pattern, first_phase=-FIRST_ADVANCE_N)
     states, phases = reference(tmp_path)
+    assert list(states["p"][:4]) == [15, 0, 16, 5]
     steps, _ = convert_check.dsp_model(states, phases)
     assert steps[:6] == [0] * 6 and steps[6] == pattern[3]
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert_clean(figures, truth)
+
+
+@pytest.mark.parametrize("first_phase, pattern_start, unsafe", [
+    (-FIRST_ADVANCE_N, [5, 0, 5, -6], [15, 17, 14, 16]),    # counter A's range
+    (-7, [2, 5, 4, -3], [0, 29, 1, 2])])                    # counter B's range
+def test_steps_through_one_counter_before_the_offset(tmp_path, first_phase, pattern_start, unsafe):
+    pattern = np.concatenate((pattern_start, np.full(135, 4)))
+    truth = make_record(tmp_path, pattern=pattern, first_phase=first_phase, drop_first_b=True)
+    states, phases = reference(tmp_path)
+    assert list(states["p"][:4]) == unsafe
+    steps, _ = convert_check.dsp_model(states, phases)
+    assert steps[3:6] == list(pattern[:3])
     code, figures, _ = run_check(tmp_path)
     assert code == 0
     assert_clean(figures, truth)
@@ -505,6 +532,7 @@ def test_taps_are_read_one_setup_time_before_the_clock(tmp_path, monkeypatch):
 
 # THE DSP MODEL AGAINST THE RTL
 JOHNSON_CODE = {count: (high << 1) | low for count, (high, low) in JOHNSON_BITS.items()}
+UNSAFE_STATES = [29, 0, 1, 2, 14, 15, 16, 17]
 
 
 def tap_word(state):
@@ -524,17 +552,22 @@ def dsp_image(tmp_path_factory):
 
 
 @pytest.mark.parametrize("seed, advances, unsafe_start, drop_first_b", [
-    (1, (0, 120), False, False), (2, (40, 80), False, True), (3, (100, 120), True, False), (4, (0, 120), True, True)])
+    (1, (0, 120), False, False), (2, (40, 80), False, True), (3, (100, 120), True, False), (4, (0, 120), True, True),
+    (5, (0, 120), True, False), (6, (0, 120), True, True)])
 def test_dsp_model_matches_the_rtl(dsp_image, tmp_path, seed, advances, unsafe_start, drop_first_b):
     rng = np.random.default_rng(seed)
     clocks = 200
     phases = {}
     for ring in ("p", "n"):
         advance = rng.integers(*advances, clocks) if ring == "p" else rng.integers(0, 120, clocks)
-        if unsafe_start:
-            # states 15, 16, 17 and 18 at the first four edges, so the offset is learned late
-            advance[:3] = 1
         start = 15 if unsafe_start else 15 + int(rng.integers(0, 60))
+        if unsafe_start:
+            # the first eight edges meet states where no offset can be learned, in either counter's range
+            unsafe = rng.choice(UNSAFE_STATES, 8)
+            state = start
+            for index, target in enumerate(unsafe):
+                advance[index] = (target - state) % 30 + 30 * int(rng.integers(0, 4))
+                state = target
         phases[ring] = start + np.concatenate(([0], np.cumsum(advance)))[:clocks]
     rows = []
     for sample in range(clocks):
