@@ -9,6 +9,7 @@ TAPS = 15
 STATES = 30
 TURNS = 4                   # counted by each 2-bit Johnson counter
 PHASES = TURNS * STATES
+CLEARED_STATE = 23          # all taps low, as the samplers leave reset
 ODD_TAPS = 0x2AAA
 WORD_CLOCKS = 32
 STEP_BITS = 8
@@ -230,53 +231,44 @@ def saturate(value, limit):
     return max(-limit, min(limit, value))
 
 
-def advance_known(ring):
-    """The dsp's rule for one ring's advance between its last two registered samples."""
-    if not (ring["sampled"] and ring["last_sampled"]):
-        return False
-    if ring["last_known"]:
-        return True
-    if ring["through_a"] and ring["last_through_a"]:
-        return True
-    return not ring["through_a"] and not ring["last_through_a"] and not ring["known"]
-
-
 def dsp_model(states, phases):
     """Step and data after each clock edge, register for register as megring_dsp.
 
     states and phases hold each ring's sampled state and phase mod 120 at every sampling edge from
     edge 0, the first rising edge with rst_n high. At edge n the ring's registers take the sample
-    of edge n - 1. At edge 0 they take the word cleared in reset, and learn nothing from it. A ring's
-    advance is known once it has shown a both-safe state by the earlier of its two samples, or where
-    both samples read the same counter before the offset is first learned.
+    of edge n - 1. At edge 0 they take the word cleared in reset, and learn nothing from it.
     """
-    registers = ("phase", "sampled", "known", "through_a")
-    rings = {ring: {name: 0 for name in registers} | {f"last_{name}": 0 for name in registers} for ring in RINGS}
-    learned = {ring: False for ring in RINGS}
+    cleared = {"phase": 0, "sampled": False, "known": False, "through_a": False}
+    ring_registers = {ring: dict(cleared, learned=False, **{f"last_{name}": value for name, value in cleared.items()})
+                      for ring in RINGS}
     step = 0
     integral1 = integral2 = last_integral2 = last_comb1 = data = 0
     steps, words = [], []
     for edge in range(len(states["p"])):
-        # dsp
-        if all(advance_known(rings[ring]) for ring in RINGS):
-            advance = {ring: (rings[ring]["phase"] - rings[ring]["last_phase"]) % PHASES for ring in RINGS}
-            step_next = advance["p"] - advance["n"]
-        else:
-            step_next = 0
+        # step
+        advance, advance_known = {}, {}
+        for ring, registers in ring_registers.items():
+            advance[ring] = (registers["phase"] - registers["last_phase"]) % PHASES
+            through_a, last_through_a = registers["through_a"], registers["last_through_a"]
+            # before the offset is learned, two phases through the same counter still give an exact advance
+            advance_known[ring] = (registers["sampled"] and registers["last_sampled"]
+                                   and (registers["last_known"] or (through_a and last_through_a)
+                                        or (not through_a and not last_through_a and not registers["known"])))
+        step_next = advance["p"] - advance["n"] if all(advance_known.values()) else 0
 
         # ring phase
-        for ring in RINGS:
-            registers_now = rings[ring]
-            for name in registers:
-                registers_now[f"last_{name}"] = registers_now[name]
+        for ring, registers in ring_registers.items():
+            for name in cleared:
+                registers[f"last_{name}"] = registers[name]
             if edge == 0:
-                registers_now.update(phase=0, sampled=False, known=False, through_a=False)
+                registers.update(cleared, through_a=reads_a(CLEARED_STATE))
                 continue
-            sample = edge - 1
-            safe = both_safe(states[ring][sample])
-            registers_now.update(phase=int(phases[ring][sample]) % PHASES, sampled=True,
-                                 known=learned[ring] or safe, through_a=reads_a(states[ring][sample]))
-            learned[ring] = learned[ring] or safe
+            state = states[ring][edge - 1]
+            registers["known"] = registers["learned"] or both_safe(state)
+            registers["learned"] = registers["known"]
+            registers["sampled"] = True
+            registers["through_a"] = reads_a(state)
+            registers["phase"] = int(phases[ring][edge - 1]) % PHASES
 
         # sinc2
         if edge % WORD_CLOCKS == WORD_CLOCKS - 1:
