@@ -134,12 +134,14 @@ a system python3 may refuse pip.
 | megring_ring | spice/megring_ring.spice | vsn rst_n t14..t0 vdd vss |
 | megring_core | spice/megring_core.spice, layout/megring_core.tcl | xp xn vbp vbpc rst_n tp14..tp0 tn14..tn0 vdd vss |
 | megring_analog | spice/megring_analog.spice | vin vref iref rst_n tp14..tp0 tn14..tn0 vdd vss |
-| megring_sampler | spice/megring_sampler.spice | clk rst_n t14..t0 q14..q0 vdd vss |
-| megring_adc | spice/megring_adc.spice | vin vref iref clk rst_n qp14..qp0 qn14..qn0 vdd vss |
+| megring_counter | spice/megring_counter.spice | tap rst_n a1 a0 b1 b0 vdd vss |
+| megring_sampler | spice/megring_sampler.spice | clk rst_n t14..t0 a1 a0 b1 b0 q14..q0 qa1 qa0 qb1 qb0 vdd vss |
+| megring_adc | spice/megring_adc.spice | vin vref iref clk rst_n qp14..qp0 qn14..qn0 ap1 ap0 bp1 bp0 an1 an0 bn1 bn0 vdd vddd vss |
 | megring_decode | rtl/megring_decode.sv | taps[14:0] state[4:0] |
-| megring_sinc2 | rtl/megring_sinc2.sv | clk rst_n step[5:0] data[15:0] valid |
-| megring_dsp | rtl/megring_dsp.sv | clk rst_n qp[14:0] qn[14:0] step[5:0] data[15:0] valid over |
-| megring_model | model/megring_model.sv | vin vref (real) clk rst_n qp[14:0] qn[14:0] |
+| megring_ringphase | rtl/megring_ringphase.sv | clk rst_n live state[4:0] count_a[1:0] count_b[1:0] advance[6:0] advance_known |
+| megring_sinc2 | rtl/megring_sinc2.sv | clk rst_n hold step[7:0] data[15:0] valid over |
+| megring_dsp | rtl/megring_dsp.sv | clk rst_n qp[14:0] qn[14:0] ap[1:0] bp[1:0] an[1:0] bn[1:0] step[7:0] data[15:0] valid over |
+| megring_model | model/megring_model.sv | vin vref (real) clk rst_n qp[14:0] qn[14:0] ap[1:0] bp[1:0] an[1:0] bn[1:0] |
 
 The leaf schematics are the sources, drawn and kept by hand in xschem with the reason for each size beside its
 device. The Makefile netlists them into build/.
