@@ -189,7 +189,8 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   The model's four ring levels run the same way, each from its own operating point, since the ring bias's stacks
   settle too slowly for stepped levels.
 - **Model fault.** The planted circuit fault that moves a figure of the model swaps the core's xp and xn on its
-  instance in megring_analog. It targets model_agreement, which the model bench's own block runs do not share.
+  instance in megring_analog. It targets the model_agreement row, which the model bench's own block runs do not
+  share.
 - **Flow constraints.** The flow's SDC reads signoff's SDC helpers for the port delays from the clock tree's
   mean arrival, and the slack script reads the flow's single nominal SPEF at both library corners, because the
   platform's extraction rules have one corner.
@@ -225,10 +226,17 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   core itself, so the benches that hold megring_analog name the extracted ring nodes directly (xcore.xringp_n0).
 - **Convert bench length.** One 32-clock word from reset, with its three levels inside it. It compares 30 clocks
   and one whole word.
-- **Step window.** The step is taken into the fixed window -15 to +14, with a residue of 15 read by the sign of
-  the previous step, in place of the window centred on the last word's mean step, which could lock onto the
-  wrong alias. A +15 right after a step of zero or less reads as -15, and a step past +-15 folds. Both are listed
-  in signoff/pending until the ring cycle counter is built.
+- **Ring cycle counters.** The fixed step window of the first cut, with its sign rule for a residue of 15, is
+  gone. Each ring's two Johnson counters (megring_counter) are clocked from tap 0's buffer output, never from a
+  ring node, so every ring node keeps the same load, and they sit with the samplers on their own supply pin
+  (vddd), which the benches feed through a lead of its own. The decoder (megring_ringphase) learns the offset
+  between counters A and B wherever both have settled, and until then takes an advance only where both of its
+  phases came through one counter, so a ring locked to the clock in one counter's range from reset still gives
+  words. The model parks its rings at state 15.5 as the transistors park at 15, counts both counters, and beyond
+  full scale follows the front end's DC sweep out to vin = 0 V and vdd (the rail table), instead of the cubic.
+- **Model fault at tt only.** The model fault swaps the core's pins in megring_analog and is caught by one model
+  bench run at tt (`make model-agreement`), because rerunning the model bench at every corner would not fit the
+  CPU budget once the counters made convert dearer.
 - **Planted circuit fault.** The mirror's resistor fault no longer reaches a simulation now that the core is
   extracted, so the circuit fault is the bias's cascode-gate resistor drawn ten times too short, which the IF
   margin rows catch.

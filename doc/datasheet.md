@@ -4,20 +4,20 @@ Megring is a ring-oscillator delta-sigma ADC on IHP SG13G2 for the power manager
 digitises a divided on-die rail (vin, 0.6 to 0.8 V) against a 0.7 V reference (vref) into signed 16-bit words at
 1.5625 MS/s from a 50 MHz clock. A resistor-degenerated V-to-I stage turns vd = vin - vref into a small change of
 two ring currents, so ring P speeds up and ring N slows down as vin rises. Kit flip-flops sample the 15 taps of
-each ring at 50 MHz. The logic decodes each ring to one of 30 phase states, takes the difference of the two
-phases mod 30 and its first difference, and decimates by 32 in a sinc2 filter. Each ring integrates and
-quantizes at once, so the step is first-order noise shaped.
+each ring at 50 MHz, and two 2-bit Johnson counters on each ring's tap 0 count its whole turns. The logic decodes
+each ring's phase mod 120 (four turns of 30 states), takes each ring's advance a clock and their difference as the
+step, and decimates by 32 in a sinc2 filter. Each ring integrates and quantizes at once, so the step is
+first-order noise shaped.
 
 ```
-vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌──────────┐ qp[14:0] ┌──────────────┐
-      ├──┤   vi   ├────►│ mirror P IF-IM ├────►│ ring P ├─────────►│ samplers ├─────────►│ decode x2    │
-vref ─┘  │ split  │ xn  │ mirror N IF-IM ├────►│ ring N ├─────────►│  30 DFF  ├─────────►│ mod-30 diff  ├──► data[15:0]
-         │ tails  ├────►│     (core)     │ irn │ (core) │ tn[14:0] │          │ qn[14:0] │ sinc2 /32    ├──► valid, over
-         └───▲────┘     └───────▲────────┘     └───▲────┘          └────▲─────┘          └──────────────┘
-iref ──► bias┴──────────────────┘           rst_n ─┘               clk ─┘
-         └──────────── megring_analog ─────────────┘                 megring_adc           megring_dsp
+vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌───────────┐ qp, ap, bp ┌───────────────┐
+      ├──┤   vi   ├────►│ mirror P IF-IM ├────►│ ring P ├─────────►│ samplers  ├───────────►│ phase mod 120 │
+vref ─┘  │ split  │ xn  │ mirror N IF-IM ├────►│ ring N ├─────────►│ 38 DFF    ├───────────►│ x2, advances  ├──► data[15:0]
+         │ tails  ├────►│     (core)     │ irn │ (core) │ tn[14:0] │ counters  │ qn, an, bn │ step, sinc2   ├──► valid, over
+         └───▲────┘     └───────▲────────┘     └───▲────┘          │ 8 DFF     │            └───────────────┘
+iref ──► bias┴──────────────────┘           rst_n ─┘               └────▲──────┘
+         └──────────── megring_analog ─────────────┘              clk ──┘  megring_adc (vddd)   megring_dsp
 ```
-
 ## Pins
 
 | Pin | Direction | Block | Description |
@@ -27,12 +27,14 @@ iref ──► bias┴──────────────────┘ 
 | iref | analog in | megring_adc | 10 uA reference current into the pin |
 | clk | in | megring_adc, megring_dsp | 50 MHz clock, running before rst_n rises |
 | rst_n | in | megring_adc, megring_dsp | active-low reset of the rings, samplers and logic |
-| vdd, vss | supply | megring_adc | 1.08 to 1.32 V |
+| vdd, vss | supply | megring_adc | 1.08 to 1.32 V, front end, mirrors and rings |
+| vddd | supply | megring_adc | the same rail on its own pin, samplers, counters and their clock buffers |
 | qp[14:0], qn[14:0] | between blocks | megring_adc to megring_dsp | sampled taps of ring P and ring N |
-| data[15:0] | out | megring_dsp | signed word, new every 32 clocks |
-| valid | out | megring_dsp | high from the fourth word after rst_n rises |
+| ap, bp, an, bn (2 bits each) | between blocks | megring_adc to megring_dsp | sampled Johnson bits of counters A and B of ring P and ring N |
+| data[15:0] | out | megring_dsp | signed word, new every 32 clocks, saturating at +-32,767 |
+| valid | out | megring_dsp | high from the fourth whole word of known steps after rst_n rises |
 | over | out | megring_dsp | the word's mean step is past 14 states a clock |
-| step[5:0] | out | megring_dsp | signed phase step of the last clock, for test |
+| step[7:0] | out | megring_dsp | signed phase step of the last clock, for test |
 
 ## Operating conditions
 
@@ -40,24 +42,36 @@ iref ──► bias┴──────────────────┘ 
 |---|---|---|---|---|
 | vdd | 1.08 | 1.2 | 1.32 | V |
 | temperature | 0 | 27 | 100 | C |
-| vin, decoded exactly | 0.6 | | 0.8 | V |
+| vin, specified | 0.6 | | 0.8 | V |
+| vin, decoded exactly | 0 | | vdd | V |
 | vref | | 0.7 | | V |
 | iref | | 10 | | uA |
 | clock | | 50 | | MHz |
 | word rate | | 1.5625 | | MS/s |
 
-The taps hold each ring's phase only modulo one turn, so decoding is exact while the mean step stays within
-+-15 states a clock. That holds for vin within 0.6 to 0.8 V at every corner and for a part at +30% gain with a
-3-sigma offset (182 MHz/V, +21 mV). Beyond the range the step folds, and over is not a reliable flag there. A
-rail that is not yet up (vin = 0 V) reads as a positive step near +12 with over low. rst_n must therefore stay
-low until the rail is within its range, and the first three words after rst_n rises are marked invalid.
+The taps hold each ring's phase only within one turn, so each ring also carries two 2-bit Johnson counters
+(kit flip-flops on vddd), clocked by tap 0's buffered output: counter A on its rising edge, where the ring's
+state goes from 0 to 1, and counter B on its falling edge, from 15 to 16. Four more flip-flops a ring sample the
+counter bits with the taps. The logic reads counter A for states 8 to 22 and counter B otherwise, so the counter
+it reads has settled at least seven states before the sample and holds for seven more. The offset between the
+two counters is learned wherever both have settled (states 3 to 13 and 18 to 28), never assumed from reset,
+because a ring parks at state 15 and B may miss its first edge. Each ring's phase is then known mod 120 states
+(four turns), its advance a clock is the difference mod 120, and the step is the difference of the two advances.
+Decoding is exact while each ring advances fewer than 120 states a clock, and the design keeps every ring 20%
+under 180 MHz so that the counter read keeps its settling time. That holds from vin = 0 V to vdd: with the pair
+fully steered at ff, 1.32 V, 0 C the fastest ring runs at 139.1 MHz, 22.7% under 180 MHz (steered bench,
+extracted core, `make steered`). Until a ring's offset is first
+learned, an advance counts only where both its phases came through one counter, and step reads 0 otherwise.
+rst_n may rise before the rail is up, and the first valid word follows four whole words of known steps.
 
 ## Output
 
 The word is the sinc2 sum of the steps, with a DC gain of 1024 counts a state a clock. At the typical gain of
 145 MHz/V, full scale (vd = +-0.1 V) gives about +-8.7 states a clock, or about +-8,900 counts. One state a
 clock corresponds to vd = 50 MHz / (30 x gain), 11.5 mV at typical. The sinc2 droops 1.8 dB at the 390 kHz
-band edge. Gain and offset are not trimmed on the chip.
+band edge. The word saturates at +-32,767 and never wraps, and over is raised for every word whose mean step
+passes 14 states (a word beyond +-14,336), whatever the input, so a rail at 0 V before it is up reads as a
+saturated negative word with over high. Gain and offset are not trimmed on the chip.
 
 ## Results
 
@@ -137,11 +151,6 @@ quadratic, which the planned even-order correction is to remove.
 
 ## Limitations
 
-- **Step sign.** A step of +15 right after a step of zero or less reads as -15, because a residue of 15 is
-  ambiguous on the taps alone. The rtl bench counts 4 wrong steps in 2,046 clocks for the part at 182 MHz/V and
-  +21 mV with full-scale input steps. A typical part's largest step stays well inside the window.
-- **Overrange.** A step past +-15 folds and over stays low. The same part, ramped past +0.1 V, folds first at
-  vd = 117.7 mV (rtl bench). A ring cycle counter for overrange that can be trusted is not built.
 - **SNDR margin.** The model clears 58 dB by 1.4 dB at ss_cold but misses the project's own 60 dB there, and
   its noise terms are estimates. The distortion share is led by the differential quadratic.
 - **Crossing.** At ss, 1.08 V, 100 C the tuning gain is 95.5 MHz/V against 98 to 182, because the ring's own
