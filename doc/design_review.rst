@@ -169,10 +169,15 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - high
      - The fixed window folds overrange. A true step of +16 reads as -14 and the sign rule holds the fold, and
        vin = 0 V before the rail is up reads as about +12 a clock with over low.
-     - Exact decoding is guaranteed for vin within 0.6 to 0.8 V, and rst_n must stay low until the rail is in
-       range. A ring cycle counter for trusted overrange comes after the specification is built.
-     - rtl bench overrange cases (vd ramped past +0.1 V at 182 MHz/V and +21 mV, and vin = 0 V from reset),
-       printed as their own figures and not judged. trusted_overrange is in signoff/pending.
+     - Each ring carries two 2-bit Johnson counters on its buffered tap 0 (A on the rising and B on the falling
+       edge), sampled with the taps, and the decoder forms each ring's phase mod 120, so the step is exact from
+       vin = 0 V to vdd. The sinc2 runs 18 bits wide, data saturates at +-32,767, and over is raised for every
+       word whose mean step passes 14 states. The fastest ring with the pair fully steered runs at 139.1 MHz at
+       ff, 1.32 V, 0 C, 22.7% under the 180 MHz that the counters allow (steered bench, extracted core).
+     - rtl bench: the worst part with full-scale steps both ways (0 wrong steps in 2,046 clocks), the worst part
+       ramped past +0.1 V (0 wrong steps), ramps to vin = 0 V and to vdd with the rail table (0 wrong steps,
+       words saturated and over high), steps from -118 to +118 states, and over at exactly +-14,336 and
+       +-14,337. `make steered` for the fastest ring. step_sign and trusted_overrange left signoff/pending.
    * - 22
      - high
      - Headroom at the ff, 1.08 V, 100 C crossing. The pair's margin moves one for one with vdd, and no split of the
@@ -216,9 +221,11 @@ built yet, the row says so, and that part is listed in signoff/pending.
        one turn low on transistors, about 540 counts rms at -0.089 V.
      - The decoder learns the A-to-B offset from clocks where both counters are safe, and the model parks at
        state 15.5.
-     - Not built yet. The ring cycle counters and their decoder come next, with a reset test parked at 15.5 and
-       0.5 and with B's first count dropped, and a convert reference from tap 0's crossing count. Until then
-       step_sign and trusted_overrange stay in signoff/pending.
+     - rtl bench: every state of both counters of both rings with single-bit bubbles on the taps and on the
+       counter bits near their own edges, the model parked at 15.5 and at 0.5, B's first count dropped, and a
+       release of rst_n 2 ns before a clock edge, with no wrong step and no unknown output after reset. convert
+       bench: its reference counts tap 0's crossings and judges each ring's advance mod 120, and it counts the
+       clocks where a sampled counter disagrees with those crossings (counter_errors).
    * - 27
      - high
      - Noise margin by four times the starve devices' area brings back the drain charge sharing that cut the
