@@ -112,6 +112,8 @@ Other targets, none of them run by CI:
 | `make split` | the linearity split: the front end's differential current and one ring's frequency against its own current at tt, ss_cold, ff_hot and ss, 1.08 V, 100 C |
 | `make crossings` | the crossing runs, written to doc/crossings.md by scripts/crossings_table.py |
 | `make cpu` | time steps a simulated microsecond of the whole converter |
+| `make steered` | both rings with the pair fully steered (vin at 0 V and at vdd) at ff, 1.32 V, 0 C and at tt, from the steered bench |
+| `make model-agreement` | the model bench once at tt, printing the agreement figures and signoff's line for the model_agreement row (the model fault's test) |
 
 The project needs these tools, all on the machine's image: `signoff` (the project's sign-off command, whose
 last line is the verdict and of which only SIGNOFF PASS is signed off), ngspice 45 with its XSPICE code models
