@@ -239,7 +239,9 @@ signoff: netlists rtl layout core-netlist
 	status=0; for run in $$runs; do config=$${run#*:}; wait $${run%%:*} || status=1; \
 	  echo "== signoff run $$config"; cat build/logs/signoff-$$(basename $$config .toml).log; done; exit $$status
 
-check: netlists rtl test signoff
+# The tests run beside the sign-off, which holds the longest runs.
+check: netlists rtl
+	@$(MAKE) --no-print-directory -j2 test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

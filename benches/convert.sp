@@ -7,6 +7,12 @@ megring convert: megring_adc on transistors with megring_dsp in d_cosim, vd = -0
 .include benches/harness.spi
 .include benches/wavefront_adc.spi
 
+* SOLVER
+* The 46 flip-flops of the samplers and counters set the cost. KLU and a relative tolerance of 1e-3 cut it by
+* a quarter against the other benches' options (cpu bench, 50 ns at tt). The checks compare the logic and the
+* supply with the same simulated rings, so they need no tighter tolerance.
+.option klu reltol=1e-3
+
 * STIMULUS
 * Three levels of about 11 clocks inside the first word after reset. rst_n rises between clock edges, with
 * the clock already running. The run stops just after clock edge 32 from rst_n, because the check reads the word of

@@ -7,6 +7,12 @@ megring cpu: time steps of 50 ns of the whole converter, with the benches' own o
 .include benches/harness.spi
 .include benches/wavefront_adc.spi
 
+* SOLVER
+* The 46 flip-flops of the samplers and counters set the cost. KLU and a relative tolerance of 1e-3 cut it by
+* a quarter against the other benches' options (cpu bench, 50 ns at tt). The checks compare the logic and the
+* supply with the same simulated rings, so they need no tighter tolerance.
+.option klu reltol=1e-3
+
 * STIMULUS
 vsup vsupply 0 {vdd}
 vinsrc vinsrc 0 0.7

@@ -7,6 +7,12 @@ megring power: board supply current of the analog blocks, counters and samplers 
 .include benches/harness.spi
 .include benches/wavefront_adc.spi
 
+* SOLVER
+* The 46 flip-flops of the samplers and counters set the cost. KLU and a relative tolerance of 1e-3 cut it by
+* a quarter against the other benches' options (cpu bench, 50 ns at tt). The checks compare the logic and the
+* supply with the same simulated rings, so they need no tighter tolerance.
+.option klu reltol=1e-3
+
 * STIMULUS
 * vdd, vddd and the reference current are all drawn from vsup, so the figure is the whole board supply.
 vsup vsupply 0 {vdd}
