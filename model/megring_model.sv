@@ -58,6 +58,28 @@ module megring_model (
         return $sqrt(-2.0 * $ln(uniform_open())) * $cos(2.0 * 3.14159265358979 * uniform_open());
     endfunction
 
+    // PULL
+    // The clock edges pull each ring's frequency with its phase at the last
+    // rising edge, in its first and fifteenth harmonics. Zero leaves the
+    // rings free.
+    real pull1_p_hz    = 0.0;
+    real pull1_p_rad   = 0.0;
+    real pull15_p_hz   = 0.0;
+    real pull15_p_rad  = 0.0;
+    real pull1_n_hz    = 0.0;
+    real pull1_n_rad   = 0.0;
+    real pull15_n_hz   = 0.0;
+    real pull15_n_rad  = 0.0;
+
+    function automatic real pull_hz(input real sampled_phase, input real first_hz, input real first_rad,
+                                    input real fifteenth_hz, input real fifteenth_rad);
+        real theta;
+        theta = sampled_phase / STATES;
+        theta = theta - $floor(theta);
+        return first_hz * $cos(2.0 * 3.14159265358979 * theta + first_rad)
+             + fifteenth_hz * $cos(2.0 * 3.14159265358979 * 15.0 * theta + fifteenth_rad);
+    endfunction
+
     // TAP WORD
     // State s holds ones on taps 0 .. s-1 while the ring fills and on taps
     // s-15 .. 14 while it empties. The odd taps are inverted stage outputs.
@@ -113,6 +135,14 @@ module megring_model (
             else if (name == "kappa2_n_s")     kappa2_n_s = value;
             else if (name == "white_v2_hz")    white_v2_hz = value;
             else if (name == "flicker_v2")     flicker_v2 = value;
+            else if (name == "pull1_p_hz")     pull1_p_hz = value;
+            else if (name == "pull1_p_rad")    pull1_p_rad = value;
+            else if (name == "pull15_p_hz")    pull15_p_hz = value;
+            else if (name == "pull15_p_rad")   pull15_p_rad = value;
+            else if (name == "pull1_n_hz")     pull1_n_hz = value;
+            else if (name == "pull1_n_rad")    pull1_n_rad = value;
+            else if (name == "pull15_n_hz")    pull15_n_hz = value;
+            else if (name == "pull15_n_rad")   pull15_n_rad = value;
             else
                 $fatal(1, "megring_model: unknown parameter %s in %s", name, path);
         end
@@ -157,6 +187,8 @@ module megring_model (
         step_s = now_s - last_time_s;
         phase_p += STATES * 0.5 * (last_freq_p + freq_p) * step_s;
         phase_n += STATES * 0.5 * (last_freq_n + freq_n) * step_s;
+        phase_p += STATES * pull_hz(sampled_phase_p, pull1_p_hz, pull1_p_rad, pull15_p_hz, pull15_p_rad) * step_s;
+        phase_n += STATES * pull_hz(sampled_phase_n, pull1_n_hz, pull1_n_rad, pull15_n_hz, pull15_n_rad) * step_s;
         last_time_s = now_s;
         last_freq_p = freq_p;
         last_freq_n = freq_n;
