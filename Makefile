@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png datasheet-plots core-netlist crossings split dead-band test cpu signoff check clean
+.PHONY: all convert netlists rtl rtl-bench model-tone model-params layout layout-png datasheet-plots core-netlist crossings split dead-band dead-band-tied dead-band-long test cpu signoff check clean
 
 # MAIN JOB
 # The real-number model converts the -1 dBFS tone at the typical corner and prints its SNDR.
@@ -173,25 +173,60 @@ split: netlists
 	  head -1 build/split/$$bench-$$corner.log | tee -a build/split/figures.txt; done; done
 
 # DEAD BAND
-# Outside CI. Package inductance in the supply leads, and vd stepped by 0.1 mV over +-2 mV around each ring's
-# 100 MHz crossing at tt, in eight runs of about 0.7 us. A short run near the tuning bench's crossings finds
-# them first. The figures and the runs' CPU time are collected in build/dead_band/figures.txt.
+# Outside CI. The converter with a package lead on every supply pin, held at one vd a run where its rings slip
+# slowly through the clock's pull, at the three corners. The model bench at each corner gives the levels, and
+# at tt one more run brackets the k/15 point nearest vd = 0 for dead-band-long. dead_band.py fits the pull of
+# every corner into $(PULL_PARAMS), and lock_bands.py sizes the bands from it. Figures and CPU time are
+# collected in build/dead_band/figures.txt.
 DEAD_BAND := build/dead_band
+DEAD_BAND_CORNERS := tt ss_cold ff_hot
+PULL_PARAMS := model/megring_pull.params
+comma := ,
+level = $$(sed -n 's/^$(2) = //p' $(1))
+run_cpu = cat $(1)/*/run.log | awk '/^Total analysis time/ { printf "%s%.0f", sep, $$NF; sep = " " } END { print "" }'
 
-dead-band: netlists layout core-netlist
-	@mkdir -p $(DEAD_BAND)
-	signoff sim signoff/megring.toml dead_band --corner tt --at chunk=2,6 --at count=1 \
-	  --out $(DEAD_BAND)/centres -j 2 > $(DEAD_BAND)/centres.log
-	$(PYTHON) scripts/dead_band.py --centres $(DEAD_BAND)/centres/spec/dead_band > $(DEAD_BAND)/centres.txt
-	signoff sim signoff/megring.toml dead_band --corner tt --at chunk=0,1,2,3,4,5,6,7 \
-	  --at centre_p=$$(sed -n 's/^centre_p = //p' $(DEAD_BAND)/centres.txt) \
-	  --at centre_n=$$(sed -n 's/^centre_n = //p' $(DEAD_BAND)/centres.txt) \
-	  --out $(DEAD_BAND)/sweep -j 4 > $(DEAD_BAND)/sweep.log
-	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/sweep/spec/dead_band > $(DEAD_BAND)/figures.txt
-	@cat $(DEAD_BAND)/centres/spec/dead_band/*/run.log $(DEAD_BAND)/sweep/spec/dead_band/*/run.log | \
-	  awk '/^Total analysis time/ { total += $$NF; runs++ } END { if (runs != 10) exit 1; printf "cpu_s = %.0f\n", total }' \
-	  >> $(DEAD_BAND)/figures.txt
-	@cat $(DEAD_BAND)/centres.txt $(DEAD_BAND)/figures.txt
+dead-band: $(DEAD_BAND_CORNERS:%=$(DEAD_BAND)/%/figures.txt)
+	$(PYTHON) scripts/dead_band.py --pull $(PULL_PARAMS) $(foreach corner,$(DEAD_BAND_CORNERS),$(corner)=$(DEAD_BAND)/$(corner)/runs)
+	@for corner in $(DEAD_BAND_CORNERS); do \
+	  echo "[$$corner]"; cat $(DEAD_BAND)/$$corner/figures.txt; \
+	  $(PYTHON) scripts/lock_bands.py $(DEAD_BAND)/$$corner/model/spec/model/$$corner/megring_model.params \
+	    $(PULL_PARAMS) --corner $$corner --table || exit 1; done > $(DEAD_BAND)/figures.txt
+	@cat $(DEAD_BAND)/figures.txt
+
+# A missed row still leaves the model's parameters, while a run that fails otherwise stops the target.
+$(DEAD_BAND)/%/levels.txt: | netlists layout core-netlist
+	@mkdir -p $(DEAD_BAND)/$*
+	signoff sim signoff/megring.toml model --corner $* --out $(DEAD_BAND)/$*/model > $(DEAD_BAND)/$*/model.log 2>&1 \
+	  || grep -q ", missed on the" $(DEAD_BAND)/$*/model.log || { tail -20 $(DEAD_BAND)/$*/model.log; exit 1; }
+	$(PYTHON) scripts/dead_band.py --levels $(DEAD_BAND)/$*/model/spec/model/$*/megring_model.params > $@
+
+$(DEAD_BAND)/%/figures.txt: $(DEAD_BAND)/%/levels.txt
+	signoff sim signoff/megring.toml dead_band --corner $* --out $(DEAD_BAND)/$*/runs -j 3 \
+	  --at vd=$(call level,$<,level_low_v),$(call level,$<,level_high_v)$(if $(filter tt,$*),$(comma)$(call level,$<,bracket_v)) \
+	  > $(DEAD_BAND)/$*/runs.log
+	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/$*/runs/spec/dead_band > $@
+	echo "cpu_s = $$($(call run_cpu,$(DEAD_BAND)/$*/runs/spec/dead_band))" >> $@
+
+# The mend against the converter as it was: vddd joined to vdd on the die with one lead, at the tt levels.
+dead-band-tied: $(DEAD_BAND)/tt/levels.txt
+	signoff sim signoff/megring.toml dead_band --corner tt --out $(DEAD_BAND)/tied -j 2 --at tied=1 \
+	  --at vd=$(call level,$<,level_low_v),$(call level,$<,level_high_v) > $(DEAD_BAND)/tied.log
+	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/tied/spec/dead_band > $(DEAD_BAND)/tied/figures.txt
+	echo "cpu_s = $$($(call run_cpu,$(DEAD_BAND)/tied/spec/dead_band))" >> $(DEAD_BAND)/tied/figures.txt
+	@cat $(DEAD_BAND)/tied/figures.txt
+
+# Two runs of 4 us at tt, at the k/15 point nearest vd = 0 that the bracketing runs found and 0.05 mV beside it.
+# Each takes several CPU-hours on one core.
+dead-band-long: $(DEAD_BAND)/tt/figures.txt
+	@point=$$(sed -n 's/^point_[pn]_mv = //p' $<); test -n "$$point" || { echo "no k/15 point in $<" >&2; exit 1; }; \
+	  beside=$$(echo "$$point" | awk '{ printf "%.6g", $$1 + 0.05 }'); \
+	  echo "point $$point mV, beside $$beside mV"; \
+	  signoff sim signoff/megring.toml dead_band_hold --corner tt --out $(DEAD_BAND)/long -j 2 --at hold=4u \
+	    --at vd=$$(echo "$$point" | awk '{ printf "%.9g", $$1 / 1e3 }'),$$(echo "$$beside" | awk '{ printf "%.9g", $$1 / 1e3 }') \
+	    > $(DEAD_BAND)/long.log
+	@for run in $(DEAD_BAND)/long/spec/dead_band_hold/*/; do echo "[$$(basename $$run)]"; \
+	  $(PYTHON) scripts/dead_band.py --hold $$run || exit 1; \
+	  awk '/^Total analysis time/ { printf "cpu_s = %.0f\n", $$NF }' $$run/run.log; done | tee $(DEAD_BAND)/long/figures.txt
 
 # MEASUREMENT SCRIPT TESTS
 test:

@@ -1,67 +1,49 @@
-megring dead_band: vd stepped by 0.1 mV around one ring's 100 MHz crossing, package inductance in the supply
+megring dead_band: both rings held at one vd near a k/15 point of the clock, a package lead on every supply pin
+.include spice/megring_counter.spice
 .include spice/megring_sampler.spice
 .include spice/megring_core.spice
 .include spice/megring_analog.spice
 .include spice/megring_adc.spice
 .include benches/wavefront_adc.spi
 
-* SWEEP
-* Each ring's 41 levels are split into four chunks (0 to 3 ring P, 4 to 7 ring N), one run each, set by
-* --at chunk=N. The default centres lie near the tuning bench's 100 MHz crossings at tt, and make dead-band
-* replaces them with those of its own short run. --at count=1 gives that run, and with dwell a ring held at one level.
-.param chunk = 0
-.param centre_p = 0.0993
-.param centre_n = -0.0977
-.param part = {chunk % 4}
-.param count = {part == 3 ? 11 : 10}
-.param centre = {chunk<4?centre_p:centre_n}
-.param first = {centre + (10 * part - 20) * 0.1m}
-
-* 66 ns a level, of which the last 62 ns are measured. The pins lag the source by about 31 ns, which only
-* moves a level along the line, because vd is read at the pins over the same periods. The rings settle from
-* the wavefront with a time constant of about 8 ns, so the first level holds 45 ns more.
-.param start = 45n
-.param dwell = 66n
-.param stop = {count * dwell + start}
+* LEVEL
+* vd is held for the whole run. make dead-band sets it, from the model's tuning at the corner, where each
+* ring runs a few hundred kHz off a k/15 point, so its phase at the clock edges slips slowly through the pull.
+.param vd = 0.023
+.param settle = 60n
+.param hold = 500n
+.param stop = {settle + hold}
 .csparam stop = {stop}
 
-* The clock starts 2.5 ns later in each chunk of a ring, a quarter period of its second harmonic, so the
-* four chunks meet the ring at four phases apart from the slow drift within each.
-.param clock_delay = {3n + 2.5n * part}
+* tied = 1 joins vddd to vdd on the die and leaves its lead open, as the converter was before vddd had a pin.
+.param tied = 0
 
 * DUT
 xadc vin vref iref clk rst_n
 + qp14 qp13 qp12 qp11 qp10 qp9 qp8 qp7 qp6 qp5 qp4 qp3 qp2 qp1 qp0
 + qn14 qn13 qn12 qn11 qn10 qn9 qn8 qn7 qn6 qn5 qn4 qn3 qn2 qn1 qn0
-+ vdd vss megring_adc
++ ap1 ap0 bp1 bp0 an1 an0 bn1 bn0
++ vdd vddd vss megring_adc
 
 * PACKAGE
-* Bond wire and pad in each supply lead, 1 Ohm and 2 nH in vdd and 2 nH in vss, with the die's own
-* decoupling inside megring_analog. Every source below is tied to the board's ground.
+* Bond wire and pad in each lead: 1 Ohm and 2 nH in vdd and in vddd, 2 nH in vss.
 vsup vboard 0 {vdd}
-lbondvdd vboard vpad 2n
-rbondvdd vpad vdd 1
+lbondvdd vboard vddpad 2n
+rbondvdd vddpad vdd 1
+lbondvddd vboard vdddpad 2n
+rbondvddd vdddpad vddd {tied > 0.5 ? 1e12 : 1}
+rtie vdd vddd {tied > 0.5 ? 1m : 1e12}
 lbondvss vss 0 2n
 
 * DRIVE
 * vin through 10 kOhm, vref through 1 kOhm, clock and reset through 50 Ohm.
-vinsrc vinsrc 0 PWL(0 {0.7 + first}
-+ {start + 1 * dwell} {0.7 + first} {start + 1 * dwell + 0.1n} {0.7 + first + 1 * 0.1m}
-+ {start + 2 * dwell} {0.7 + first + 1 * 0.1m} {start + 2 * dwell + 0.1n} {0.7 + first + 2 * 0.1m}
-+ {start + 3 * dwell} {0.7 + first + 2 * 0.1m} {start + 3 * dwell + 0.1n} {0.7 + first + 3 * 0.1m}
-+ {start + 4 * dwell} {0.7 + first + 3 * 0.1m} {start + 4 * dwell + 0.1n} {0.7 + first + 4 * 0.1m}
-+ {start + 5 * dwell} {0.7 + first + 4 * 0.1m} {start + 5 * dwell + 0.1n} {0.7 + first + 5 * 0.1m}
-+ {start + 6 * dwell} {0.7 + first + 5 * 0.1m} {start + 6 * dwell + 0.1n} {0.7 + first + 6 * 0.1m}
-+ {start + 7 * dwell} {0.7 + first + 6 * 0.1m} {start + 7 * dwell + 0.1n} {0.7 + first + 7 * 0.1m}
-+ {start + 8 * dwell} {0.7 + first + 7 * 0.1m} {start + 8 * dwell + 0.1n} {0.7 + first + 8 * 0.1m}
-+ {start + 9 * dwell} {0.7 + first + 8 * 0.1m} {start + 9 * dwell + 0.1n} {0.7 + first + 9 * 0.1m}
-+ {start + 10 * dwell} {0.7 + first + 9 * 0.1m} {start + 10 * dwell + 0.1n} {0.7 + first + 10 * 0.1m})
+vinsrc vinsrc 0 {0.7 + vd}
 rin vinsrc vin 10k
 vrefsrc vrefsrc 0 0.7
 rref vrefsrc vref 1k
 iiref vboard iref 10u
 riref vboard iref 20meg
-vclk clksrc 0 PULSE(0 {vdd} {clock_delay} 100p 100p 9.9n 20n)
+vclk clksrc 0 PULSE(0 {vdd} 3n 100p 100p 9.9n 20n)
 rclk clksrc clk 50
 vrst rstsrc 0 PWL(0 0 1n 0 1.1n {vdd})
 rrst rstsrc rst_n 50
@@ -98,10 +80,18 @@ xloadn11 ln11 qn11 vload 0 sg13g2_inv_1
 xloadn12 ln12 qn12 vload 0 sg13g2_inv_1
 xloadn13 ln13 qn13 vload 0 sg13g2_inv_1
 xloadn14 ln14 qn14 vload 0 sg13g2_inv_1
+xloadap1 lap1 ap1 vload 0 sg13g2_inv_1
+xloadap0 lap0 ap0 vload 0 sg13g2_inv_1
+xloadbp1 lbp1 bp1 vload 0 sg13g2_inv_1
+xloadbp0 lbp0 bp0 vload 0 sg13g2_inv_1
+xloadan1 lan1 an1 vload 0 sg13g2_inv_1
+xloadan0 lan0 an0 vload 0 sg13g2_inv_1
+xloadbn1 lbn1 bn1 vload 0 sg13g2_inv_1
+xloadbn0 lbn0 bn0 vload 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd) v(vss) v(clk)
+save v(vin) v(vref) v(vdd) v(vddd) v(vss) v(clk)
 + v(xadc.tp0) v(xadc.tp1) v(xadc.tp2) v(xadc.tp3) v(xadc.tp4) v(xadc.tp5) v(xadc.tp6) v(xadc.tp7)
 + v(xadc.tp8) v(xadc.tp9) v(xadc.tp10) v(xadc.tp11) v(xadc.tp12) v(xadc.tp13) v(xadc.tp14)
 + v(xadc.tn0) v(xadc.tn1) v(xadc.tn2) v(xadc.tn3) v(xadc.tn4) v(xadc.tn5) v(xadc.tn6) v(xadc.tn7)
@@ -110,17 +100,18 @@ tran 20p $&stop
 rusage time
 
 * RECORD FOR dead_band.py
-let vstep = v(vinsrc) - v(vrefsrc)
+* Taps and clock are taken against the die's vss, which moves with the current in its lead.
 let vd = v(vin) - v(vref)
 let supply = v(vdd) - v(vss)
-let clock = v(clk)
+let digital = v(vddd) - v(vss)
+let clock = v(clk) - v(vss)
 foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-  let tp$tap = v(xadc.tp$tap)
-  let tn$tap = v(xadc.tn$tap)
+  let tp$tap = v(xadc.tp$tap) - v(vss)
+  let tn$tap = v(xadc.tn$tap) - v(vss)
 end
 set wr_singlescale
 set wr_vecnames
-wrdata dead_band.dat vstep vd supply clock
+wrdata dead_band.dat vd supply digital clock
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14
 let steps = length(time)

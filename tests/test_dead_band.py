@@ -6,174 +6,158 @@ import numpy as np
 import pytest
 
 SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
+CASES = os.path.join(os.path.dirname(__file__), "cases", "lock_bands")
 sys.path.insert(0, SCRIPTS)
 
 import dead_band  # noqa: E402
-from ringmeas import RecordError, line_fit  # noqa: E402
+import lock_bands  # noqa: E402
+from ringmeas import RecordError  # noqa: E402
 
 SUPPLY = 1.2
 STEP = 20e-12
-DWELL = 66e-9
-START = 45e-9
-LEVEL_V = 1e-4
-CLOCK_HZ = 49.99e6      # off 50 MHz, so the target must come from the record
-TARGET_HZ = 2 * CLOCK_HZ
+CLOCK_HZ = 50e6
+PERIOD = 1.0 / CLOCK_HZ
+CLOCK_DELAY = 3e-9
+STOP = 560e-9
+GAIN_HZ_V = 70e6
+POINT_V = 0.0193
+FIFTEENTHS = 28
+POINT_HZ = FIFTEENTHS * CLOCK_HZ / 15
+PULL = (8e3, 0.5, 30e3, -1.2)
 
 
-# SYNTHETIC CHUNKS
-def chunk(ring, levels, line, clock_delay, pull_hz=0.0, harmonic=1, lock_hz=0.0, ratio=2.0, dwell=DWELL):
-    """One run of the sweep: the ring's taps, the clock and the stepped vd.
-
-    line(vd) is the free-running frequency. Within lock_hz of twice the clock the ring runs at exactly twice
-    the clock, and pull_hz adds -pull_hz sin(harmonic x phase to ratio x the clock).
-    """
-    edges = START + dwell * np.arange(1, len(levels))
-    time = np.arange(0.0, START + dwell * len(levels), STEP)
-    vd = np.asarray(levels)[np.searchsorted(edges, time, side="right")]
-    free = line(vd)
-    locked = np.abs(free - TARGET_HZ) < lock_hz
-    cycles = np.zeros_like(time)
-    for index in range(1, len(time)):
-        reference = ratio * CLOCK_HZ * (time[index - 1] - clock_delay)
-        frequency = TARGET_HZ if locked[index - 1] else free[index - 1]
-        frequency -= pull_hz * np.sin(2.0 * np.pi * harmonic * (cycles[index - 1] - reference))
-        cycles[index] = cycles[index - 1] + frequency * STEP
-    record = {"time": time, "vstep": vd, "vd": vd, "supply": np.full_like(time, SUPPLY),
-              "clock": 0.5 * SUPPLY * (1.0 + np.sin(2.0 * np.pi * CLOCK_HZ * (time - clock_delay)))}
-    for stage in range(15):
-        shift = stage / 30.0 + 0.5 * (stage % 2)
-        record[f"t{ring}{stage}"] = 0.5 * SUPPLY * (1.0 + np.sin(2.0 * np.pi * (cycles - shift)))
-    return record
+# SYNTHETIC RUNS
+def ring_states(free_hz, pull, time, start_states=15.5):
+    """The ring's phase in states at each time: the model's map from clock edge to clock edge, and a constant
+    frequency within each clock."""
+    ring = lock_bands.Ring((free_hz, 0.0, 0.0, 0.0), pull, CLOCK_HZ)
+    edges = CLOCK_DELAY + PERIOD * np.arange(int((time[-1] - CLOCK_DELAY) / PERIOD) + 2)
+    theta = [start_states / 30.0 + free_hz * CLOCK_DELAY]
+    for _ in edges[1:]:
+        theta.append(float(ring.advance(theta[-1], free_hz, 1)))
+    theta = np.array(theta)
+    index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(edges) - 2)
+    rate = np.diff(theta) / PERIOD
+    before = time < edges[0]
+    cycles = np.where(before, theta[0] - free_hz * (edges[0] - time), theta[index] + rate[index] * (time - edges[index]))
+    return 30.0 * cycles
 
 
-def sweep(ring, centre, line, per_chunk=5, **pull):
-    offsets = LEVEL_V * np.arange(-2 * per_chunk, 2 * per_chunk)
-    return [chunk(ring, centre + offsets[part * per_chunk:(part + 1) * per_chunk], line, 3e-9 + 2.5e-9 * part, **pull)
-            for part in range(4)]
+def taps(states):
+    level = {}
+    for tap in range(15):
+        wave = np.sin(2.0 * np.pi * (states - tap - 1) / 30.0)
+        level[tap] = 0.5 * SUPPLY * (1.0 + (-wave if tap % 2 else wave))
+    return level
 
 
-def straight(centre, slope):
-    return lambda vd: TARGET_HZ + slope * (vd - centre)
+def record(vd, pulls, free=None, stop=STOP):
+    time = np.arange(0.0, stop, STEP)
+    result = {"time": time, "vd": np.full_like(time, vd), "supply": np.full_like(time, SUPPLY),
+              "digital": np.full_like(time, SUPPLY),
+              "clock": 0.5 * SUPPLY * (1.0 + np.sin(2.0 * np.pi * CLOCK_HZ * (time - CLOCK_DELAY)))}
+    for name, sign in (("p", 1.0), ("n", -1.0)):
+        free_hz = free[name] if free else POINT_HZ + sign * GAIN_HZ_V * (vd - POINT_V)
+        for tap, wave in taps(ring_states(free_hz, pulls[name], time)).items():
+            result[f"t{name}{tap}"] = wave
+    return result
 
 
-CENTRE_P = 0.0993
-CENTRE_N = -0.0977
-SLOPE_P = 66.2e6
-SLOPE_N = -68.2e6
-LOCK_HZ = 15e3          # levels within +-0.2 mV of ring P's centre lock, five of them
-PULL_HZ = 4e3
+def corner_runs(pulls, offsets_hz=(-250e3, 230e3)):
+    """Runs at vd where ring P sits offsets_hz from its point; ring N mirrors it."""
+    return [(f"run{index}", record(POINT_V + offset / GAIN_HZ_V, pulls)) for index, offset in enumerate(offsets_hz)]
 
 
 @pytest.fixture(scope="module")
-def figures():
-    records = sweep("p", CENTRE_P, straight(CENTRE_P, SLOPE_P), lock_hz=LOCK_HZ)
-    records += sweep("n", CENTRE_N, straight(CENTRE_N, SLOPE_N), pull_hz=PULL_HZ)
-    return dead_band.measure(records)
-
-
-def expected_deviation(centre, slope):
-    vd = centre + LEVEL_V * np.arange(-10, 10)
-    frequency = straight(centre, slope)(vd)
-    frequency = np.where(np.abs(frequency - TARGET_HZ) < LOCK_HZ, TARGET_HZ, frequency)
-    fitted, _, worst = line_fit(vd, frequency)
-    return abs(worst), fitted
+def pulled():
+    return dead_band.measure(corner_runs({"p": PULL, "n": (3e3, -2.0, 20e3, 2.4)}))
 
 
 # KNOWN ANSWERS
-def test_clock_period_from_the_record(figures):
-    assert figures["clock_period_ns"] == pytest.approx(1e9 / CLOCK_HZ, rel=1e-7)
+def test_pull_recovered_in_the_model_convention(pulled):
+    figures, pulls = pulled
+    for name, (first_hz, first_rad, fifteenth_hz, fifteenth_rad) in (("p", PULL), ("n", (3e3, -2.0, 20e3, 2.4))):
+        assert figures[f"fitted_runs_{name}"] == 2
+        assert pulls[name]["pull1_hz"] == pytest.approx(first_hz, abs=300.0)
+        assert pulls[name]["pull15_hz"] == pytest.approx(fifteenth_hz, rel=0.02)
+        assert np.angle(np.exp(1j * (pulls[name]["pull15_rad"] - fifteenth_rad))) == pytest.approx(0.0, abs=0.03)
+        assert np.angle(np.exp(1j * (pulls[name]["pull1_rad"] - first_rad))) == pytest.approx(0.0, abs=0.1)
+        assert figures[f"fit_residual_{name}_khz"] < 0.5
 
 
-def test_plateau_of_ring_p(figures):
-    assert figures["levels_p"] == 20
-    assert figures["twice_clock_levels_p"] == 5
-    assert figures["plateau_levels_p"] == 5
-    worst, slope = expected_deviation(CENTRE_P, SLOPE_P)
-    assert figures["deviation_p_khz"] == pytest.approx(worst / 1e3, abs=0.2)
-    assert figures["deviation_p_mv"] == pytest.approx(1e3 * worst / slope, abs=0.005)
-    assert figures["slope_p_mhz_per_v"] == pytest.approx(slope / 1e6, rel=2e-3)
+def test_point_between_the_runs(pulled):
+    figures, _ = pulled
+    assert figures["point_p_mv"] == pytest.approx(1e3 * POINT_V, abs=2e-3)
+    assert figures["point_p_clock_fifteenths"] == FIFTEENTHS
+    assert figures["run0_p_offset_khz"] < 0 < figures["run1_p_offset_khz"]
 
 
-def test_ring_n_free_running_with_pull(figures):
-    assert figures["levels_n"] == 20
-    assert figures["slope_n_mhz_per_v"] == pytest.approx(SLOPE_N / 1e6, rel=5e-2)
-    assert figures["crossing_n_mv"] == pytest.approx(1e3 * CENTRE_N, abs=0.02)
-    assert figures["twice_clock_levels_n"] <= 1
-    assert figures["plateau_levels_n"] <= 1
-    assert figures["pull_1_n_khz"] == pytest.approx(PULL_HZ / 1e3, rel=0.1)
-    assert figures["pull_15_n_khz"] < 0.1 * PULL_HZ / 1e3
-    assert figures["half_lock_range_n_khz"] == pytest.approx(PULL_HZ / 1e3, rel=0.1)
-    assert figures["lock_band_n_mv"] == pytest.approx(2e3 * PULL_HZ / abs(SLOPE_N), rel=0.1)
-    assert figures["fit_slope_n_mhz_per_v"] == pytest.approx(SLOPE_N / 1e6, rel=1e-2)
-    assert figures["fit_residual_n_khz"] < 0.1
-    assert 0.5 * PULL_HZ < 1e3 * figures["deviation_n_khz"] < 1.5 * PULL_HZ
+def test_free_rings_read_no_pull():
+    figures, pulls = dead_band.measure(corner_runs({"p": (0.0,) * 4, "n": (0.0,) * 4}))
+    for name in ("p", "n"):
+        assert pulls[name]["pull15_hz"] < 200.0
+        assert pulls[name]["pull1_hz"] < 200.0
 
 
-def test_pull_at_the_stage_harmonic():
-    tap_hz = 30e3
-    records = sweep("p", CENTRE_P, straight(CENTRE_P, SLOPE_P), pull_hz=tap_hz, harmonic=15)
-    records += sweep("n", CENTRE_N, straight(CENTRE_N, SLOPE_N))
-    figures = dead_band.measure(records)
-    assert figures["pull_15_p_khz"] == pytest.approx(tap_hz / 1e3, rel=0.1)
-    assert figures["pull_1_p_khz"] < 0.1 * tap_hz / 1e3
-    assert figures["half_lock_range_p_khz"] == pytest.approx(tap_hz / 1e3, rel=0.1)
-    assert figures["lock_band_p_mv"] == pytest.approx(2e3 * tap_hz / SLOPE_P, rel=0.1)
-    assert figures["fit_crossing_p_mv"] == pytest.approx(1e3 * CENTRE_P, abs=0.02)
-    assert figures["fit_residual_p_khz"] < 0.1 * tap_hz / 1e3
+def test_locked_run_is_left_out():
+    pulls = {"p": PULL, "n": (3e3, -2.0, 20e3, 2.4)}
+    runs = corner_runs(pulls, offsets_hz=(-250e3, 5e3, 230e3))
+    figures, _ = dead_band.measure(runs)
+    assert figures["fitted_runs_p"] == 2
+    assert abs(figures["run1_p_slip_periods"]) < dead_band.LEAST_SLIP
 
 
-def test_plain_line_reads_no_lock():
-    records = sweep("p", CENTRE_P, straight(CENTRE_P, SLOPE_P))
-    records += sweep("n", CENTRE_N, straight(CENTRE_N, SLOPE_N))
-    figures = dead_band.measure(records)
-    for ring in ("p", "n"):
-        assert figures[f"deviation_{ring}_khz"] < 0.1
-        assert figures[f"half_lock_range_{ring}_khz"] < 0.1
-        assert figures[f"plateau_levels_{ring}"] <= 1
-    assert figures["crossing_p_mv"] == pytest.approx(1e3 * CENTRE_P, abs=0.005)
+def test_no_slipping_run_fails():
+    runs = corner_runs({"p": PULL, "n": PULL}, offsets_hz=(5e3,))
+    with pytest.raises(RecordError, match="slowly"):
+        dead_band.measure(runs)
 
 
-def test_centres_from_one_level():
-    offset_p = 0.5e-3
-    records = [chunk("p", [CENTRE_P], straight(CENTRE_P + offset_p, SLOPE_P), 3e-9),
-               chunk("n", [CENTRE_N], straight(CENTRE_N, SLOPE_N), 3e-9)]
-    found = dead_band.centres(records)
-    assert found["centre_p"] == pytest.approx(CENTRE_P + offset_p, abs=5e-6)
-    assert found["centre_n"] == pytest.approx(CENTRE_N, abs=5e-6)
+def test_hold_reads_lock_and_slip():
+    locked = record(POINT_V, {"p": PULL, "n": PULL}, free={"p": POINT_HZ + 10e3, "n": POINT_HZ + 40e3}, stop=4e-6)
+    figures = dead_band.hold([("hold", locked)])
+    assert figures["hold_p_clock_fifteenths"] == FIFTEENTHS
+    assert abs(figures["hold_p_offset_hz"]) < 200.0
+    assert abs(figures["hold_p_slip_periods"]) < 0.05
+    assert figures["hold_n_offset_hz"] > 20e3
+    assert figures["hold_n_slip_periods"] > 0.3
 
 
-def test_level_table():
-    records = sweep("p", CENTRE_P, straight(CENTRE_P, SLOPE_P), per_chunk=2)
-    records += sweep("n", CENTRE_N, straight(CENTRE_N, SLOPE_N), per_chunk=2)
-    rows = dead_band.table(records).splitlines()[2:]
-    assert len(rows) == 16
-    centre = [row for row in rows if f"| {1e3 * CENTRE_N:.4f} |" in row]
-    assert len(centre) == 1 and centre[0].startswith("| N |")
-    assert abs(float(centre[0].split("|")[5])) < 0.2
+def test_levels_from_the_model_tuning():
+    figures = dead_band.levels(os.path.join(CASES, "linear.params"))
+    cubics = lock_bands.read_tuning(os.path.join(CASES, "linear.params"))
+    for level in (figures["level_low_v"], figures["level_high_v"]):
+        for name in ("p", "n"):
+            ring = lock_bands.Ring(cubics[name], (0.0,) * 4)
+            offset, _ = dead_band.offsets(ring, np.array([level]), PERIOD)
+            assert 100e3 < abs(offset[0]) < 500e3
+    point = figures["point_v"]
+    assert abs(point) < 0.025
+    near = min((figures["level_low_v"], figures["level_high_v"]), key=lambda level: abs(level - point))
+    assert figures["bracket_v"] - point == pytest.approx(point - near)
 
 
-def test_stage_slip_away_from_twice_the_clock():
-    ratio = 29.0 / 15.0
-    offset_hz = 250e3
-    record = chunk("p", [0.0579], lambda vd: ratio * CLOCK_HZ + offset_hz + 0.0 * vd, 8e-9,
-                   pull_hz=30e3, harmonic=15, ratio=ratio, dwell=355e-9)
-    figures = dead_band.stage_slip(record)
-    assert figures["slip_pull_khz"] == pytest.approx(30.0, rel=0.15)
-    assert figures["slip_frequency_mhz"] == pytest.approx((ratio * CLOCK_HZ + offset_hz) / 1e6, abs=0.01)
-    assert figures["slip_stage_cycles"] == pytest.approx(15 * offset_hz * 350e-9, rel=0.15)
-    free = chunk("p", [0.0579], lambda vd: ratio * CLOCK_HZ + offset_hz + 0.0 * vd, 8e-9, ratio=ratio, dwell=355e-9)
-    assert dead_band.stage_slip(free)["slip_pull_khz"] < 1.0
+# PULL FILE
+def test_pull_file_reads_back(pulled, tmp_path):
+    figures, pulls = pulled
+    path = tmp_path / "pull.params"
+    dead_band.write_pull(str(path), [("tt", figures, pulls), ("ss_cold", figures, pulls)])
+    text = path.read_text().splitlines()
+    assert text[0].startswith("# Generated by make dead-band")
+    back = lock_bands.read_pull(str(path), "ss_cold")
+    assert back["p"][2] == pytest.approx(pulls["p"]["pull15_hz"], rel=1e-6)
+    assert back["n"][3] == pytest.approx(pulls["n"]["pull15_rad"], abs=1e-6)
 
 
 # BAD INPUT
-def write(record, path):
-    names = list(record)
+def write(data, path):
+    names = list(data)
     os.makedirs(os.path.dirname(path), exist_ok=True)
-    np.savetxt(path, np.column_stack([record[name] for name in names]), header=" ".join(names), comments="")
+    np.savetxt(path, np.column_stack([data[name] for name in names]), header=" ".join(names), comments="")
 
 
-def run_script(folder):
-    return subprocess.run([sys.executable, os.path.join(SCRIPTS, "dead_band.py"), str(folder)],
+def run_script(*arguments):
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, "dead_band.py")] + [str(each) for each in arguments],
                           capture_output=True, text=True)
 
 
@@ -184,26 +168,28 @@ def test_missing_records_fail(tmp_path):
 
 
 def test_garbled_record_fails(tmp_path):
-    record = chunk("p", CENTRE_P + LEVEL_V * np.arange(5), straight(CENTRE_P, SLOPE_P), 3e-9)
-    path = tmp_path / "chunk" / "dead_band.dat"
-    write(record, str(path))
+    path = tmp_path / "run" / "dead_band.dat"
+    write(record(POINT_V, {"p": PULL, "n": PULL}, stop=100e-9), str(path))
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace(" ", " x", 1)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(RecordError):
-        dead_band.records(str(tmp_path))
     result = run_script(tmp_path)
     assert result.returncode != 0 and "error" in result.stderr
 
 
-def test_one_ring_missing_fails():
-    records = sweep("p", CENTRE_P, straight(CENTRE_P, SLOPE_P))
-    with pytest.raises(RecordError):
-        dead_band.measure(records)
+def test_two_wavefronts_fail():
+    data = record(POINT_V, {"p": PULL, "n": PULL})
+    data["tp7"] = data["tp7"][::-1].copy()
+    with pytest.raises(RecordError, match="out of order"):
+        dead_band.measure([("run", data)])
 
 
-def test_record_without_taps_fails():
-    record = chunk("p", CENTRE_P + LEVEL_V * np.arange(5), straight(CENTRE_P, SLOPE_P), 3e-9)
-    del record["tp7"]
-    with pytest.raises(RecordError):
-        dead_band.measure([record])
+def test_command_line_writes_the_pull_file(tmp_path):
+    for name, data in corner_runs({"p": PULL, "n": PULL}):
+        write(data, str(tmp_path / "tt" / name / "dead_band.dat"))
+    output = tmp_path / "pull.params"
+    result = run_script("--pull", output, f"tt={tmp_path / 'tt'}")
+    assert result.returncode == 0, result.stderr
+    assert lock_bands.read_pull(str(output), "tt")["p"][2] == pytest.approx(PULL[2], rel=0.02)
+    result = run_script("--pull", output, str(tmp_path / "tt"))
+    assert result.returncode != 0 and "CORNER=FOLDER" in result.stderr
