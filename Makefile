@@ -204,7 +204,8 @@ DEAD_BAND_CORNERS := tt ss_cold ff_hot
 PULL_PARAMS := model/megring_pull.params
 comma := ,
 level = $$(sed -n 's/^$(2) = //p' $(1))
-run_cpu = cat $(1)/*/run.log | awk '/^Total analysis time/ { printf "%s%.0f", sep, $$NF; sep = " " } END { print "" }'
+run_cpu = for log in $(1)/*/run.log; do grep -q "^Total analysis time" $$log || { echo "no analysis time in $$log" >&2; exit 1; }; \
+	  echo "cpu_s = $$(sed -n 's/^Total analysis time (seconds) = //p' $$log) ($$(basename $$(dirname $$log)))"; done
 
 dead-band: $(DEAD_BAND_CORNERS:%=$(DEAD_BAND)/%/figures.txt)
 	$(PYTHON) scripts/dead_band.py --pull $(PULL_PARAMS) $(foreach corner,$(DEAD_BAND_CORNERS),$(corner)=$(DEAD_BAND)/$(corner)/runs)
@@ -226,14 +227,14 @@ $(DEAD_BAND)/%/figures.txt: $(DEAD_BAND)/%/levels.txt
 	  --at vd=$(call level,$<,level_low_v),$(call level,$<,level_high_v)$(if $(filter tt,$*),$(comma)$(call level,$<,bracket_v)) \
 	  > $(DEAD_BAND)/$*/runs.log
 	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/$*/runs/spec/dead_band > $@
-	echo "cpu_s = $$($(call run_cpu,$(DEAD_BAND)/$*/runs/spec/dead_band))" >> $@
+	@$(call run_cpu,$(DEAD_BAND)/$*/runs/spec/dead_band) >> $@
 
 # The mend against the converter as it was: vddd joined to vdd on the die with one lead, at the tt levels.
 dead-band-tied: $(DEAD_BAND)/tt/levels.txt
 	signoff sim signoff/megring.toml dead_band --corner tt --out $(DEAD_BAND)/tied -j 2 --at tied=1 \
 	  --at vd=$(call level,$<,level_low_v),$(call level,$<,level_high_v) > $(DEAD_BAND)/tied.log
 	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/tied/spec/dead_band > $(DEAD_BAND)/tied/figures.txt
-	echo "cpu_s = $$($(call run_cpu,$(DEAD_BAND)/tied/spec/dead_band))" >> $(DEAD_BAND)/tied/figures.txt
+	@$(call run_cpu,$(DEAD_BAND)/tied/spec/dead_band) >> $(DEAD_BAND)/tied/figures.txt
 	@cat $(DEAD_BAND)/tied/figures.txt
 
 # Two runs of 4 us at tt, at the k/15 point nearest vd = 0 that the bracketing runs found and 0.05 mV beside it.
@@ -246,8 +247,9 @@ dead-band-long: $(DEAD_BAND)/tt/figures.txt
 	    --at vd=$$(echo "$$point" | awk '{ printf "%.9g", $$1 / 1e3 }'),$$(echo "$$beside" | awk '{ printf "%.9g", $$1 / 1e3 }') \
 	    > $(DEAD_BAND)/long.log
 	@for run in $(DEAD_BAND)/long/spec/dead_band_hold/*/; do echo "[$$(basename $$run)]"; \
-	  $(PYTHON) scripts/dead_band.py --hold $$run || exit 1; \
-	  awk '/^Total analysis time/ { printf "cpu_s = %.0f\n", $$NF }' $$run/run.log; done | tee $(DEAD_BAND)/long/figures.txt
+	  $(PYTHON) scripts/dead_band.py --hold $$run || exit 1; done > $(DEAD_BAND)/long/figures.txt
+	@$(call run_cpu,$(DEAD_BAND)/long/spec/dead_band_hold) >> $(DEAD_BAND)/long/figures.txt
+	@cat $(DEAD_BAND)/long/figures.txt
 
 # MEASUREMENT SCRIPT TESTS
 test:

@@ -16,21 +16,19 @@ STATES = 2 * STAGES
 RINGS = ("p", "n")
 HARMONICS = (1, STAGES)
 SETTLE_S = 60e-9
+CENTROID_LAG = 0.125        # (0.5 + 1.5 + ... + 14.5) / 30 / 30
 MINIMUM_CLOCKS = 12
 
 # A run enters a ring's fit when the ring's phase slips through most of a period of the pull, and does so slowly
-# enough that the pull it feels is the one that would hold it at the k/15 point.
+# enough that the falling clock edge still meets the same part of the pull as it would at the k/15 point.
 LEAST_SLIP = 0.75           # periods of the pull over the run
-MOST_SLIP = 0.25            # periods of the pull a clock, about 830 kHz from the point
+MOST_SLIP = 0.15            # periods of the pull a clock, 500 kHz from the point
 
-# Levels for make dead-band, in kHz off a k/15 point: both rings near the aim on each side of vd = 0, and the
-# ring whose point lies nearest vd = 0 bracketed by one more run at tt.
+# Levels for make dead-band: two vd where both rings run near AIM_HZ off a k/15 point, each ring near an even k in
+# one run and an odd k in the other, and at tt one more run on the far side of the k/15 point nearest vd = 0.
 AIM_HZ = 275e3
 SEARCH_V = (-0.035, 0.035)
 SEARCH_STEP_V = 0.1e-3
-
-# Hold runs: the judged window is the second half of the run.
-BESIDE_V = 0.05e-3
 
 
 # RECORDS
@@ -51,8 +49,8 @@ def clock_edges(record):
 
 
 def ring_phase(record, ring, start):
-    """Edge times of the ring's 15 taps after start, and the ring's state in states, unwrapped. A tap's edge
-    that enters its ones enters state tap + 1, and its other edge state tap + 16, odd taps being inverted."""
+    """Edge times of the ring's 15 taps after start, and the ring's phase in states at each, unwrapped. A tap's
+    edge that enters its ones enters state tap + 1, and its other edge state tap + 16, odd taps being inverted."""
     time = column(record, "time")
     level = 0.5 * float(np.median(column(record, "supply")))
     times, labels = [], []
@@ -78,14 +76,23 @@ def ring_phase(record, ring, start):
 
 def clock_samples(record, ring, settle=SETTLE_S):
     """At each rising clock edge after settle: its time, the ring's phase in cycles, and the ring's mean
-    frequency over the clock that follows."""
+    frequency over the clock that follows.
+
+    The phase at an edge comes from the 30 tap edges centred on it, one of each, so that the taps' own delays,
+    which differ by a few picoseconds, add the same constant at every clock. Interpolating between the two
+    nearest tap edges reads those delays, and the supply's ringing after each clock edge, as pull."""
     times, states = ring_phase(record, ring, settle)
+    mean_hz = (states[-1] - states[0]) / (times[-1] - times[0]) / STATES
     clock = clock_edges(record)
-    clock = clock[(clock >= times[0]) & (clock <= times[-1])]
+    first = np.searchsorted(times, clock) - STAGES
+    clock = clock[(first >= 0) & (first + STATES <= len(times))]
+    first = first[(first >= 0) & (first + STATES <= len(times))]
     if len(clock) < MINIMUM_CLOCKS + 1:
         raise RecordError(f"ring {ring}: {len(clock) - 1} clocks after {settle * 1e9:.0f} ns, "
                           f"at least {MINIMUM_CLOCKS} needed")
-    theta = np.interp(clock, times, states) / STATES
+    window = first[:, None] + np.arange(STATES)
+    theta = (np.mean(states[window], axis=1) / STATES
+             + mean_hz * (clock - np.mean(times[window], axis=1)))
     return clock[:-1], theta[:-1], np.diff(theta) / np.diff(clock), float(np.mean(np.diff(clock)))
 
 
@@ -115,11 +122,19 @@ def fit_pull(runs):
     values = []
     for index, (when, theta, frequency) in enumerate(runs):
         middle = 0.5 * (when[0] + when[-1])
-        own = np.zeros((len(when), 2 * count))
+        own = np.zeros((len(when) - 2, 2 * count))
         own[:, 2 * index] = 1.0
-        own[:, 2 * index + 1] = (when - middle) * 1e6
-        rows.append(np.column_stack([own] + harmonic_columns(theta)))
-        values.append(frequency)
+        own[:, 2 * index + 1] = (when[1:-1] - middle) * 1e6
+
+        # The phase at an edge is read from edges half a turn either side of it, so a change of frequency at
+        # the edge moves it by CENTROID_LAG / f times that change. Each clock's frequency then reads
+        # CENTROID_LAG / (f T) of the second difference of the true ones, which takes about 5% off the first
+        # harmonic, and the harmonics are filtered the same way before the fit.
+        gain = CENTROID_LAG / (float(np.mean(frequency)) * float(np.mean(np.diff(when))))
+        harmonics = [column[1:-1] + gain * (column[2:] - 2.0 * column[1:-1] + column[:-2])
+                     for column in harmonic_columns(theta)]
+        rows.append(np.column_stack([own] + harmonics))
+        values.append(frequency[1:-1])
     basis = np.vstack(rows)
     values = np.concatenate(values)
     coefficients, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
@@ -173,8 +188,16 @@ def usable(entry):
     return abs(entry["slip"]) >= LEAST_SLIP and abs(entry["slip_per_clock"]) <= MOST_SLIP
 
 
+def parity(fifteenths):
+    return "even" if fifteenths % 2 == 0 else "odd"
+
+
 def measure(loaded, settle=SETTLE_S):
-    """Figures of one corner's runs, and each ring's fitted pull."""
+    """Figures of one corner's runs, and each ring's pull for the model.
+
+    Both clock edges pull the ring. At an even k the falling edge meets the same part of the fifteen-fold
+    pattern as the rising edge, and at an odd k the opposite part, so the pull is fitted apart for even and odd
+    k. The model takes one pull a ring, and is given the larger of the two, which sizes the widest band."""
     table = ring_runs(loaded, settle)
     figures = {}
     pulls = {}
@@ -185,24 +208,33 @@ def measure(loaded, settle=SETTLE_S):
             figures[f"run{index}_{ring}_clock_fifteenths"] = entry["fifteenths"]
             figures[f"run{index}_{ring}_offset_khz"] = entry["offset_hz"] / 1e3
             figures[f"run{index}_{ring}_slip_periods"] = entry["slip"]
-        chosen = [entry for entry in entries if usable(entry)]
-        if not chosen:
+        groups = {}
+        for entry in entries:
+            if usable(entry):
+                groups.setdefault(parity(entry["fifteenths"]), []).append(entry)
+        if not groups:
             raise RecordError(f"ring {ring}: no run slips through the pull slowly "
-                              f"({LEAST_SLIP} to {MOST_SLIP} periods a clock)")
-        fit = fit_pull([(entry["when"], entry["theta"], entry["frequency"]) for entry in chosen])
-        pulls[ring] = fit
-        figures[f"fitted_runs_{ring}"] = len(chosen)
-        for harmonic in HARMONICS:
-            figures[f"pull{harmonic}_{ring}_khz"] = fit[f"pull{harmonic}_hz"] / 1e3
-            figures[f"pull{harmonic}_{ring}_error_khz"] = fit[f"pull{harmonic}_error_hz"] / 1e3
-            figures[f"pull{harmonic}_{ring}_rad"] = fit[f"pull{harmonic}_rad"]
-        figures[f"fit_residual_{ring}_khz"] = fit["residual_hz"] / 1e3
-        for entry, free in zip(chosen, fit["free_hz"]):
-            entry["free_hz"] = free
-        point = k_point(chosen)
-        if point is not None:
-            figures[f"point_{ring}_mv"] = 1e3 * point[0]
-            figures[f"point_{ring}_clock_fifteenths"] = point[1]
+                              f"({LEAST_SLIP} periods over the run, at most {MOST_SLIP} a clock)")
+        fits = {}
+        for name, chosen in sorted(groups.items()):
+            fit = fit_pull([(entry["when"], entry["theta"], entry["frequency"]) for entry in chosen])
+            fit["runs"] = len(chosen)
+            fits[name] = fit
+            figures[f"fitted_runs_{ring}_{name}"] = len(chosen)
+            for harmonic in HARMONICS:
+                figures[f"pull{harmonic}_{ring}_{name}_khz"] = fit[f"pull{harmonic}_hz"] / 1e3
+                figures[f"pull{harmonic}_{ring}_{name}_error_khz"] = fit[f"pull{harmonic}_error_hz"] / 1e3
+                figures[f"pull{harmonic}_{ring}_{name}_rad"] = fit[f"pull{harmonic}_rad"]
+            figures[f"fit_residual_{ring}_{name}_khz"] = fit["residual_hz"] / 1e3
+            for entry, free in zip(chosen, fit["free_hz"]):
+                entry["free_hz"] = free
+            point = k_point(chosen)
+            if point is not None:
+                figures[f"point_{ring}_mv"] = 1e3 * point[0]
+                figures[f"point_{ring}_clock_fifteenths"] = point[1]
+        larger = max(fits, key=lambda name: fits[name][f"pull{STAGES}_hz"])
+        pulls[ring] = dict(fits[larger], parity=larger, fits=fits)
+        figures[f"pull15_{ring}_even_k"] = 1.0 if larger == "even" else 0.0
     return figures, pulls
 
 
@@ -223,20 +255,22 @@ def k_point(entries):
 
 # PULL FILE
 def write_pull(path, corners):
-    """corners: [(name, figures, pulls)]."""
+    """corners: [(name, pulls)] from measure()."""
     lines = ["# Generated by make dead-band (scripts/dead_band.py --pull) from transistor runs of megring_adc "
              "with a package lead on every supply pin. Do not edit.",
              "# One block a corner, read by scripts/lock_bands.py. The model adds each ring's pull to its frequency",
              "# as pull1 cos(2 pi theta + pull1_rad) + pull15 cos(2 pi 15 theta + pull15_rad), theta in cycles at",
-             "# the last rising clock edge."]
-    for name, figures, pulls in corners:
+             "# the last rising clock edge. Each ring takes the larger of its pulls near even and odd k/15 points."]
+    for name, pulls in corners:
         lines.append("")
         lines.append(f"[{name}]")
         for ring in RINGS:
-            errors = ", ".join(f"pull{harmonic} +-{pulls[ring][f'pull{harmonic}_error_hz'] / 1e3:.2f} kHz"
-                               for harmonic in HARMONICS)
-            lines.append(f"# ring {ring.upper()}: {figures[f'fitted_runs_{ring}']} runs fitted, {errors}, "
-                         f"residual {pulls[ring]['residual_hz'] / 1e3:.2f} kHz rms")
+            for group, fit in sorted(pulls[ring]["fits"].items()):
+                lines.append(f"# ring {ring.upper()}, {group} k, {fit['runs']} run{'s' if fit['runs'] > 1 else ''}: "
+                             + ", ".join(f"pull{harmonic} {fit[f'pull{harmonic}_hz'] / 1e3:.2f} "
+                                         f"+-{fit[f'pull{harmonic}_error_hz'] / 1e3:.2f} kHz"
+                                         for harmonic in HARMONICS)
+                             + f", residual {fit['residual_hz'] / 1e3:.2f} kHz rms")
         for ring in RINGS:
             for harmonic in HARMONICS:
                 lines.append(f"pull{harmonic}_{ring}_hz {pulls[ring][f'pull{harmonic}_hz']:.6e}")
@@ -253,16 +287,30 @@ def offsets(ring, vd, period):
 
 
 def levels(parameters, clock_hz=lock_bands.CLOCK_HZ):
-    """vd levels for one corner from the model's tuning: on each side of vd = 0 the one where both rings run
-    nearest AIM_HZ off a k/15 point, and one more on the far side of the k/15 point nearest vd = 0, so that two
-    runs bracket it."""
+    """vd levels for one corner from the model's tuning."""
     cubics = lock_bands.read_tuning(parameters)
     period = 1.0 / clock_hz
     rings = {name: lock_bands.Ring(cubics[name], (0.0, 0.0, 0.0, 0.0), clock_hz) for name in RINGS}
     vd = np.arange(SEARCH_V[0], SEARCH_V[1] + SEARCH_STEP_V / 2, SEARCH_STEP_V)
-    miss = np.max([np.abs(np.abs(offsets(rings[name], vd, period)[0]) - AIM_HZ) for name in RINGS], axis=0)
-    below = vd[vd < 0][np.argmin(miss[vd < 0])]
-    above = vd[vd > 0][np.argmin(miss[vd > 0])]
+    miss, odd = [], []
+    for name in RINGS:
+        offset, fifteenths = offsets(rings[name], vd, period)
+        miss.append(np.abs(np.abs(offset) - AIM_HZ))
+        odd.append(fifteenths % 2)
+
+    # Every pair of levels that puts each ring near an even k once and an odd k once
+    worst = np.maximum(np.maximum.outer(miss[0], miss[0]), np.maximum.outer(miss[1], miss[1]))
+    worst = np.maximum(worst, np.maximum.outer(miss[0], miss[1]))
+    worst = np.maximum(worst, np.maximum.outer(miss[1], miss[0]))
+    allowed = (odd[0][:, None] != odd[0][None, :]) & (odd[1][:, None] != odd[1][None, :])
+    worst = np.where(allowed, worst, np.inf)
+
+    # Among pairs with the same worst miss, the one with the smaller sum
+    total = np.add.outer(miss[0] + miss[1], miss[0] + miss[1])
+    first, second = np.unravel_index(np.argmin(worst + 1e-3 * total), worst.shape)
+    if not np.isfinite(worst[first, second]):
+        raise RecordError("no pair of levels puts each ring near an even and an odd k/15 point")
+    low, high = sorted((vd[first], vd[second]))
 
     points = []
     for name, ring in rings.items():
@@ -272,9 +320,10 @@ def levels(parameters, clock_hz=lock_bands.CLOCK_HZ):
                            fifteenths))
     _, name, fifteenths = min(points)
     point = lock_bands.inverse(rings[name], fifteenths / (STAGES * period), *SEARCH_V)
-    near = min((below, above), key=lambda level: abs(level - point))
-    return {"level_low_v": below, "level_high_v": above, "bracket_v": 2.0 * point - near,
-            "point_v": point, "point_ring_n": 1.0 if name == "n" else 0.0, "point_clock_fifteenths": fifteenths}
+    near = min((low, high), key=lambda level: abs(level - point))
+    return {"level_low_v": low, "level_high_v": high, "bracket_v": 2.0 * point - near,
+            "level_miss_khz": worst[first, second] / 1e3, "point_v": point,
+            "point_ring_n": 1.0 if name == "n" else 0.0, "point_clock_fifteenths": fifteenths}
 
 
 # HOLD RUNS
@@ -323,8 +372,7 @@ def main():
             if "=" not in argument:
                 raise RecordError(f"{argument}: CORNER=FOLDER expected")
             name, folder = argument.split("=", 1)
-            figures, pulls = measure(records(folder))
-            corners.append((name, figures, pulls))
+            corners.append((name, measure(records(folder))[1]))
         if not corners:
             raise RecordError("no corner given")
         write_pull(arguments.pull, corners)
