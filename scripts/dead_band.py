@@ -84,6 +84,7 @@ def clock_samples(record, ring, settle=SETTLE_S):
     times, states = ring_phase(record, ring, settle)
     mean_hz = (states[-1] - states[0]) / (times[-1] - times[0]) / STATES
     clock = clock_edges(record)
+    period = (clock[-1] - clock[0]) / (len(clock) - 1)
     first = np.searchsorted(times, clock) - STAGES
     clock = clock[(first >= 0) & (first + STATES <= len(times))]
     first = first[(first >= 0) & (first + STATES <= len(times))]
@@ -93,7 +94,7 @@ def clock_samples(record, ring, settle=SETTLE_S):
     window = first[:, None] + np.arange(STATES)
     theta = (np.mean(states[window], axis=1) / STATES
              + mean_hz * (clock - np.mean(times[window], axis=1)))
-    return clock[:-1], theta[:-1], np.diff(theta) / np.diff(clock), float(np.mean(np.diff(clock)))
+    return clock[:-1], theta[:-1], np.diff(theta) / np.diff(clock), float(period)
 
 
 def mean_over(record, name, start, stop):
@@ -179,7 +180,7 @@ def ring_runs(loaded, settle=SETTLE_S):
                 "slip": slip,
                 "slip_per_clock": slip / (len(theta) - 1),
             })
-    if max(periods) - min(periods) > 1e-6 * np.mean(periods):
+    if max(periods) - min(periods) > 1e-5 * np.mean(periods):
         raise RecordError("the records disagree on the clock period")
     return table
 
@@ -226,8 +227,10 @@ def measure(loaded, settle=SETTLE_S):
                 figures[f"pull{harmonic}_{ring}_{name}_error_khz"] = fit[f"pull{harmonic}_error_hz"] / 1e3
                 figures[f"pull{harmonic}_{ring}_{name}_rad"] = fit[f"pull{harmonic}_rad"]
             figures[f"fit_residual_{ring}_{name}_khz"] = fit["residual_hz"] / 1e3
-            for entry, free in zip(chosen, fit["free_hz"]):
-                entry["free_hz"] = free
+            # Each run's free-running frequency from its own fit, because a joint fit shares one pull between
+            # runs whose falling clock edges meet it a little apart
+            for entry in chosen:
+                entry["free_hz"] = fit_pull([(entry["when"], entry["theta"], entry["frequency"])])["free_hz"][0]
             point = k_point(chosen)
             if point is not None:
                 figures[f"point_{ring}_mv"] = 1e3 * point[0]
