@@ -6,22 +6,24 @@ accelerator die. It digitises a divided rail (vin, 0.6 to 0.8 V) against a 0.7 V
 vd = vin - vref into a small current change on each side. Each side's drain joins a wide-swing cascoded PMOS
 mirror at the cascode's source, so each ring receives a fixed bias current minus that side's pair current. The
 two currents starve two identical 15-stage rings, and ring P speeds up as vin rises. Kit flip-flops sample the
-15 taps of each ring, and the logic decodes each ring to one of 30 phase states, subtracts the two mod 30,
-takes the first difference into a fixed window of -15 to +14 states and decimates it by 32 in a sinc2 filter.
-Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in every bench.
+15 taps of each ring, and two 2-bit Johnson counters on each ring's buffered tap 0 count its whole turns, counter A
+on the rising edge and counter B on the falling edge, with four more flip-flops sampling their bits. The logic
+decodes each ring to its phase mod 120 from its 30 tap states and whichever counter has settled, takes each
+ring's advance a clock, subtracts the two into an 8-bit step and decimates it by 32 in a sinc2 filter whose word
+saturates at +-32,767. Decoding is exact from vin = 0 V to vdd, and over marks every word whose mean step passes
+14 states. Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in every bench.
 A real-number model of the front end, rings and samplers (model/megring_model.sv), fitted at each corner from
 block runs of the extracted core, runs with the RTL in Icarus for the SNDR. The datasheet is doc/datasheet.md.
 
 ```
-vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌──────────┐ qp[14:0] ┌──────────────┐
-      ├──┤   vi   ├────►│ mirror P IF-IM ├────►│ ring P ├─────────►│ samplers ├─────────►│ decode x2    │
-vref ─┘  │ split  │ xn  │ mirror N IF-IM ├────►│ ring N ├─────────►│  30 DFF  ├─────────►│ mod-30 diff  ├──► data[15:0]
-         │ tails  ├────►│     (core)     │ irn │ (core) │ tn[14:0] │          │ qn[14:0] │ sinc2 /32    ├──► valid
-         └───▲────┘     └───────▲────────┘     └───▲────┘          └────▲─────┘          └──────────────┘
-iref ──► bias┴──────────────────┘           rst_n ─┘               clk ─┘
-         └──────────── megring_analog ─────────────┘
+vin ──┐  ┌────────┐ xp  ┌────────────────┐ irp ┌────────┐ tp[14:0] ┌───────────┐ qp, ap, bp ┌───────────────┐
+      ├──┤   vi   ├────►│ mirror P IF-IM ├────►│ ring P ├─────────►│ samplers  ├───────────►│ phase mod 120 │
+vref ─┘  │ split  │ xn  │ mirror N IF-IM ├────►│ ring N ├─────────►│ 38 DFF    ├───────────►│ x2, advances  ├──► data[15:0]
+         │ tails  ├────►│     (core)     │ irn │ (core) │ tn[14:0] │ counters  │ qn, an, bn │ step, sinc2   ├──► valid, over
+         └───▲────┘     └───────▲────────┘     └───▲────┘          │ 8 DFF     │            └───────────────┘
+iref ──► bias┴──────────────────┘           rst_n ─┘               └────▲──────┘
+         └──────────── megring_analog ─────────────┘              clk ──┘ (vddd)
 ```
-
 ## Results
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
@@ -132,12 +134,14 @@ a system python3 may refuse pip.
 | megring_ring | spice/megring_ring.spice | vsn rst_n t14..t0 vdd vss |
 | megring_core | spice/megring_core.spice, layout/megring_core.tcl | xp xn vbp vbpc rst_n tp14..tp0 tn14..tn0 vdd vss |
 | megring_analog | spice/megring_analog.spice | vin vref iref rst_n tp14..tp0 tn14..tn0 vdd vss |
-| megring_sampler | spice/megring_sampler.spice | clk rst_n t14..t0 q14..q0 vdd vss |
-| megring_adc | spice/megring_adc.spice | vin vref iref clk rst_n qp14..qp0 qn14..qn0 vdd vss |
+| megring_counter | spice/megring_counter.spice | tap rst_n a1 a0 b1 b0 vdd vss |
+| megring_sampler | spice/megring_sampler.spice | clk rst_n t14..t0 a1 a0 b1 b0 q14..q0 qa1 qa0 qb1 qb0 vdd vss |
+| megring_adc | spice/megring_adc.spice | vin vref iref clk rst_n qp14..qp0 qn14..qn0 ap1 ap0 bp1 bp0 an1 an0 bn1 bn0 vdd vddd vss |
 | megring_decode | rtl/megring_decode.sv | taps[14:0] state[4:0] |
-| megring_sinc2 | rtl/megring_sinc2.sv | clk rst_n step[5:0] data[15:0] valid |
-| megring_dsp | rtl/megring_dsp.sv | clk rst_n qp[14:0] qn[14:0] step[5:0] data[15:0] valid over |
-| megring_model | model/megring_model.sv | vin vref (real) clk rst_n qp[14:0] qn[14:0] |
+| megring_ringphase | rtl/megring_ringphase.sv | clk rst_n live state[4:0] count_a[1:0] count_b[1:0] advance[6:0] advance_known |
+| megring_sinc2 | rtl/megring_sinc2.sv | clk rst_n hold step[7:0] data[15:0] valid over |
+| megring_dsp | rtl/megring_dsp.sv | clk rst_n qp[14:0] qn[14:0] ap[1:0] bp[1:0] an[1:0] bn[1:0] step[7:0] data[15:0] valid over |
+| megring_model | model/megring_model.sv | vin vref (real) clk rst_n qp[14:0] qn[14:0] ap[1:0] bp[1:0] an[1:0] bn[1:0] |
 
 The leaf schematics are the sources, drawn and kept by hand in xschem with the reason for each size beside its
 device. The Makefile netlists them into build/.
@@ -185,7 +189,8 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   The model's four ring levels run the same way, each from its own operating point, since the ring bias's stacks
   settle too slowly for stepped levels.
 - **Model fault.** The planted circuit fault that moves a figure of the model swaps the core's xp and xn on its
-  instance in megring_analog. It targets model_agreement, which the model bench's own block runs do not share.
+  instance in megring_analog. It targets the model_agreement row, which the model bench's own block runs do not
+  share.
 - **Flow constraints.** The flow's SDC reads signoff's SDC helpers for the port delays from the clock tree's
   mean arrival, and the slack script reads the flow's single nominal SPEF at both library corners, because the
   platform's extraction rules have one corner.
@@ -221,10 +226,17 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   core itself, so the benches that hold megring_analog name the extracted ring nodes directly (xcore.xringp_n0).
 - **Convert bench length.** One 32-clock word from reset, with its three levels inside it. It compares 30 clocks
   and one whole word.
-- **Step window.** The step is taken into the fixed window -15 to +14, with a residue of 15 read by the sign of
-  the previous step, in place of the window centred on the last word's mean step, which could lock onto the
-  wrong alias. A +15 right after a step of zero or less reads as -15, and a step past +-15 folds. Both are listed
-  in signoff/pending until the ring cycle counter is built.
+- **Ring cycle counters.** The fixed step window of the first cut, with its sign rule for a residue of 15, is
+  gone. Each ring's two Johnson counters (megring_counter) are clocked from tap 0's buffer output, never from a
+  ring node, so every ring node keeps the same load, and they sit with the samplers on their own supply pin
+  (vddd), which the benches feed through a lead of its own. The decoder (megring_ringphase) learns the offset
+  between counters A and B wherever both have settled, and until then takes an advance only where both of its
+  phases came through one counter, so a ring locked to the clock in one counter's range from reset still gives
+  words. The model parks its rings at state 15.5 as the transistors park at 15, counts both counters, and beyond
+  full scale follows the front end's DC sweep out to vin = 0 V and vdd (the rail table), instead of the cubic.
+- **Model fault at tt only.** The model fault swaps the core's pins in megring_analog and is caught by one model
+  bench run at tt (`make model-agreement`), because rerunning the model bench at every corner would not fit the
+  CPU budget once the counters made convert dearer.
 - **Planted circuit fault.** The mirror's resistor fault no longer reaches a simulation now that the core is
   extracted, so the circuit fault is the bias's cascode-gate resistor drawn ten times too short, which the IF
   margin rows catch.
