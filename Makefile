@@ -251,7 +251,8 @@ dead-band-tied: $(DEAD_BAND)/tt/levels.txt
 # Two runs of 4 us at tt, at the k/15 point nearest vd = 0 that the bracketing runs found and 0.05 mV beside it.
 # Each takes several CPU-hours on one core.
 dead-band-long: $(DEAD_BAND)/tt/figures.txt
-	@point=$$(sed -n 's/^point_[pn]_mv = //p' $<); test -n "$$point" || { echo "no k/15 point in $<" >&2; exit 1; }; \
+	@ring=$$(sed -n 's/^point_ring_n = 1$$/n/p; s/^point_ring_n = 0$$/p/p' $(DEAD_BAND)/tt/levels.txt); \
+	  point=$$(sed -n "s/^point_$${ring}_mv = //p" $<); test -n "$$point" || { echo "no k/15 point in $<" >&2; exit 1; }; \
 	  beside=$$(echo "$$point" | awk '{ printf "%.6g", $$1 + 0.05 }'); \
 	  echo "point $$point mV, beside $$beside mV"; \
 	  signoff sim signoff/megring.toml dead_band_hold --corner tt --out $(DEAD_BAND)/long -j 2 --at hold=4u \
