@@ -255,7 +255,7 @@ dead-band-long: $(DEAD_BAND)/tt/figures.txt
 	  point=$$(sed -n "s/^point_$${ring}_mv = //p" $<); test -n "$$point" || { echo "no k/15 point in $<" >&2; exit 1; }; \
 	  beside=$$(echo "$$point" | awk '{ printf "%.6g", $$1 + 0.05 }'); \
 	  echo "point $$point mV, beside $$beside mV"; \
-	  signoff sim signoff/megring.toml dead_band_hold --corner tt --out $(DEAD_BAND)/long -j 2 --at hold=4u \
+	  signoff sim signoff/megring.toml dead_band_hold --corner tt --out $(DEAD_BAND)/long -j 2 --at dwell=4u \
 	    --at vd=$$(echo "$$point" | awk '{ printf "%.9g", $$1 / 1e3 }'),$$(echo "$$beside" | awk '{ printf "%.9g", $$1 / 1e3 }') \
 	    > $(DEAD_BAND)/long.log
 	@for run in $(DEAD_BAND)/long/spec/dead_band_hold/*/; do echo "[$$(basename $$run)]"; \

@@ -11,8 +11,8 @@ megring dead_band: both rings held at one vd near a k/15 point of the clock, a p
 * ring runs a few hundred kHz off a k/15 point, so its phase at the clock edges slips slowly through the pull.
 .param vd = 0.023
 .param settle = 60n
-.param hold = 500n
-.param stop = {settle + hold}
+.param dwell = 500n
+.param stop = {settle+dwell}
 .csparam stop = {stop}
 
 * tied = 1 joins vddd to vdd on the die and leaves its lead open, as the converter was before vddd had a pin.
