@@ -213,6 +213,7 @@ steered: netlists layout core-netlist
 DEAD_BAND := build/dead_band
 DEAD_BAND_CORNERS := tt ss_cold ff_hot
 PULL_PARAMS := model/megring_pull.params
+DEAD_BAND_JOBS ?= 3
 comma := ,
 level = $$(sed -n 's/^$(2) = //p' $(1))
 run_cpu = for log in $(1)/*/run.log; do grep -q "^Total analysis time" $$log || { echo "no analysis time in $$log" >&2; exit 1; }; \
@@ -234,7 +235,7 @@ $(DEAD_BAND)/%/levels.txt: | netlists layout core-netlist
 	$(PYTHON) scripts/dead_band.py --levels $(DEAD_BAND)/$*/model/spec/model/$*/megring_model.params > $@
 
 $(DEAD_BAND)/%/figures.txt: $(DEAD_BAND)/%/levels.txt
-	signoff sim signoff/megring.toml dead_band --corner $* --out $(DEAD_BAND)/$*/runs -j 3 \
+	signoff sim signoff/megring.toml dead_band --corner $* --out $(DEAD_BAND)/$*/runs -j $(DEAD_BAND_JOBS) \
 	  --at vd=$(call level,$<,level_low_v),$(call level,$<,level_high_v)$(if $(filter tt,$*),$(comma)$(call level,$<,bracket_v)) \
 	  > $(DEAD_BAND)/$*/runs.log
 	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/$*/runs/spec/dead_band > $@
@@ -242,7 +243,7 @@ $(DEAD_BAND)/%/figures.txt: $(DEAD_BAND)/%/levels.txt
 
 # The mend against the converter as it was: vddd joined to vdd on the die with one lead, at the tt levels.
 dead-band-tied: $(DEAD_BAND)/tt/levels.txt
-	signoff sim signoff/megring.toml dead_band --corner tt --out $(DEAD_BAND)/tied -j 2 --at tied=1 \
+	signoff sim signoff/megring.toml dead_band --corner tt --out $(DEAD_BAND)/tied -j $(DEAD_BAND_JOBS) --at tied=1 \
 	  --at vd=$(call level,$<,level_low_v),$(call level,$<,level_high_v) > $(DEAD_BAND)/tied.log
 	$(PYTHON) scripts/dead_band.py $(DEAD_BAND)/tied/spec/dead_band > $(DEAD_BAND)/tied/figures.txt
 	@$(call run_cpu,$(DEAD_BAND)/tied/spec/dead_band) >> $(DEAD_BAND)/tied/figures.txt

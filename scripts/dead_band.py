@@ -24,9 +24,12 @@ MINIMUM_CLOCKS = 12
 LEAST_SLIP = 0.75           # periods of the pull over the run
 MOST_SLIP = 0.15            # periods of the pull a clock, 500 kHz from the point
 
-# Levels for make dead-band: two vd where both rings run near AIM_HZ off a k/15 point, each ring near an even k in
-# one run and an odd k in the other, and at tt one more run on the far side of the k/15 point nearest vd = 0.
+# Levels for make dead-band: two vd where both rings run within AIM_HZ +- LEVEL_MISS_HZ of a k/15 point, each ring
+# near an even k in one run and an odd k in the other. Where the idle frequency lies near a k/15 point or midway
+# between two, no vd holds both rings near one, and each ring gets its own level near its k/15 point nearest
+# vd = 0. At tt one more run lies on the far side of the k/15 point nearest vd = 0.
 AIM_HZ = 275e3
+LEVEL_MISS_HZ = 150e3
 SEARCH_V = (-0.035, 0.035)
 SEARCH_STEP_V = 0.1e-3
 
@@ -289,6 +292,17 @@ def offsets(ring, vd, period):
     return frequency - fifteenths / (STAGES * period), fifteenths
 
 
+def nearest_point(ring, period):
+    """(vd, k) of the ring's k/15 point nearest vd = 0 within the search range."""
+    ends = sorted(ring.frequency(np.array(SEARCH_V)))
+    points = []
+    for fifteenths in range(math.ceil(STAGES * ends[0] * period), math.floor(STAGES * ends[1] * period) + 1):
+        points.append((lock_bands.inverse(ring, fifteenths / (STAGES * period), *SEARCH_V), fifteenths))
+    if not points:
+        raise RecordError("no k/15 point within the search range")
+    return min(points, key=lambda point: abs(point[0]))
+
+
 def levels(parameters, clock_hz=lock_bands.CLOCK_HZ):
     """vd levels for one corner from the model's tuning."""
     cubics = lock_bands.read_tuning(parameters)
@@ -301,32 +315,35 @@ def levels(parameters, clock_hz=lock_bands.CLOCK_HZ):
         miss.append(np.abs(np.abs(offset) - AIM_HZ))
         odd.append(fifteenths % 2)
 
-    # Every pair of levels that puts each ring near an even k once and an odd k once
+    # Every pair of levels that puts each ring near an even k once and an odd k once, and among pairs with the
+    # same worst miss the one with the smaller sum
     worst = np.maximum(np.maximum.outer(miss[0], miss[0]), np.maximum.outer(miss[1], miss[1]))
     worst = np.maximum(worst, np.maximum.outer(miss[0], miss[1]))
     worst = np.maximum(worst, np.maximum.outer(miss[1], miss[0]))
     allowed = (odd[0][:, None] != odd[0][None, :]) & (odd[1][:, None] != odd[1][None, :])
     worst = np.where(allowed, worst, np.inf)
-
-    # Among pairs with the same worst miss, the one with the smaller sum
     total = np.add.outer(miss[0] + miss[1], miss[0] + miss[1])
     first, second = np.unravel_index(np.argmin(worst + 1e-3 * total), worst.shape)
-    if not np.isfinite(worst[first, second]):
-        raise RecordError("no pair of levels puts each ring near an even and an odd k/15 point")
-    low, high = sorted((vd[first], vd[second]))
+    figures = {}
+    if worst[first, second] <= LEVEL_MISS_HZ:
+        low, high = sorted((vd[first], vd[second]))
+        figures["level_miss_khz"] = worst[first, second] / 1e3
+    else:
+        own = []
+        for ring in rings.values():
+            point, _ = nearest_point(ring, period)
+            slope = ring.frequency(point + 1e-4) - ring.frequency(point - 1e-4)
+            toward = -np.sign(point) if point != 0 else 1.0
+            own.append(point + toward * AIM_HZ / abs(slope / 2e-4))
+        low, high = sorted(own)
+        figures["level_miss_khz"] = 0.0
 
-    points = []
-    for name, ring in rings.items():
-        ends = sorted(ring.frequency(np.array(SEARCH_V)))
-        for fifteenths in range(math.ceil(STAGES * ends[0] * period), math.floor(STAGES * ends[1] * period) + 1):
-            points.append((abs(lock_bands.inverse(ring, fifteenths / (STAGES * period), *SEARCH_V)), name,
-                           fifteenths))
-    _, name, fifteenths = min(points)
-    point = lock_bands.inverse(rings[name], fifteenths / (STAGES * period), *SEARCH_V)
+    nearest = [(nearest_point(ring, period), name) for name, ring in rings.items()]
+    (point, fifteenths), name = min(nearest, key=lambda each: abs(each[0][0]))
     near = min((low, high), key=lambda level: abs(level - point))
-    return {"level_low_v": low, "level_high_v": high, "bracket_v": 2.0 * point - near,
-            "level_miss_khz": worst[first, second] / 1e3, "point_v": point,
-            "point_ring_n": 1.0 if name == "n" else 0.0, "point_clock_fifteenths": fifteenths}
+    figures.update({"level_low_v": low, "level_high_v": high, "bracket_v": 2.0 * point - near, "point_v": point,
+                    "point_ring_n": 1.0 if name == "n" else 0.0, "point_clock_fifteenths": fifteenths})
+    return figures
 
 
 # HOLD RUNS

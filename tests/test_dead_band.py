@@ -174,6 +174,20 @@ def test_levels_from_the_model_tuning():
     assert figures["bracket_v"] - point == pytest.approx(point - near)
 
 
+def test_each_ring_gets_its_own_level_where_none_holds_both():
+    parameters = os.path.join(os.path.dirname(__file__), "cases", "dead_band", "midway.params")
+    figures = dead_band.levels(parameters)
+    assert figures["level_miss_khz"] == 0.0
+    cubics = lock_bands.read_tuning(parameters)
+    found = []
+    for name in ("p", "n"):
+        ring = lock_bands.Ring(cubics[name], (0.0,) * 4)
+        offset, _ = dead_band.offsets(ring, np.array([figures["level_low_v"], figures["level_high_v"]]), PERIOD)
+        found.append(np.min(np.abs(np.abs(offset) - dead_band.AIM_HZ)))
+    assert max(found) < 5e3
+    assert figures["level_low_v"] < 0 < figures["level_high_v"]
+
+
 # PULL FILE
 def test_pull_file_reads_back(pulled, tmp_path):
     _, pulls = pulled
