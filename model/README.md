@@ -13,6 +13,15 @@ bit is unsafe only near its own edge. While rst_n is low the rings park, the cou
 read zero. The transistor rings park with node 0 held high, in state 15, so the model parks at 15.5 and
 counter B sees the first edge.
 
+## Clock pull
+
+Over each clock a ring's frequency gains pull1 cos(2 pi theta + pull1_rad) + pull15 cos(2 pi 15 theta +
+pull15_rad), with theta the ring's phase in cycles (phase / 30) at the last rising clock edge. The term is
+added in advance() and not in the tuning, so a ring held near k/15 of the clock can lock there as the
+transistor rings do. All terms are zero unless a parameter file sets them. `make dead-band` fits them on
+transistors at each corner into model/megring_pull.params (doc/dead_band.md), whose blocks are not a
+parameter file themselves: scripts/lock_bands.py gives a corner's block as parameter lines.
+
 ## Rail table
 
 Outside cubic_low_v to cubic_high_v each ring follows the table, linear between its points and flat beyond
@@ -40,6 +49,10 @@ an unreadable line stops the run.
 | flicker_v2 | V² | 1/f noise at the input, S(f) = flicker_v2 / f, from 13 poles between 10 Hz and 10 MHz |
 | rail_vd_v, rail_p_hz, rail_n_hz | V, Hz | one table point, each name repeated once a point, vd increasing |
 | cubic_low_v, cubic_high_v | V | range of the cubic when a table is given, -0.1 and +0.1 V unless set |
+| pull1_p_hz, pull1_n_hz | Hz | clock pull on the ring's frequency, first harmonic of its phase at the last rising edge |
+| pull1_p_rad, pull1_n_rad | rad | phase of that term |
+| pull15_p_hz, pull15_n_hz | Hz | clock pull, fifteenth harmonic |
+| pull15_p_rad, pull15_n_rad | rad | phase of that term |
 
 A table whose three lists differ in length, has a single point or does not increase in vd stops the run.
 Benches can also set these variables of the model directly:
