@@ -271,9 +271,13 @@ def main():
     parser.add_argument("pull", help="pull file written by make dead-band")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"), help="block of the pull file")
     parser.add_argument("--table", action="store_true", help="list every band of 0.1 uV or more")
+    parser.add_argument("--lines", action="store_true", help="print the corner's pull as model parameter lines")
     arguments = parser.parse_args()
     if not arguments.corner:
         raise RecordError("no corner: give --corner or set SIGNOFF_CORNER")
+    if arguments.lines:
+        print("\n".join(pull_lines(arguments.pull, arguments.corner)))
+        return
     rows = all_bands(read_tuning(arguments.parameters), read_pull(arguments.pull, arguments.corner))
     if arguments.table:
         print(table(rows))

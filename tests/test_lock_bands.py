@@ -158,6 +158,9 @@ def test_command_line(tmp_path):
                             text=True)
     assert result.returncode == 0
     assert f"dead_band_mv = {2e3 * 10e3 / GAIN_HZ_V:.6g}" in result.stdout.splitlines()
+    lines = subprocess.run([sys.executable, script, LINEAR, PULL, "--corner", "tt", "--lines"], capture_output=True,
+                           text=True)
+    assert lines.returncode == 0 and lines.stdout.splitlines() == lock_bands.pull_lines(PULL, "tt")
     missing = subprocess.run([sys.executable, script, LINEAR, PULL, "--corner", "ff_hot"], capture_output=True,
                              text=True, env={**os.environ, "SIGNOFF_CORNER": ""})
     assert missing.returncode != 0 and "no block" in missing.stderr
