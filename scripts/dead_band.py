@@ -204,6 +204,12 @@ def measure(loaded, settle=SETTLE_S):
     k. The model takes one pull a ring, and is given the larger of the two, which sizes the widest band."""
     table = ring_runs(loaded, settle)
     figures = {}
+    for index, (_, record) in enumerate(loaded):
+        time = column(record, "time")
+        for name in ("supply", "digital"):
+            values = column(record, name)[time >= settle]
+            figures[f"run{index}_{name}_min_v"] = float(np.min(values))
+            figures[f"run{index}_{name}_max_v"] = float(np.max(values))
     pulls = {}
     for ring in RINGS:
         entries = table[ring]
