@@ -250,7 +250,7 @@ dead-band-tied: $(DEAD_BAND)/tt/levels.txt
 	@cat $(DEAD_BAND)/tied/figures.txt
 
 # Two runs of 4 us at tt, at the k/15 point nearest vd = 0 that the bracketing runs found and 0.05 mV beside it.
-# Each takes several CPU-hours on one core.
+# Each costs about 22,700 CPU-seconds on one core (5,600 a simulated us, measured on the pull runs at tt).
 dead-band-long: $(DEAD_BAND)/tt/figures.txt
 	@ring=$$(sed -n 's/^point_ring_n = 1$$/n/p; s/^point_ring_n = 0$$/p/p' $(DEAD_BAND)/tt/levels.txt); \
 	  point=$$(sed -n "s/^point_$${ring}_mv = //p" $<); test -n "$$point" || { echo "no k/15 point in $<" >&2; exit 1; }; \
