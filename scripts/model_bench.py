@@ -7,6 +7,7 @@ import subprocess
 
 import numpy as np
 
+import lock_bands
 import model_fit
 from model_fit import CHECK_VD, CLOCK_HZ, STATES
 from ringmeas import RecordError, column, read_record, run
@@ -15,6 +16,7 @@ ROOT = os.getcwd()
 SOURCES = ["rtl/megring_decode.sv", "rtl/megring_ringphase.sv", "rtl/megring_sinc2.sv", "rtl/megring_dsp.sv",
            "model/megring_model.sv", "benches/model_tb.sv"]
 PARAMETERS = "megring_model.params"
+PULL = "model/megring_pull.params"
 QUIET_PARAMETERS = "megring_model_quiet.params"
 
 # FRONT-END SWEEP
@@ -505,6 +507,15 @@ def bench(runs, folder, seed):
     write_parameters(os.path.join(folder, PARAMETERS), cubics, kappa, white, flicker, table)
     write_parameters(os.path.join(folder, QUIET_PARAMETERS), cubics, kappa, white, flicker, table, quiet=True)
 
+    # DEAD BAND
+    # The clock's pull that make dead-band fitted on transistors at this corner, on the model's rings. A
+    # corner with no block gives no figure, so its row reads as not measured.
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    bands = None
+    if corner in lock_bands.pull_blocks(os.path.join(ROOT, PULL)):
+        bands = lock_bands.widest(lock_bands.all_bands(lock_bands.read_tuning(os.path.join(folder, PARAMETERS)),
+                                                       lock_bands.read_pull(os.path.join(ROOT, PULL), corner)))
+
     # MODEL WITH THE RTL
     build = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model_tb.vvp"), "-s", "model_tb"]
                            + [os.path.join(ROOT, path) for path in SOURCES],
@@ -553,6 +564,8 @@ def bench(runs, folder, seed):
         label = {-0.09: "m90mv", 0.0: "0mv", 0.09: "p90mv"}[min(CHECK_VD, key=lambda level: abs(level - vd))]
         figures += [(f"extracted_step_{label}_states", step), (f"model_step_{label}_states", model_step),
                     (f"step_error_{label}_pct", error)]
+    if bands is not None:
+        figures += [(name, float(value)) for name, value in bands.items()]
     figures += [
         ("model_sndr_noise_free_db", sndr_quiet),
         ("model_share_quantization_db", snr_quiet),

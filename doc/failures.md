@@ -72,6 +72,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **A whole-converter bench cost 2,170 CPU-seconds a simulated microsecond at tt.** ngspice spent 12 ms an iteration loading about 1,350 PSP devices, 71% of them in the 30 sampler flip-flops, at about 52,000 time points a microsecond and 3.6 iterations a point. Looser tolerances (reltol 1e-3, vntol 1e-5, trap) saved at most 15%. The tuning, offset and start-up benches now hold megring_analog, the converter less its samplers, with each tap loaded by its flip-flop's D-pin capacitance. The power and convert benches keep the real samplers.
 - **A tuning sweep with input steps through 10 kOhm read settling as curvature.** The pair's gate capacitance and the source resistance give a tail that the first step, settled at the operating point, did not share. The sweep now starts one step below full scale, vd is read at the pins over the same whole ring periods as each frequency, and each ring gets its own line.
 - **A stepped agreement run read 0.63% of full scale off the model at ff_hot.** After a 90 mV step of vin the rings were still moving 75 ns later. The agreement's transistor side now runs each of the three levels from its own operating point, which settles in about 30 ns at the same CPU cost.
+- **The counters took convert at tt to 3,419 CPU-seconds, over the 2,400 allowed a run.** The 16 flip-flops of the counters and their samplers made each time point 1.75 times as dear (cpu bench, 50 ns at tt: 139 s before them, 244 s with them), although the time points grew by only 6%, and holding the counters still saved only 11%, so the flip-flops' devices, not their switching, set the cost. KLU cut it by 15% and KLU with a relative tolerance of 1e-3 by 26% (181 s). The convert, power and cpu decks now use both, because the convert check compares the logic with the same simulated rings and power is judged to 5%.
 
 ## Noise and SNDR
 
