@@ -157,8 +157,12 @@ quadratic, which the planned even-order correction is to remove.
   df/dI falls with temperature at the slow corner (doc/crossings.md). Headroom, linearity and start-up hold
   there.
 - **Trim.** Gain, offset and the even-order term are not trimmed on the chip.
-- **Clock pull.** With 2 nH in each supply lead, each ring's frequency swings by about 50 kHz with its phase to
-  the clock edges near its 100 MHz crossing at tt, which would lock it over 1.7 to 2.0 mV of vd if the pull
-  locks (doc/dead_band.md). The crossings lie at +104 mV for ring P and -95 mV for ring N at tt. No lock was
-  seen in runs of 0.7 us, and the model has no term for it. That run was made on the core before its ring
-  bias grew, and has not been repeated.
+- **Clock pull.** Each clock edge pulls the ring whose stage is switching under it, so each ring's frequency
+  swings with its phase at the clock edges, with a fifteenth harmonic of 57 kHz (ring P) and 48 kHz (ring N)
+  near even k/15 points of the clock at tt (make dead-band, transistor runs with 2 nH in every supply lead).
+  A ring locks wherever it runs within that pull of k/15 of the clock. The model, given that pull, finds 26
+  lock bands at tt, the widest 1.81 mV of vd at vd = +75.4 mV, where ring P runs at twice the clock, against
+  the 0.1 mV that linearity allows. A steady input inside a band reads a flat value. The samplers, counters and
+  clock buffers have their own supply pin (vddd), and their return apart from the rings' comes with the drawn
+  macro. The same pull added to the model's tone takes its SNDR at tt from 60.4 to 58.7 dB (scratch run), and
+  the SNDR rows above are from the model without it.
