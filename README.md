@@ -11,8 +11,8 @@ on the rising edge and counter B on the falling edge, with four more flip-flops 
 decodes each ring to its phase mod 120 from its 30 tap states and whichever counter has settled, takes each
 ring's advance a clock, subtracts the two into an 8-bit step and decimates it by 32 in a sinc2 filter whose word
 saturates at +-32,767. Decoding is exact from vin = 0 V to vdd, and over marks every word whose mean step passes
-14 states. Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in every bench.
-A real-number model of the front end, rings and samplers (model/megring_model.sv), fitted at each corner from
+14 states. Both mirrors and both rings form megring_core, which is drawn in Magic and simulated extracted in
+every bench. A real-number model of the front end, rings and samplers (model/megring_model.sv), fitted at each corner from
 block runs of the extracted core, runs with the RTL in Icarus for the SNDR. The datasheet is doc/datasheet.md.
 
 ```
