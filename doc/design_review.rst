@@ -264,6 +264,6 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - model bench: the dead_band_mv row, the widest lock band of the model's rings under the pull that
        `make dead-band` fits on transistors at each corner (first and fifteenth harmonics of each ring's phase
        at the clock edge, with a package lead on every supply pin). At tt it reads 1.81 mV at vd = +75.4 mV,
-       where ring P runs at twice the clock, and stays in signoff/pending with the pull's runs at ss_cold and
-       ff_hot. The samplers, counters and clock buffers now have their own supply pin (vddd). The two 4 us
+       where ring P runs at twice the clock, and stays in signoff/pending with the pull's runs at ss_cold not
+       finished. The samplers, counters and clock buffers now have their own supply pin (vddd). The two 4 us
        transistor runs (`make dead-band-long`) are not run yet, about 22,700 CPU-seconds each.
