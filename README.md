@@ -74,6 +74,22 @@ overrange limits of the fixed step window, which wait for the ring cycle counter
 `make dead-band` found likely at tt (doc/dead_band.md), the gain at the ss, 1.08 V, 100 C crossing
 (doc/crossings.md), and the calibration and correction, which are not built yet.
 
+### Ring cycle counters (single runs at tt, before the final CI run)
+
+The table above is from the CI run on 84deba4, before the counters. With the counters and the new decoder the
+single runs at tt read as follows. The final CI run of this work had not ended when these notes were written.
+
+| Figure | Value | Source |
+|---|---|---|
+| function, clocks off by more than 2 states | 0 of 30, counter_errors 0 | extracted core with counters, convert bench (KLU, reltol 1e-3), 2,458 CPU-s |
+| function_typical | 0.0116% of full scale | the same run |
+| power | 1.1371 mW, of which vddd 0.134 mW | extracted core with counters, power bench, 683 CPU-s |
+| sndr, model_agreement | 60.38 dB, 0.0734% | model bench at tt, unchanged |
+| dead_band_mv (project row, at most 0.1 mV) | 1.81 mV at vd = +75.4 mV, missed, in signoff/pending | model with the pull of make dead-band |
+| rtl bench | 0 failures in 26,713 checks, 0 wrong steps, 0 unknown outputs | RTL with the model in Icarus |
+| stock flow | 0 violations, setup 4.161 ns, hold 0.109 ns | megring_dsp with the counter decoder |
+| fastest ring, pair fully steered | 139.08 MHz at ff, 1.32 V, 0 C (136.83 at tt) | extracted core, steered bench |
+
 ## Linearity split
 
 `make split` measures the front end's differential current against vd (frontend bench, DC) and one ring's
