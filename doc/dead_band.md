@@ -1,5 +1,17 @@
 # Lock dead band
 
+`make dead-band` now holds the converter (with its counters, vddd on its own lead, 1 Ohm and 2 nH in vdd and
+vddd, 2 nH in vss) at one vd a run where each ring slips slowly through the clock's pull near a k/15 point,
+fits each ring's frequency against its phase at the clock edge with first and fifteenth harmonics
+(scripts/dead_band.py), and writes model/megring_pull.params. The model bench then sizes every lock band of
+the model's rings with scripts/lock_bands.py. At tt the fifteenth harmonic is 57.4 kHz on ring P and 47.7 kHz
+on ring N near even k/15 points, and the widest band is 1.81 mV of vd at vd = +75.4 mV (ring P at twice the
+clock) against the 0.1 mV row. At ff_hot one run a ring gave about 85 kHz on both rings. The runs at ss_cold,
+the comparison with vddd tied to vdd on the die (`make dead-band-tied`), and the two 4 us runs
+(`make dead-band-long`, about 22,700 CPU-seconds each at the 5,600 CPU-seconds a simulated microsecond
+measured on the pull runs) were not completed. The sections below describe the earlier sweep across the 100 MHz
+crossing, on the core as drawn before the ring bias grew.
+
 Each ring runs at twice the 50 MHz clock near one end of the input range. There the samplers' clock edges, and the
 supply bounce they cause, can pull the ring onto the clock's second harmonic. A locked ring holds exactly 100 MHz
 over a range of vd, which shows as a dead band in the tuning curve. `make dead-band` steps vd finely across each
