@@ -1,142 +1,201 @@
 # Lock dead band
 
-`make dead-band` now holds the converter (with its counters, vddd on its own lead, 1 Ohm and 2 nH in vdd and
-vddd, 2 nH in vss) at one vd a run where each ring slips slowly through the clock's pull near a k/15 point,
-fits each ring's frequency against its phase at the clock edge with first and fifteenth harmonics
-(scripts/dead_band.py), and writes model/megring_pull.params. The model bench then sizes every lock band of
-the model's rings with scripts/lock_bands.py. At tt the fifteenth harmonic is 57.4 kHz on ring P and 47.7 kHz
-on ring N near even k/15 points, and the widest band is 1.81 mV of vd at vd = +75.4 mV (ring P at twice the
-clock) against the 0.1 mV row. At ff_hot one run a ring gave about 85 kHz on both rings. The runs at ss_cold,
-the comparison with vddd tied to vdd on the die (`make dead-band-tied`), and the two 4 us runs
-(`make dead-band-long`, about 22,700 CPU-seconds each at the 5,600 CPU-seconds a simulated microsecond
-measured on the pull runs) were not completed. The sections below describe the earlier sweep across the 100 MHz
-crossing, on the core as drawn before the ring bias grew.
+The samplers, the counters and their clock buffers draw their current at both clock edges. Through the package
+leads that current rings the die's supply and ground for a few nanoseconds after each edge, and whichever ring
+stages are switching then are sped up or held back. Each ring's frequency therefore depends on its own phase at
+the clock edges. The part that repeats every fifteenth of a ring cycle (one stage, a rising and a falling edge)
+is the largest, so wherever a ring runs at k/15 of the 50 MHz clock, every 3.33 MHz of ring frequency, the pull
+can hold it at exactly that frequency over a band of vd. Inside such a band the converter reads a flat value,
+and a steady rail can sit there.
 
-Each ring runs at twice the 50 MHz clock near one end of the input range. There the samplers' clock edges, and the
-supply bounce they cause, can pull the ring onto the clock's second harmonic. A locked ring holds exactly 100 MHz
-over a range of vd, which shows as a dead band in the tuning curve. `make dead-band` steps vd finely across each
-ring's 100 MHz crossing, with package inductance in the supply, to look for it. It runs outside CI, at tt only.
+We measure the pull on transistors at each corner, fit it into the model, and let the model size every band
+over the input range. The project row dead_band_mv holds the widest band at each corner to 0.1 mV of vd, the
+linearity that the specification allows.
 
 ## Bench
 
-The deck benches/dead_band.sp holds megring_adc with the harness of the converter benches, and starts from the
-wavefront .ic as the convert bench does.
+benches/dead_band.sp holds megring_adc with the counters, with both rings held at one vd for a whole run.
 
-- megring_core is simulated from its extraction with parallel fingers merged, as drawn before the vsp branches
-  went to 70 uA (doc/failures.md). The run was not repeated on the later core. megring_bias and megring_vi are
-  simulated from their schematics. The samplers, their clock buffer and the next-stage loads are the kit's
-  sg13g2_dfrbpq_1, sg13g2_buf_4 and sg13g2_inv_1 transistor netlists.
-- vin is fed through 10 kΩ, vref (0.7 V) through 1 kΩ, iref as 10 µA, and the clock through 50 Ω with 100 ps edges.
-- The board supply reaches the die's vdd through 1 Ω and 2 nH, and the die's vss reaches board ground through 2 nH.
-  The die's own decoupling is the 2.4 pF of MIM inside megring_analog. Every source is tied to board ground.
-- With this package the die supply (vdd - vss) swings from 1.132 V to 1.276 V around its mean of 1.199 V, in spikes
-  at the clock edges (extracted core, over every measured window).
+| Item | Value |
+|---|---|
+| netlists | megring_core extracted with parallel fingers merged, megring_bias and megring_vi schematic, kit cells from their transistor netlists |
+| vdd lead | 1 Ohm and 2 nH from the board supply |
+| vddd lead | its own 1 Ohm and 2 nH from the same board supply |
+| vss lead | 2 nH to board ground, shared by both supplies' return currents (megring_adc has one vss pin) |
+| tied = 1 | vddd joined to vdd on the die and its lead left open, for the comparison below |
+| vin, vref | 0.7 V + vd through 10 kOhm, 0.7 V through 1 kOhm |
+| clock, reset | 50 MHz through 50 Ohm with 100 ps edges, rst_n released at 1 ns |
+| next stage | one sg13g2_inv_1 on every sampled output |
+| run | wavefront .ic, 60 ns to settle, 500 ns measured (dwell) |
 
-A short run finds each crossing first. One 111 ns level at +99.3 mV and -97.7 mV, near the tuning bench's
-crossings, read ring P at 99.657 MHz and ring N at 100.182 MHz, so the sweep was centred on +104.473 mV and
--95.033 mV through the tuning bench's slopes (66.2 and -68.2 MHz/V).
+The die supply rings near 1 GHz after each clock edge and decays in about 5 ns. With vddd on its own lead, vdd - vss
+still swings from 1.13 to 1.30 V at tt (1.04 to 1.14 V at ss_cold), because both return currents share the vss lead.
 
-Each ring then gets 41 levels 0.1 mV apart over ±2 mV around its centre, 66 ns a level. The levels are split into
-four runs of 10, 10, 10 and 11 levels (`--at chunk=0` to `7`), which run four at a time. Each run starts from the
-wavefront and its first level is 45 ns longer, because the rings settle from the wavefront with a time constant of
-about 8 ns. The clock starts 2.5 ns later in each run of a ring, a quarter period of the second harmonic, so the four
-runs meet the ring at different phases.
+## Levels
+
+The model bench at the corner gives each ring's cubic, and `dead_band.py --levels` picks two values of vd from it.
+
+- Where a pair of levels puts both rings 275 kHz +- 150 kHz from a k/15 point, each ring near an even k in one run
+  and an odd k in the other, that pair is run. At 275 kHz the ring's phase slips through the pull about twice in
+  500 ns, slowly enough that it feels the pull that would hold it at the point.
+- Where the rings idle near a k/15 point or midway between two, no vd holds both near one (ff_hot), and each ring
+  gets its own level 275 kHz from its k/15 point nearest vd = 0, on the side towards vd = 0.
+- At tt one more run lies on the far side of the k/15 point nearest vd = 0, so that two runs bracket it.
 
 ## Measurement
 
 scripts/dead_band.py reads every run's record.
 
-- Frequency is taken from every rising and falling edge of the ring's 15 taps, over whole periods within the last
-  62 ns of each level, and averaged over the 30 edges. 62 ns holds six ring periods of every node, which is three
-  clock periods, so the supply's ripple at the clock rate averages out. vd is read at the pins over the same periods.
-- The clock period is measured on the clock pin's rising edges of each record. It is 20.000 ns in every run.
-- The phase is that of tap 0's rising edges to the clock's second harmonic, a circular mean over the window.
-- A least-squares line of frequency against vd over the 41 levels gives the largest deviation, in kHz and in mV
-  through the line's slope.
-- Levels within 1 kHz of twice the measured clock frequency count as exactly twice the clock. A free-running ring
-  moves 6.6 kHz a level, so two neighbouring levels within 1 kHz mark a plateau.
-- Off lock, a ring runs at its free-running frequency plus a periodic function F of its phase (Adler), and it locks
-  wherever F can cancel its offset. The half lock range is therefore half the peak-to-peak of F. We fit a line in vd
-  together with the first and fifteenth harmonics of the phase. The fifteenth is there because a clock edge acts on
-  whichever stage is switching, so F repeats every fifteenth of a ring cycle.
+- The ring's phase at each rising clock edge is taken from the 30 tap edges centred on it, one of each tap and
+  direction. The taps' own delays then add the same constant at every clock. Interpolating between the nearest two
+  tap edges instead reads those delays, and the supply's ringing, as pull.
+- Each clock's frequency is the phase advance over that clock divided by the clock period.
+- Per ring, a least-squares fit takes an offset and a drift in time for each run, and the first and fifteenth
+  harmonics of the phase at the clock edge, in the model's form
+  pull1 cos(2 pi theta + pull1_rad) + pull15 cos(2 pi 15 theta + pull15_rad).
+- A phase read from half a turn either side of an edge lags a change of frequency at that edge by 0.125 / f, which
+  would take about 5% off the first harmonic. The harmonics are filtered the same way before the fit.
+- A run enters a ring's fit when the ring slips through at least 0.75 periods of the pull over the run and at most
+  0.15 a clock (500 kHz from the point). A locked ring, or one too far from a point, is left out.
+- The falling clock edge meets the fifteen-fold pattern half a period after the rising edge at an odd k and a whole
+  period after it at an even k, so the two edges add near even k and partly cancel near odd k. Each ring is fitted
+  apart near even and odd k, and the model takes the larger pull, which sizes the widest band.
+- Each run's free-running frequency comes from its own fit. Two runs of a ring near the same k on either side of its
+  point give the vd of the point by interpolation.
+
+`make dead-band` writes the fitted pull of every corner to model/megring_pull.params, one block a corner, with the
+even and odd fits and their standard errors in its comments.
+
+## Model and band sizing
+
+model/megring_model.sv adds the pull to each ring's frequency in advance(), from the ring's phase at the last
+rising clock edge, so the model locks where the transistors would. The terms are zero unless the parameter file
+sets them (model/README.md).
+
+scripts/lock_bands.py iterates the same equation, theta(n + 1) = theta(n) + T (f(vd) + pull(theta(n))), with the
+corner's cubic from the model bench and its block of the pull file.
+
+- A ring locks to p/q cycles a clock at a given vd when some phase returns to itself after q clocks and p cycles,
+  that is where F^q(theta) - theta - p changes sign over theta. For a phase map that never folds (checked) this is
+  exactly a rotation number of p/q. The test runs from 256 starting phases.
+- vd is swept from -0.1 to +0.1 V in steps of 0.01 mV, with the vd of every p/q point for q up to 30 added, so a
+  band is found wherever it contains its own point.
+- The edges of each band are then found by halving between the last locked and first free grid points, with 4096
+  starting phases.
+- With the fifteenth harmonic alone a k/15 band spans exactly twice pull15 in frequency, which the tests check.
+
+The script prints `dead_band_mv`, the widest band, with its centre and ratio:
+
+    python3 scripts/lock_bands.py PARAMS model/megring_pull.params --corner CORNER [--table]
+
+The model bench can call `lock_bands.dead_band_mv(PARAMS, PULL, CORNER)`, and `--lines` prints a corner's block as
+model parameter lines.
 
 ## Results
 
-All figures are from transistor simulation with the extracted core, at tt.
+All figures come from transistor runs of megring_adc with the counters (extracted core) or from the model with
+the pull fitted on them. Runs are named by their folder under build/dead_band.
 
-| Figure | Ring P | Ring N |
-|---|---|---|
-| Levels | 41 | 41 |
-| Straight line, slope (MHz/V) | 38.9 | -50.5 |
-| Straight line, vd at 100 MHz (mV) | 103.49 | -96.05 |
-| Largest deviation from the line (kHz) | 66.4 | 75.0 |
-| Largest deviation from the line (mV of vd) | 1.71 | 1.49 |
-| Levels within 1 kHz of twice the clock | 2, not neighbours | 0 |
-| Longest run of such levels | 1 | 0 |
-| Line with phase harmonics, slope (MHz/V) | 62.0 | -63.8 |
-| Line with phase harmonics, vd at 100 MHz (mV) | 104.12 | -95.75 |
-| Residual of that fit, rms (kHz) | 6.1 | 5.9 |
-| First harmonic of the pull (kHz) | 7.5 | 4.0 |
-| Fifteenth harmonic of the pull (kHz) | 53.6 | 50.3 |
-| Half lock range (kHz) | 60.9 | 54.3 |
-| Lock band (mV of vd) | 1.96 | 1.70 |
+### Pull
 
-The levels show no plateau at 100 MHz. The deviations from the straight line follow each run rather than vd. Within
-a run the frequency swings by up to ±60 kHz over a few hundred nanoseconds, and the straight line's slopes fall to
-38.9 and -50.5 MHz/V against the tuning bench's 66.2 and -68.2 MHz/V.
+| Corner | Ring | Near | Runs | pull15 (kHz) | pull1 (kHz) | Residual (kHz rms) |
+|---|---|---|---|---|---|---|
+| tt | P | even k | tt_vd_-0.0229 | 57.4 +- 3.1 | 4.2 +- 2.5 | 6.2 |
+| tt | P | odd k | tt_vd_0.0229 | 20.9 +- 3.0 | 6.3 +- 2.9 | 4.1 |
+| tt | N | even k | tt_vd_0.0229, tt_vd_0.0156298 | 47.7 +- 3.6 | 2.2 +- 3.7 | 14.2 |
+| tt | N | odd k | tt_vd_-0.0229 | 27.0 +- 8.2 | 25.2 +- 6.1 | 3.4 |
+| ss_cold | P | even k | ss_cold_vd_-0.0346 | 15.4 +- 1.6 | 2.2 +- 1.9 | 4.3 |
+| ss_cold | N | odd k | ss_cold_vd_-0.0346 | 7.3 +- 2.2 | 5.5 +- 2.2 | 5.6 |
+| ff_hot | P | even k | ff_hot_vd_-0.0044718 | 84.5 +- 14.6 | 24.8 +- 12.6 | 28.9 |
+| ff_hot | N | even k | ff_hot_vd_0.00420598 | 85.4 +- 17.6 | 6.7 +- 16.1 | 36.8 |
 
-The swing follows the ring's phase at the clock edges. A line with the first harmonic of the phase alone leaves
-24.5 kHz (ring P) and 25.3 kHz (ring N) rms and finds a first harmonic of 4.7 and 42.6 kHz, so it does not describe
-the data. Adding the fifteenth harmonic leaves about 6 kHz rms and brings the slopes back to 62.0 and -63.8 MHz/V.
-The first harmonic, the classical pull onto the second harmonic, is then only 4 to 7.5 kHz. The fifteenth is about
-52 kHz on both rings, which is about 10 ps of timing that each clock edge gives the stage switching under it.
+The errors are standard errors of the fit. Near even k the pull is two to three times that near odd k, as the two
+clock edges predict. At ss_cold only the first of its two runs was made, so ring N there was seen near an odd k
+only, and its even-k pull is probably two to three times the 7.3 kHz that the model takes. At ff_hot the model's
+tuning put both rings 120 kHz nearer their points than planned, so each phase slipped through only one period
+of the pull, and the fit is the weakest of the three.
 
-By Adler's relation this pull locks a ring within 54 to 61 kHz of 100 MHz, a dead band of 1.7 mV (ring N) to
-2.0 mV (ring P) of vd. The lock itself was not seen. Ring P's second run lies inside that band for its whole 0.7 µs,
-and stays 1 to 23 kHz above 100 MHz while its phase slips slowly. Either the pull acts more slowly than a fixed F
-assumes, or a lock takes longer than 0.7 µs to form. A run of several microseconds at one level near the crossing
-would settle it.
+The two bracketing runs at tt place ring N's 28/15 point at vd = 19.148 mV in the converter, against 19.265 mV
+from the model's tuning.
 
-The fifteen-fold pull is not confined to twice the clock. It recurs wherever the ring's phase at the clock edges
-advances by a whole number of fifteenths of a cycle each clock, which is every 3.33 MHz of ring frequency, or about
-every 50 mV of vd on each ring. We checked one such point with ring P held at vd = 57.9 mV for 0.4 µs, at 97.116 MHz
-(450 kHz above 29/15 of the clock):
+### Bands
 
-    signoff sim signoff/megring.toml dead_band --corner tt --at chunk=2 --at count=1 --at centre_p=0.0579 \
-      --at dwell=355n --out build/dead_band/tap_check
-    python3 scripts/dead_band.py --slip build/dead_band/tap_check/spec/dead_band
+From scripts/lock_bands.py on the model bench's tuning (model/megring_tt.params at tt, the model bench runs of
+this work at ss_cold and ff_hot) and model/megring_pull.params. Only the k/15 bands are listed. The second-order
+bands between them are 0.03 to 0.05 mV wide at tt.
 
-Over each clock period its frequency swings with that phase by 29.4 kHz (6.3 kHz rms left), while the phase slips
-through two whole periods of the pull, 2/15 of a ring cycle.
+| Corner | Widest band (mV) | Where | Band nearest vd = 0 | k/15 bands of ring P (mV) | k/15 bands of ring N (mV) |
+|---|---|---|---|---|---|
+| tt | 1.81 | ring P at 2 cycles a clock, vd = +75.4 mV | ring N, 28/15, +18.64 to +19.89 mV | 1.60 to 1.81 | 1.24 to 1.36 |
+| ss_cold | 0.59 | ring P at 28/15, vd = +95.0 mV | ring N, 26/15, +26.01 to +26.25 mV | 0.54 to 0.59 | 0.24 to 0.26 |
+| ff_hot | 2.24 | ring P at 28/15, vd = +79.5 mV | ring N, 26/15, +6.52 to +8.60 mV | 2.17 to 2.24 | 2.06 to 2.13 |
 
-If these pulls lock, the converter has dead bands of 1 to 2 mV at intervals of about 50 mV of vd on each ring.
-That is far beyond the linearity limit of 0.05% of span (0.1 mV), so the item stays open in the pending list with
-these figures.
+Every corner misses the 0.1 mV row by 6 to 22 times, with a band every 42 to 61 mV of vd on each ring. At ff_hot
+a band lies 6.5 mV from vd = 0.
 
-In the converter ring P runs about 350 kHz slower at a given vd than in the tuning bench, while ring N stays within
-40 kHz of it. The tuning bench's records (ring P at 100.09 MHz at +100.14 mV, ring N at 100.30 MHz at -100.00 mV)
-put the crossings at +98.8 mV and -95.6 mV, and the converter puts them at +104.1 mV and -95.7 mV (line with phase
-harmonics).
+### Mend
 
-`make dead-band` writes its figures to build/dead_band/figures.txt, and `scripts/dead_band.py --table FOLDER` lists
-every level with its run, offset from twice the clock, offset from the line and phase.
+The mend compared here is vddd on its own lead against vddd joined to vdd on the die. The tied runs at tt
+(`make dead-band-tied`) were stopped before they ended, so that comparison has no figures. The nearest one we
+have is a scratch run of the converter before the counters, with the samplers on vdd and one vdd lead (the
+deck's DUT line edited to the old ports, at vd = +-23 mV, tt):
 
-## Not run
+| Converter | Ring P, even k | Ring P, odd k | Ring N, even k | Ring N, odd k |
+|---|---|---|---|---|
+| before the counters, one vdd lead (scratch) | 33.4 +- 2.8 | 4.2 +- 5.2 | 35.2 +- 3.2 | 20.0 +- 3.3 |
+| with the counters, vddd on its own lead | 57.4 +- 3.1 | 20.9 +- 3.0 | 47.7 +- 3.6 | 27.0 +- 8.2 |
 
-- Corners other than tt, the crossings and mismatch.
-- Other package values or more decoupling.
-- A lock that forms more slowly than a 0.7 µs run cannot show as a plateau here.
-- Away from twice the clock only one point (29/15 of the clock, ring P) was checked.
+pull15 in kHz. The converter with the counters and vddd apart pulls harder than the one before the counters,
+with about a quarter more flip-flops on the clock. Its own lead does not take the digital return current off the
+rings, because that current still flows in the one vss lead that the rings share, as design review finding 34
+expects. With vddd apart the widest band is 1.81 mV at tt, 0.59 mV at ss_cold and 2.24 mV at ff_hot, over the
+0.1 mV row. The second vss pin with its own lead that finding 34 asks for is not in megring_adc yet.
+
+### Long runs
+
+The two 4 us runs of `make dead-band-long` have not been made. They cost about 22,700 CPU-seconds each on one core
+(5,600 CPU-seconds a simulated microsecond on the pull runs at tt, with the counters), and were stopped about 12
+minutes after they started, because the session ends before they would. The target runs them at the point that
+the bracketing runs found (vd = 19.148 mV) and 0.05 mV above it (19.198 mV), and `dead_band.py --hold` judges
+each ring over the last whole multiple of 15 clocks in the second half of the run: its mean frequency against
+k/15 of the clock, and the periods of the pull it slipped through.
+
+The model predicts that ring N locks at 28/15 of the clock in both runs, since its band there is 1.26 mV wide
+and the runs lie 0.05 mV or less from its centre. A locked ring reads a mean offset of 0 Hz and no slip, while a
+free ring 0.05 mV off its point would run 3.8 kHz off it and slip about 0.1 period over the judged 1.8 us, so
+the offset and not the slip tells the two apart.
 
 ## CPU
 
-| Run | CPU-seconds |
-|---|---|
-| Centre search, two runs of 111 ns | 533 |
-| Sweep, eight runs of 0.705 to 0.771 µs | 13,283 |
-| `make dead-band` | 13,816 |
-| Pull check at 97.1 MHz, 0.4 µs | 942 |
+ngspice's analysis time from each run's log, on a machine shared with other simulations.
 
-The figures are ngspice's analysis times on a machine shared with other simulations, about 2,300 CPU-seconds a
-simulated microsecond. Before the target we measured a 30 ns piece (71 CPU-seconds) and ran a first centre search
-with 25 ns of start-up (446 CPU-seconds), which showed the settling from the wavefront.
+| Run | Folder | Simulated | CPU-seconds |
+|---|---|---|---|
+| pull, tt, vd = -22.9 mV | tt/runs/.../tt_vd_-0.0229 | 0.56 us | 3,110 |
+| pull, tt, vd = +22.9 mV | tt/runs/.../tt_vd_0.0229 | 0.56 us | 3,132 |
+| pull, tt, vd = +15.6 mV (bracket) | tt/runs/.../tt_vd_0.0156298 | 0.56 us | 3,328 |
+| pull, ss_cold, vd = -34.6 mV | ss_cold/runs/.../ss_cold_vd_-0.0346 | 0.56 us | 2,821 |
+| pull, ss_cold, vd = +29.1 mV | ss_cold/runs/.../ss_cold_vd_0.0291 | stopped after about 45 minutes | no record |
+| pull, ff_hot, vd = -4.5 mV | ff_hot/runs/.../ff_hot_vd_-0.0044718 | 0.56 us | 3,420 |
+| pull, ff_hot, vd = +4.2 mV | ff_hot/runs/.../ff_hot_vd_0.00420598 | 0.56 us | 3,447 |
+| tied, tt, two runs | tied/... | stopped after about 10 minutes | no record |
+| long, tt, two runs | long/... | stopped after about 12 minutes | no record |
+| model bench, ff_hot, for the levels | ff_hot/model | | 801 of ngspice, 120 of Icarus |
+| model bench, ss_cold, for the levels | ss_cold/model | | not printed (the bench stopped at its Icarus step, whose source list lacked the ring phase RTL at that commit) |
+| scratch, before the counters, vd = +-23 mV | explore/... | 0.56 us each | 1,828 and 1,912 |
+
+lock_bands.py takes about 12 CPU-seconds of Python a corner. The pull runs used in the figures add up to
+19,258 CPU-seconds, and the converter costs about 1.7 times as much with the counters as before them.
+
+## Not covered
+
+- The model carries one pull a ring, the larger of even and odd k, so its bands near odd k come out about twice
+  too wide. The widest band is sized correctly.
+- Only the first and fifteenth harmonics are fitted. At k = 27 (9/5) and k = 30 (2) the orbit visits only 5 or 1
+  phases, so the third, fifth and other harmonics of the pull also act there, which the model leaves out.
+- The rings' pull on each other, through the counters' current at each ring's own frequency, is not measured.
+  It could pull the rings together where fP = fN (design review finding 34).
+- The band sizing is noiseless. Noise would let a ring slip out of a narrow band, so the figure is an upper bound.
+- The tied comparison, when it is run, keeps the vddd decoupling, which then sits on vdd.
+- The model's 30 states are equal, while the buffered taps alternate about 620 and 70 ps at tt, so the pull's
+  phase in the model and on the taps differ by up to a fraction of a state. The band widths do not depend on it.
