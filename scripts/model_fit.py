@@ -159,7 +159,9 @@ def rail_table(rail_record, levels, low=-0.5 * FULL_SCALE_V, high=0.5 * FULL_SCA
         raise RecordError("the rail sweep does not rise in vd")
     if not np.any(vd < low) or not np.any(vd > high):
         raise RecordError("the rail sweep does not reach beyond full scale on both sides")
-    points = np.concatenate(([low], vd[vd < low], [high], vd[vd > high]))
+    # A sweep point within a microvolt of a bound repeats the bound in the printed table, so it is left out.
+    clear = 1e-6
+    points = np.concatenate(([low], vd[vd < low - clear], [high], vd[vd > high + clear]))
     points.sort()
     table = {}
     for side in ("p", "n"):

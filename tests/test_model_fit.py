@@ -194,6 +194,15 @@ def test_rail_table_interpolates_in_current_beyond_full_scale():
         assert table[side] == pytest.approx(line(current), rel=1e-9)
 
 
+def test_rail_table_leaves_out_a_sweep_point_on_a_bound():
+    # ss_cold's sweep printed -0.1 V a hair below the bound, which repeated the bound in the table
+    record = rail_record()
+    record["vd"] = np.where(np.isclose(record["vd"], -0.1), -0.1 - 1e-9, record["vd"])
+    levels = {side: [(current, 160e6 - 0.8e12 * current) for current in (0.0, 120e-6)] for side in "pn"}
+    points, _ = model_fit.rail_table(record, levels)
+    assert np.all(np.diff(points) > 1e-6)
+
+
 def test_rail_table_refuses_currents_beyond_its_levels():
     levels = {side: [(current, 100e6) for current in (10e-6, 50e-6, 70e-6, 110e-6)] for side in "pn"}
     with pytest.raises(RecordError):
