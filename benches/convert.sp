@@ -9,8 +9,11 @@ megring convert: megring_adc on transistors with megring_dsp in d_cosim, vd = -0
 
 * SOLVER
 * The 46 flip-flops of the samplers and counters set the cost. KLU and a relative tolerance of 1e-3 cut it by
-* a quarter against the other benches' options (cpu bench, 50 ns at tt). The checks compare the logic and the
-* supply with the same simulated rings, so they need no tighter tolerance.
+* a quarter against the other benches' options (cpu bench, 50 ns at tt). ngspice takes the print step as its
+* largest step, and at 20 ps that cap, not the ring edges, set the step: 80 ps takes the cpu bench from 2,553 to
+* 722 steps and from 161 to 77 CPU-s, and convert at ss_cold from 3,071 to 1,456 CPU-s. The checks compare
+* the logic with the same simulated rings, so they need no tighter step. The benches that measure frequency
+* keep 20 ps: at 80 ps tuning read 0.0487% of span at ff_hot against 0.0400%.
 .option klu reltol=1e-3
 
 * STIMULUS
@@ -58,10 +61,12 @@ save v(vdd) v(rst_n) v(xadc.xsampp.clkb)
 + v(xadc.tn0) v(xadc.tn1) v(xadc.tn2) v(xadc.tn3) v(xadc.tn4) v(xadc.tn5) v(xadc.tn6) v(xadc.tn7)
 + v(xadc.tn8) v(xadc.tn9) v(xadc.tn10) v(xadc.tn11) v(xadc.tn12) v(xadc.tn13) v(xadc.tn14)
 + v(ap1) v(ap0) v(bp1) v(bp0) v(an1) v(an0) v(bn1) v(bn0)
++ v(qp0) v(qp1) v(qp2) v(qp3) v(qp4) v(qp5) v(qp6) v(qp7) v(qp8) v(qp9) v(qp10) v(qp11) v(qp12) v(qp13) v(qp14)
++ v(qn0) v(qn1) v(qn2) v(qn3) v(qn4) v(qn5) v(qn6) v(qn7) v(qn8) v(qn9) v(qn10) v(qn11) v(qn12) v(qn13) v(qn14)
 + v(step7) v(step6) v(step5) v(step4) v(step3) v(step2) v(step1) v(step0)
 + v(data15) v(data14) v(data13) v(data12) v(data11) v(data10) v(data9) v(data8)
 + v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(valid) v(over)
-tran 20p 665n
+tran 80p 665n
 rusage time
 
 * RECORD FOR convert_check.py
@@ -78,6 +83,8 @@ wrdata convert.dat vdd sampclk rstn
 + tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14
 + tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14
 + ap1 ap0 bp1 bp0 an1 an0 bn1 bn0
++ qp0 qp1 qp2 qp3 qp4 qp5 qp6 qp7 qp8 qp9 qp10 qp11 qp12 qp13 qp14
++ qn0 qn1 qn2 qn3 qn4 qn5 qn6 qn7 qn8 qn9 qn10 qn11 qn12 qn13 qn14
 + step0 step1 step2 step3 step4 step5 step6 step7
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 valid over
 let steps = length(time)

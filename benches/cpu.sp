@@ -1,4 +1,4 @@
-megring cpu: time steps of 50 ns of the whole converter, with the benches' own options
+megring cpu: time steps of 50 ns of the whole converter, with the convert bench's options
 .include spice/megring_sampler.spice
 .include spice/megring_counter.spice
 .include spice/megring_core.spice
@@ -10,7 +10,7 @@ megring cpu: time steps of 50 ns of the whole converter, with the benches' own o
 * SOLVER
 * The 46 flip-flops of the samplers and counters set the cost. KLU and a relative tolerance of 1e-3 cut it by
 * a quarter against the other benches' options (cpu bench, 50 ns at tt). The checks compare the logic and the
-* supply with the same simulated rings, so they need no tighter tolerance.
+* supply with the same simulated rings, so they need no tighter tolerance. The 80 ps largest step is convert's.
 .option klu reltol=1e-3
 
 * STIMULUS
@@ -22,7 +22,7 @@ vrst rstsrc 0 PWL(0 0 3n 0 3.1n {vdd})
 .control
 set num_threads=1
 save v(vdd)
-tran 20p 50n
+tran 80p 50n
 rusage time
 let steps = length(time)
 let steps_per_us = steps / 50e-3

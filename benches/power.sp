@@ -10,7 +10,8 @@ megring power: board supply current of the analog blocks, counters and samplers 
 * SOLVER
 * The 46 flip-flops of the samplers and counters set the cost. KLU and a relative tolerance of 1e-3 cut it by
 * a quarter against the other benches' options (cpu bench, 50 ns at tt). The checks compare the logic and the
-* supply with the same simulated rings, so they need no tighter tolerance.
+* supply with the same simulated rings, so they need no tighter tolerance. Power keeps the 20 ps largest step
+* that the print step sets: at 80 ps it read 1.1425 mW against 1.1371 mW at tt.
 .option klu reltol=1e-3
 
 * STIMULUS

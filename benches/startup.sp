@@ -66,7 +66,9 @@ save v(vdd) v(rst_n) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7)
 + v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14)
 
 * RELEASED AT 90%
-tran 20p 0.55u uic
+* ngspice takes the print step as its largest step. 80 ps, against 20, read 0.083267 us at ss_cold against
+* 0.083251 and cut the run from 871 to 454 CPU-s.
+tran 80p 0.55u uic
 rusage time
 foreach stage 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let tp$stage = v(tp$stage)
@@ -80,7 +82,7 @@ wrdata startup.dat vdd rst_n tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 t
 * TIED HIGH
 let ramp = supply
 alter @vrst[pwl] = [ 0 0 0.2222u $&ramp ]
-tran 20p 0.55u uic
+tran 80p 0.55u uic
 rusage time
 foreach stage 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let tp$stage = v(tp$stage)

@@ -19,9 +19,12 @@ DATA_LIMIT = 32767
 FULL_SCALE = 17203          # word counts for a span of 16.8 states a clock
 STATE_TOLERANCE = 2         # each ring is quantized on its own
 RESET_GUARD_S = 1e-9
-# The samplers take D about one setup time before their clock's mid-swing (sg13g2_dfrbpq_1, setup on
-# the rising clock with the sharpest slews in the kit's typical Liberty), so the taps are read that early.
-SAMPLE_LEAD_S = 0.11e-9
+# The samplers take D some time before their clock's mid-swing: about 0.11 ns in the kit's typical Liberty
+# (sg13g2_dfrbpq_1, setup on the rising clock with the sharpest slews), and about 0.16 ns in the convert run at
+# ss_cold. The check takes the one lead for the whole run at which the taps' levels best match the sampled
+# taps, the middle of the leads that match best on a 10 ps grid, and reads the rings there. A best match at
+# either end of the grid fails.
+LEAD_GRID_S = np.arange(-20, 51) * 10e-12
 # Tap 0's edges are counted between 30% and 70% of the supply, so a wiggle at mid-swing can't add a turn.
 EDGE_LOW = 0.3
 EDGE_HIGH = 0.7
@@ -43,14 +46,17 @@ class CheckError(Exception):
 #   tp0 .. tp14       ring P tap voltages at the sampler inputs
 #   tn0 .. tn14       ring N tap voltages
 #   ap1 .. bn0        sampled counter bits {x1, x0} of counters A and B of each ring, as voltages
+#   qp0 .. qn14       sampled taps of ring P and N, tap 0 first, as voltages
 #   step0 .. step7    dsp step through dac_bridge at 0 V and 1 V, LSB first
 #   data0 .. data15   dsp data, the same way
 # Both words are two's complement. A bit near 0.5 V is unknown.
 TAP_COLUMNS = [f"tp{i}" for i in range(TAPS)] + [f"tn{i}" for i in range(TAPS)]
 COUNTER_COLUMNS = [f"{counter}{ring}{bit}" for ring in RINGS for counter in "ab" for bit in (1, 0)]
+SAMPLED_COLUMNS = [f"q{ring}{tap}" for ring in RINGS for tap in range(TAPS)]
 STEP_COLUMNS = [f"step{i}" for i in range(STEP_BITS)]
 DATA_COLUMNS = [f"data{i}" for i in range(DATA_BITS)]
-REQUIRED = ["time", "vdd", "sampclk", "rstn"] + TAP_COLUMNS + COUNTER_COLUMNS + STEP_COLUMNS + DATA_COLUMNS
+REQUIRED = (["time", "vdd", "sampclk", "rstn"] + TAP_COLUMNS + COUNTER_COLUMNS + SAMPLED_COLUMNS + STEP_COLUMNS
+            + DATA_COLUMNS)
 
 
 def read_record(path):
@@ -125,6 +131,26 @@ def tap_states(record, times):
         levels = [np.interp(times, time, record[f"t{ring}{tap}"]) > half for tap in range(TAPS)]
         states[ring] = np.array([ring_state([level[index] for level in levels]) for index in range(len(times))])
     return states
+
+
+def sampling_lead(record, edges, middles):
+    """The lead before each clock edge at which the taps best match the sampled taps, and the bits that
+    still differ there. The sampled taps are read halfway to the next edge."""
+    time = record["time"]
+    sampled = np.array([read_level(record, name, middles) for name in SAMPLED_COLUMNS])
+    mismatches = []
+    for lead in LEAD_GRID_S:
+        times = edges - lead
+        half = 0.5 * np.interp(times, time, record["vdd"])
+        taps = np.array([np.interp(times, time, record[name]) > half for name in TAP_COLUMNS])
+        mismatches.append(int(np.sum(taps != sampled)))
+    mismatches = np.array(mismatches)
+    best = np.nonzero(mismatches == mismatches.min())[0]
+    if best[0] == 0 or best[-1] == len(LEAD_GRID_S) - 1:
+        raise CheckError(f"the sampled taps match the taps best at {LEAD_GRID_S[best[0]] * 1e12:.0f} to "
+                         f"{LEAD_GRID_S[best[-1]] * 1e12:.0f} ps before the clock, at an end of the search")
+    middle = best[len(best) // 2]
+    return LEAD_GRID_S[middle], int(mismatches[middle])
 
 
 # WHOLE PHASE FROM TAP 0'S EDGES
@@ -307,7 +333,8 @@ def check(record):
 
     # outputs are read halfway to the next edge, so edge n's output needs edge n + 1
     middles = 0.5 * (edges[:-1] + edges[1:])
-    samples = edges[:-1] - SAMPLE_LEAD_S
+    lead, mismatches = sampling_lead(record, edges[:-1], middles)
+    samples = edges[:-1] - lead
     states = tap_states(record, samples)
     phases, rises, falls = whole_phases(record, samples, states, release)
     steps, words = dsp_model(states, phases)
@@ -333,6 +360,8 @@ def check(record):
         "word_error_pct": 100.0 * float(np.max(word_error)) / FULL_SCALE,
         "counter_errors": counter_errors(states, rises, falls, counts),
         "advance_max": advance,
+        "sample_lead_ps": lead * 1e12,
+        "sampled_tap_mismatches": mismatches,
     }
 
 
@@ -349,6 +378,8 @@ def main(argv):
     print(f"word_error_pct = {result['word_error_pct']:.4f}")
     print(f"counter_errors = {result['counter_errors']}")
     print(f"advance_max = {result['advance_max']}")
+    print(f"sample_lead_ps = {result['sample_lead_ps']:.0f}")
+    print(f"sampled_tap_mismatches = {result['sampled_tap_mismatches']}")
     return 0
 
 

@@ -24,7 +24,8 @@ RING_N_ADVANCE = 57         # states a clock, ring N near 95 MHz
 FIRST_ADVANCE_N = 22        # from the park to state 7.5 at edge 0
 FULL_SCALE = 17203
 STEP_BITS = 8
-FIGURES = ("clocks", "words", "state_errors", "word_error_pct", "counter_errors", "advance_max")
+FIGURES = ("clocks", "words", "state_errors", "word_error_pct", "counter_errors", "advance_max", "sample_lead_ps",
+           "sampled_tap_mismatches")
 JOHNSON_BITS = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
 
 
@@ -109,12 +110,12 @@ def counts(phase, drop_first_b=False):
 def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n=FIRST_ADVANCE_N,
                 ring_n_advance=RING_N_ADVANCE, step_scale=1, data_scale=1, output_shift=0, step_errors=(),
                 word_errors=(), counter_errors=(), drop_first_b=False, swap_rings=False,
-                invert_clock=False, supply=VDD, park=PARK):
+                invert_clock=False, supply=VDD, park=PARK, sample_lead=0.0):
     """Write convert.dat for two ideal rings, their counters and a dsp that answers exactly; return the truth.
 
     Both rings sit at the park until rst_n rises, and at edge 0 ring N sits first_advance_n states on
     and ring P first_phase states ahead of it. counter_errors holds (ring, counter, edge, error) added
-    to a sampled count.
+    to a sampled count. The sampled taps are the taps' levels sample_lead before each edge.
     """
     if pattern is None:
         pattern = step_pattern(clocks)
@@ -198,6 +199,12 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n
                 names.append(f"{counter}{ring}{bit}")
                 columns += [supply * column for column in
                             bit_columns(bits[:, position], 1, edges + OUTPUT_DELAY, grid)]
+    # sampled taps, low in reset, each edge's sample shown from the edge's output delay on
+    for taps in (taps_p, taps_n):
+        for tap in taps:
+            bits = (np.interp(edges - sample_lead, grid, tap) > 0.5 * supply).astype(np.int64)
+            columns += [supply * column for column in bit_columns(bits, 1, edges + OUTPUT_DELAY, grid)]
+    names += [f"q{ring}{tap}" for ring in ("p", "n") for tap in range(15)]
     names += [f"step{i}" for i in range(STEP_BITS)] + [f"data{i}" for i in range(16)]
     columns += bit_columns(steps, STEP_BITS, edges + OUTPUT_DELAY, grid)
     columns += bit_columns(data, 16, edges + OUTPUT_DELAY, grid)
@@ -233,8 +240,10 @@ def reference(folder):
 
 def assert_clean(figures, truth):
     steps, words = compared(truth)
+    lead = figures.pop("sample_lead_ps")
     assert figures == {"clocks": len(steps), "words": len(words), "state_errors": 0, "word_error_pct": 0.0,
-                       "counter_errors": 0, "advance_max": truth["advance_max"]}
+                       "counter_errors": 0, "advance_max": truth["advance_max"], "sampled_tap_mismatches": 0}
+    assert abs(lead) <= 20
 
 
 # KNOWN ANSWER
@@ -425,10 +434,10 @@ def test_output_one_clock_late(tmp_path):
 
 
 def test_inverted_sampling_clock(tmp_path):
+    # the samplers took the taps on the other edge, half a period from any edge the check reads
     make_record(tmp_path, invert_clock=True)
-    code, figures, _ = run_check(tmp_path)
-    assert code == 0
-    assert figures["state_errors"] > 20
+    code, _, message = run_check(tmp_path)
+    assert code != 0 and "end of the search" in message
 
 
 def test_planted_step_errors_are_counted(tmp_path):
@@ -514,10 +523,13 @@ def test_unknown_bit(tmp_path, column):
     assert code != 0 and "unknown" in message
 
 
-def test_taps_are_read_one_setup_time_before_the_clock(tmp_path, monkeypatch):
-    make_record(tmp_path, clocks=40)
+@pytest.mark.parametrize("lead", [0.0, 0.3e-9])
+def test_taps_are_read_at_the_samplers_lead(tmp_path, monkeypatch, lead):
+    # every edge sits half a state from a change, so leads within about 160 ps of the planted one read the
+    # same states, and the check takes the middle of those
+    make_record(tmp_path, clocks=40, sample_lead=lead)
     record = convert_check.read_record(str(tmp_path / "convert.dat"))
-    edges = convert_check.sampling_edges(record)
+    edges = convert_check.sampling_edges(record)[:-1]
     seen = []
     original = convert_check.tap_states
 
@@ -526,8 +538,31 @@ def test_taps_are_read_one_setup_time_before_the_clock(tmp_path, monkeypatch):
         return original(record, times)
 
     monkeypatch.setattr(convert_check, "tap_states", spy)
-    convert_check.check(record)
-    assert np.allclose(seen[0], edges[:-1] - 0.11e-9, rtol=0, atol=1e-15)
+    result = convert_check.check(record)
+    found = result["sample_lead_ps"] * 1e-12
+    assert np.allclose(seen[0], edges - found, rtol=0, atol=1e-15)
+    assert result["sampled_tap_mismatches"] == 0 and result["state_errors"] == 0
+    for ring in ("p", "n"):
+        assert np.array_equal(original(record, edges - found)[ring], original(record, edges - lead)[ring])
+    if lead:
+        # one state earlier than at the typical corner's 110 ps
+        assert not np.array_equal(original(record, edges - found)["n"], original(record, edges - 0.11e-9)["n"])
+
+
+def test_sampled_taps_from_far_off_the_clock_fail(tmp_path):
+    make_record(tmp_path, clocks=40, sample_lead=1.2e-9)
+    code, _, message = run_check(tmp_path)
+    assert code != 0 and "end of the search" in message
+
+
+def test_missing_sampled_taps_fail(tmp_path):
+    make_record(tmp_path, clocks=40)
+    path = tmp_path / "convert.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(" qn7 ", " qx7 ")
+    path.write_text("\n".join(lines) + "\n")
+    code, _, message = run_check(tmp_path)
+    assert code != 0 and "qn7" in message
 
 
 # THE DSP MODEL AGAINST THE RTL
