@@ -4,18 +4,28 @@ megring offset: ring frequency difference at vd = 0 and +0.05 V, one mismatch sa
 .include benches/harness_analog.spi
 .include benches/wavefront_analog.spi
 
+* LEVELS
+* Each level is a transient of its own from its operating point, so the ring bias starts settled at that
+* vd. A stepped run read the gain 28% under the tuning bench's, because the ring bias's stacks were still
+* settling 100 ns after the step. The rings settle from their start in about 15 ns.
+.param dwell = 50n
+.csparam dwell = {dwell}
+
 * STIMULUS
 vsup vsupply 0 {vdd}
-* The step comes once the rings' difference has settled, and leaves 100 ns for the input to settle after it.
-vinsrc vinsrc 0 PWL(0 0.70 50n 0.70 50.1n 0.75 150n 0.75)
+vinsrc vinsrc 0 0.70
 vrst rstsrc 0 PWL(0 0 2n 0 2.1n {vdd})
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd)
 + v(xanalog.xcore.xringp_n0) v(xanalog.xcore.xringp_n1) v(xanalog.xcore.xringp_n2) v(xanalog.xcore.xringp_n3) v(xanalog.xcore.xringp_n4) v(xanalog.xcore.xringp_n5) v(xanalog.xcore.xringp_n6) v(xanalog.xcore.xringp_n7) v(xanalog.xcore.xringp_n8) v(xanalog.xcore.xringp_n9) v(xanalog.xcore.xringp_n10) v(xanalog.xcore.xringp_n11) v(xanalog.xcore.xringp_n12) v(xanalog.xcore.xringp_n13) v(xanalog.xcore.xringp_n14)
 + v(xanalog.xcore.xringn_n0) v(xanalog.xcore.xringn_n1) v(xanalog.xcore.xringn_n2) v(xanalog.xcore.xringn_n3) v(xanalog.xcore.xringn_n4) v(xanalog.xcore.xringn_n5) v(xanalog.xcore.xringn_n6) v(xanalog.xcore.xringn_n7) v(xanalog.xcore.xringn_n8) v(xanalog.xcore.xringn_n9) v(xanalog.xcore.xringn_n10) v(xanalog.xcore.xringn_n11) v(xanalog.xcore.xringn_n12) v(xanalog.xcore.xringn_n13) v(xanalog.xcore.xringn_n14)
-tran 20p 150n
+
+* vd = 0
+tran 20p $&dwell
 rusage time
 let vstep = v(vinsrc) - v(vrefsrc)
 let vd = v(vin) - v(vref)
@@ -24,12 +34,27 @@ foreach stage 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let rn$stage = v(xanalog.xcore.xringn_n$stage)
 end
 let vdd = v(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata offset.dat vstep vd vdd
+wrdata offset_0.dat vstep vd vdd
 + rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14
 + rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14
 let steps = length(time)
+set first_steps = "$&steps"
+
+* vd = +0.05 V
+alter vinsrc dc = 0.75
+tran 20p $&dwell
+rusage time
+let vstep = v(vinsrc) - v(vrefsrc)
+let vd = v(vin) - v(vref)
+foreach stage 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let rp$stage = v(xanalog.xcore.xringp_n$stage)
+  let rn$stage = v(xanalog.xcore.xringn_n$stage)
+end
+let vdd = v(vdd)
+wrdata offset_1.dat vstep vd vdd
++ rp0 rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8 rp9 rp10 rp11 rp12 rp13 rp14
++ rn0 rn1 rn2 rn3 rn4 rn5 rn6 rn7 rn8 rn9 rn10 rn11 rn12 rn13 rn14
+let steps = $first_steps + length(time)
 echo "time_steps = $&steps"
 .endc
 .end

@@ -12,8 +12,8 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from model_fit import read_words, sndr
-from ringmeas import RecordError, read_record
-from tuning_fit import FULL_SCALE_V, curve as tuning_curve
+from ringmeas import RecordError
+from tuning_fit import FULL_SCALE_V, curve as tuning_curve, read_levels as tuning_levels
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 GENERATOR = "scripts/datasheet_plots.py"
@@ -31,8 +31,7 @@ def save(figure, path, source):
 def tuning_curves(folder):
     curves = {}
     for corner in CORNERS:
-        record = read_record(os.path.join(folder, "tuning", corner, "tuning.dat"))
-        vd_p, ring_p, vd_n, ring_n, gain_hz_v, deviation = tuning_curve(record)
+        vd_p, ring_p, vd_n, ring_n, gain_hz_v, deviation = tuning_curve(tuning_levels(os.path.join(folder, "tuning", corner)))
         span = gain_hz_v * FULL_SCALE_V
         vd = 0.5 * (vd_p + vd_n)
         curves[corner] = (vd, (ring_p - ring_n) / 1e6, 100.0 * deviation / span)

@@ -1,22 +1,25 @@
 #!/usr/bin/env python3
-"""Input-referred offset from the rings' frequency difference at two input steps."""
+"""Input-referred offset from the rings' frequencies at two input levels, one record a level."""
 
-from ringmeas import RecordError, report_record, ring_points
+import os
+import sys
 
-# The rings' difference settles within 15 ns of the start, while the input
-# step settles through the source resistance for longer.
-FIRST_WINDOW_S = 35e-9
-STEP_WINDOW_S = 65e-9
+from ringmeas import RecordError, one_level, read_record, report, run, signoff_dir
+
+# Each level runs from its own operating point, and the rings settle from their start in about 15 ns,
+# so the last 35 ns of a 50 ns run are averaged.
+WINDOW_S = 35e-9
+RECORDS = ("offset_0.dat", "offset_1.dat")
 
 
-def measure(record, first_window=FIRST_WINDOW_S, step_window=STEP_WINDOW_S):
-    first = ring_points(record, first_window)
-    if len(first) != 2:
-        raise RecordError(f"{len(first)} input steps, expected 2")
-    stepped = [point for point in ring_points(record, step_window) if point[0] == first[1][0]]
-    if len(stepped) != 1:
-        raise RecordError(f"the input step is shorter than {step_window * 1e9:g} ns")
-    points = sorted([first[0], stepped[0]])
+
+def measure(records, window=WINDOW_S):
+    """records holds the two levels' records, in either order."""
+    if len(records) != 2:
+        raise RecordError(f"{len(records)} records, expected 2")
+    points = sorted(one_level(record, window) for record in records)
+    if points[1][0] - points[0][0] < 1e-3:
+        raise RecordError("both records hold the same input level")
     (_, p_vd0, p_f0, n_vd0, n_f0), (_, p_vd1, p_f1, n_vd1, n_f1) = points
     slope_p = (p_f1 - p_f0) / (p_vd1 - p_vd0)
     slope_n = (n_f1 - n_f0) / (n_vd1 - n_vd0)
@@ -33,5 +36,11 @@ def measure(record, first_window=FIRST_WINDOW_S, step_window=STEP_WINDOW_S):
     }
 
 
+def main():
+    folder = signoff_dir(sys.argv)
+    for name, value in measure([read_record(os.path.join(folder, name)) for name in RECORDS]).items():
+        report(name, value)
+
+
 if __name__ == "__main__":
-    report_record(measure, "offset.dat")
+    run(main)

@@ -135,6 +135,14 @@ def ring_points(record, window):
     return points
 
 
+def one_level(record, window):
+    """The one input level of a record that holds a single level, as ring_points gives it."""
+    points = ring_points(record, window)
+    if len(points) != 1:
+        raise RecordError(f"{len(points)} settled input levels in a record, expected 1")
+    return points[0]
+
+
 # LINE FIT
 def line_fit(x, y):
     """Slope, intercept and largest deviation from the least-squares line."""

@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
-"""Tuning gain and straight-line deviation of the two rings' frequency difference."""
+"""Tuning gain and straight-line deviation of the two rings' frequency difference, from one record a level."""
+
+import os
+import sys
 
 import numpy as np
 
-from ringmeas import RecordError, line_fit, report_record, ring_points
+from ringmeas import RecordError, line_fit, one_level, read_record, report, run, signoff_dir
 
 FULL_SCALE_V = 0.2      # span of vd, -0.1 to +0.1 V
-WINDOW_S = 65e-9        # whole periods at the end of each step
+LEVELS = 11             # tuning_0.dat .. tuning_10.dat
+WINDOW_S = 45e-9        # whole periods at the end of each 80 ns level
 
 
-def curve(record, window=WINDOW_S):
+
+def curve(records, window=WINDOW_S):
     """Each ring's points over full scale, the differential gain in Hz/V and the differential deviation
     from the two rings' straight lines in Hz."""
-    # The bench starts one step below full scale, so every measured step has the same settling history.
-    points = [point for point in ring_points(record, window) if abs(point[0]) <= 0.5 * FULL_SCALE_V + 1e-6]
+    points = sorted(one_level(record, window) for record in records)
     if len(points) < 3:
-        raise RecordError(f"{len(points)} input steps long enough to measure")
+        raise RecordError(f"{len(points)} input levels, at least 3 needed")
+    sources = [point[0] for point in points]
+    if np.any(np.diff(sources) < 1e-4):
+        raise RecordError("two records hold the same input level")
     _, vd_p, ring_p, vd_n, ring_n = (np.array(values) for values in zip(*points))
 
     # each ring on its own line, since their windows differ by a fraction of a period
@@ -25,8 +32,8 @@ def curve(record, window=WINDOW_S):
     return vd_p, ring_p, vd_n, ring_n, slope_p - slope_n, deviation
 
 
-def measure(record, window=WINDOW_S):
-    vd_p, ring_p, vd_n, ring_n, gain_hz_v, deviation = curve(record, window)
+def measure(records, window=WINDOW_S):
+    vd_p, ring_p, vd_n, ring_n, gain_hz_v, deviation = curve(records, window)
     gain = gain_hz_v / 1e6
     idle = int(np.argmin(np.abs(vd_p)))
     return {
@@ -38,5 +45,14 @@ def measure(record, window=WINDOW_S):
     }
 
 
+def read_levels(folder):
+    return [read_record(os.path.join(folder, f"tuning_{index}.dat")) for index in range(LEVELS)]
+
+
+def main():
+    for name, value in measure(read_levels(signoff_dir(sys.argv))).items():
+        report(name, value)
+
+
 if __name__ == "__main__":
-    report_record(measure, "tuning.dat")
+    run(main)

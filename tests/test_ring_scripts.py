@@ -11,7 +11,6 @@ import offset_fit  # noqa: E402
 import ring_split  # noqa: E402
 import startup_check  # noqa: E402
 import tuning_fit  # noqa: E402
-import tuning_stimulus  # noqa: E402
 from ringmeas import RecordError, line_fit, read_record  # noqa: E402
 
 SUPPLY = 1.2
@@ -51,6 +50,25 @@ def tuning_record(gain_hz, cubic_hz, idle=100e6, levels=None, dwell=100e-9, offs
     return record
 
 
+def tuning_records(gain_hz, cubic_hz, levels=None, dwell=80e-9, start_hz=0.0):
+    """The tuning bench's records, one a level, each level from its operating point. start_hz is a start-up
+    error of both rings that decays with 5 ns, the same at every level."""
+    if levels is None:
+        levels = np.linspace(-0.1, 0.1, 11)
+    records = []
+    for vd in levels:
+        record = tuning_record(gain_hz, cubic_hz, levels=[vd], dwell=dwell)
+        if start_hz:
+            time = record["time"]
+            common = start_hz * np.exp(-time / 5e-9)
+            ring_p = 100e6 + 0.5 * gain_hz * vd + cubic_hz * (vd / 0.1) ** 3 + common
+            ring_n = 100e6 - 0.5 * gain_hz * vd + common
+            ring_nodes(record, "p", time, np.full_like(time, 1.0) * ring_p)
+            ring_nodes(record, "n", time, np.full_like(time, 1.0) * ring_n)
+        records.append(record)
+    return records
+
+
 def expected_linearity(gain_hz, cubic_hz):
     vd = np.linspace(-0.1, 0.1, 11)
     difference = gain_hz * vd + cubic_hz * (vd / 0.1) ** 3
@@ -60,7 +78,7 @@ def expected_linearity(gain_hz, cubic_hz):
 
 # TUNING
 def test_tuning_gain_and_linearity():
-    figures = tuning_fit.measure(tuning_record(140e6, 7e3))
+    figures = tuning_fit.measure(tuning_records(140e6, 7e3))
     assert figures["steps"] == 11
     slope = 140.0 + 7.12 * 7e3 / 1e6  # cubic share of the least-squares slope, sum(x^4) / sum(x^2) / 0.1^3
     assert figures["gain_mhz_per_v"] == pytest.approx(slope, rel=2e-3)
@@ -68,30 +86,49 @@ def test_tuning_gain_and_linearity():
     assert figures["fp_idle_mhz"] == pytest.approx(100.0, rel=1e-4)
 
 
+def test_tuning_levels_in_any_order():
+    records = tuning_records(140e6, 7e3)
+    assert tuning_fit.measure(records[::-1]) == pytest.approx(tuning_fit.measure(records))
+
+
 def test_tuning_straight_line_reads_near_zero():
-    figures = tuning_fit.measure(tuning_record(140e6, 0.0))
+    figures = tuning_fit.measure(tuning_records(140e6, 0.0))
     assert figures["linearity_pct"] < 2e-3
     assert figures["gain_mhz_per_v"] == pytest.approx(140.0, rel=1e-3)
 
 
 def test_tuning_catches_factor_two_and_swapped_rings():
-    assert tuning_fit.measure(tuning_record(280e6, 0.0))["gain_mhz_per_v"] == pytest.approx(280.0, rel=1e-3)
-    record = tuning_record(140e6, 0.0)
-    for stage in range(15):
-        record[f"rp{stage}"], record[f"rn{stage}"] = record[f"rn{stage}"], record[f"rp{stage}"]
-    assert tuning_fit.measure(record)["gain_mhz_per_v"] == pytest.approx(-140.0, rel=1e-3)
+    assert tuning_fit.measure(tuning_records(280e6, 0.0))["gain_mhz_per_v"] == pytest.approx(280.0, rel=1e-3)
+    records = tuning_records(140e6, 0.0)
+    for record in records:
+        for stage in range(15):
+            record[f"rp{stage}"], record[f"rn{stage}"] = record[f"rn{stage}"], record[f"rp{stage}"]
+    assert tuning_fit.measure(records)["gain_mhz_per_v"] == pytest.approx(-140.0, rel=1e-3)
 
 
-def test_tuning_slow_input_settling_is_not_curvature():
-    figures = tuning_fit.measure(tuning_record(140e6, 0.0, lag=30e-9, levels=np.linspace(-0.12, 0.1, 12)))
-    assert figures["steps"] == 11
-    assert figures["linearity_pct"] < 5e-3
-    assert figures["gain_mhz_per_v"] == pytest.approx(140.0, rel=2e-3)
+def test_tuning_start_up_is_not_curvature():
+    figures = tuning_fit.measure(tuning_records(140e6, 0.0, start_hz=2e6))
+    assert figures["linearity_pct"] < 2e-3
+    assert figures["gain_mhz_per_v"] == pytest.approx(140.0, rel=1e-3)
 
 
-def test_tuning_needs_enough_steps():
+def test_tuning_needs_enough_levels():
     with pytest.raises(RecordError):
-        tuning_fit.measure(tuning_record(140e6, 0.0, levels=[0.0, 0.1]))
+        tuning_fit.measure(tuning_records(140e6, 0.0, levels=[0.0, 0.1]))
+
+
+def test_tuning_refuses_a_level_twice_and_a_short_level():
+    with pytest.raises(RecordError, match="same input level"):
+        tuning_fit.measure(tuning_records(140e6, 0.0, levels=[0.0, 0.05, 0.05, 0.1]))
+    records = tuning_records(140e6, 0.0)
+    records[3] = tuning_record(140e6, 0.0, levels=[-0.04], dwell=30e-9)
+    with pytest.raises(RecordError, match="settled input levels"):
+        tuning_fit.measure(records)
+
+
+def test_tuning_reads_eleven_records(tmp_path):
+    with pytest.raises(RecordError, match="missing"):
+        tuning_fit.read_levels(str(tmp_path))
 
 
 def test_worst_residual_in_both_orders():
@@ -207,38 +244,25 @@ def test_ring_split_needs_five_levels_across_the_swing():
         ring_split.measure(ring_split_record(0.86e12, 0.0, levels=(88e-6, 98e-6, 99e-6, 100e-6, 101e-6, 102e-6)))
 
 
-# TUNING STIMULUS
-def test_overdrive_lands_a_single_pole_on_each_level():
-    points = tuning_stimulus.corners(100.0, 20.0, 32.0)
-    time = np.arange(0.0, 100.0 * tuning_stimulus.STEPS, 0.01)
-    source = np.interp(time, [t for t, _ in points], [v for _, v in points])
-    pin = np.empty_like(source)
-    pin[0] = source[0]
-    for index in range(1, len(time)):
-        pin[index] = pin[index - 1] + (source[index - 1] - pin[index - 1]) * 0.01 / 32.0
-    for step in range(1, tuning_stimulus.STEPS):
-        landed = np.interp(step * 100.0 + 20.2, time, pin)
-        assert landed == pytest.approx(tuning_stimulus.FIRST_V + 0.02 * step, abs=2e-4)
-    assert max(v for _, v in points) == pytest.approx(0.78 + 2.1517 * 0.02, abs=1e-5)
-    assert len(tuning_stimulus.deck_line(points).splitlines()) > 1
-
-
 # OFFSET
+def offset_levels(offset):
+    """The offset bench's two records, one a level."""
+    return [tuning_record(140e6, 0.0, levels=[vd], dwell=50e-9, offset=offset) for vd in (0.0, 0.05)]
+
+
 def test_offset_known_answer():
-    record = tuning_record(140e6, 0.0, levels=[0.0, 0.05], offset=3e-3)
-    figures = offset_fit.measure(record)
+    figures = offset_fit.measure(offset_levels(3e-3))
     assert figures["offset_mv"] == pytest.approx(3.0, abs=0.02)
     assert figures["gain_mhz_per_v"] == pytest.approx(140.0, rel=1e-3)
 
 
 def test_offset_sign():
-    record = tuning_record(140e6, 0.0, levels=[0.0, 0.05], offset=-5e-3)
-    assert offset_fit.measure(record)["offset_mv"] == pytest.approx(-5.0, abs=0.02)
+    assert offset_fit.measure(offset_levels(-5e-3))["offset_mv"] == pytest.approx(-5.0, abs=0.02)
 
 
-def test_offset_needs_two_steps():
+def test_offset_needs_two_levels():
     with pytest.raises(RecordError):
-        offset_fit.measure(tuning_record(140e6, 0.0, levels=[0.0]))
+        offset_fit.measure(offset_levels(0.0)[:1])
 
 
 # STARTUP
