@@ -18,6 +18,7 @@ SOURCES = ["rtl/megring_decode.sv", "rtl/megring_ringphase.sv", "rtl/megring_sin
 PARAMETERS = "megring_model.params"
 PULL = "model/megring_pull.params"
 QUIET_PARAMETERS = "megring_model_quiet.params"
+PULL_PARAMETERS = "megring_model_pull.params"
 
 # FRONT-END SWEEP
 # vd = -0.1 + 0.008 k never lands on an agreement level. The rail sweep runs vin from 0 V to vdd, where
@@ -37,6 +38,10 @@ RAIL_DWELL_NS = 130.0
 RAIL_WINDOW_S = 90e-9
 RING_DWELL_NS = 80.0
 RING_WINDOW_S = 45e-9
+
+# TIME STEP
+# The largest step of the ring and agreement runs (ngspice takes a transient's print step as its largest).
+MAX_STEP = "20p"
 
 # AGREEMENT RUNS
 # One transient a level, each from its own operating point. After a 90 mV step of vin the rings at ff_hot
@@ -141,23 +146,13 @@ wrdata model_frontend_rail.dat vd pairp pairn
 """
 
 
-def rings_deck(current_p, current_n, dwell_ns):
+def rings_deck(sink_p, sink_n, dwell_ns, index):
+    """Both rings at one level of forced pair currents, from their own operating point. Each level is a
+    deck of its own, so the levels run side by side."""
     prefix = "xcore."
-    runs = ""
-    for index, (sink_p, sink_n, dwell) in enumerate(zip(current_p, current_n, dwell_ns)):
-        runs += f"""
-alter isinkp dc = {sink_p:.6e}
-alter isinkn dc = {sink_n:.6e}
-tran 20p {dwell:g}n
-{RING_VECTORS.format(prefix=prefix)}
-let ip = i(vsinkp)
-let in = i(vsinkn)
-let vdd = v(vdd)
-wrdata model_rings_{index}.dat ip in vdd {RING_NAMES}
-"""
     loads = "\n".join(f"cwire{side}{tap} t{side}{tap} 0 15f\ncpin{side}{tap} t{side}{tap} 0 1.42f"
                       for side in "pn" for tap in range(15))
-    return f"""megring model bench: both rings of the extracted core at forced pair currents
+    return f"""megring model bench: both rings of the extracted core at forced pair currents, level {index}
 {include_lines()}
 * DUT
 xbias iref vbn vbp vbpc vdd 0 megring_bias
@@ -166,11 +161,11 @@ xcore xp xn vbp vbpc rst_n
 + vdd 0 megring_core
 
 * PAIR CURRENTS
-* Sinks in place of the pair, each through an ammeter, set to one level of the sweep a run.
+* Sinks in place of the pair, each through an ammeter, set to this level of the sweep.
 vsinkp xp sinkp 0
 vsinkn xn sinkn 0
-isinkp sinkp 0 {current_p[0]:.6e}
-isinkn sinkn 0 {current_n[0]:.6e}
+isinkp sinkp 0 {sink_p:.6e}
+isinkn sinkn 0 {sink_n:.6e}
 
 * DRIVE
 * Supply through 1 Ohm with the converter's 2.4 pF of decoupling, rst_n high from the start.
@@ -195,32 +190,28 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vsinkp) i(vsinkn) {RING_NODES.format(prefix=prefix)}
-{runs}.endc
+tran {MAX_STEP} {dwell_ns:g}n
+{RING_VECTORS.format(prefix=prefix)}
+let ip = i(vsinkp)
+let in = i(vsinkn)
+let vdd = v(vdd)
+wrdata model_rings_{index}.dat ip in vdd {RING_NAMES}
+.endc
 .end
 """
 
 
-def agreement_deck():
+def agreement_deck(vd, index):
+    """The extracted converter at one agreement level, from its own operating point."""
     prefix = "xanalog.xcore."
-    runs = ""
-    for index, vd in enumerate(CHECK_VD):
-        runs += f"""
-alter vinsrc dc = {0.7 + vd:.4f}
-tran 20p {AGREEMENT_NS:g}n
-let vstep = v(vinsrc) - v(vrefsrc)
-let vd = v(vin) - v(vref)
-{RING_VECTORS.format(prefix=prefix)}
-let vdd = v(vdd)
-wrdata model_agreement_{index}.dat vstep vd vdd {RING_NAMES}
-"""
-    return f"""megring model bench: extracted converter at the three agreement levels, ring frequencies from crossing times
+    return f"""megring model bench: extracted converter at vd = {vd:+.3f} V, ring frequencies from crossing times
 {include_lines()}.include "{ROOT}/spice/megring_analog.spice"
 .include "{ROOT}/benches/harness_analog.spi"
 .include "{ROOT}/benches/wavefront_analog.spi"
 
 * STIMULUS
 vsup vsupply 0 {{vdd}}
-vinsrc vinsrc 0 {0.7 + CHECK_VD[0]:.4f}
+vinsrc vinsrc 0 {0.7 + vd:.4f}
 vrst rstsrc 0 PWL(0 0 2n 0 2.1n {{vdd}})
 
 .control
@@ -228,7 +219,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vinsrc) v(vrefsrc) v(vin) v(vref) v(vdd) {RING_NODES.format(prefix=prefix)}
-{runs}.endc
+tran {MAX_STEP} {AGREEMENT_NS:g}n
+let vstep = v(vinsrc) - v(vrefsrc)
+let vd = v(vin) - v(vref)
+{RING_VECTORS.format(prefix=prefix)}
+let vdd = v(vdd)
+wrdata model_agreement_{index}.dat vstep vd vdd {RING_NAMES}
+.endc
 .end
 """
 
@@ -469,7 +466,9 @@ def main():
 
 
 def bench(runs, folder, seed):
-    runs.spice("model_agreement", agreement_deck())
+    agreement_runs = [f"model_agreement_{index}" for index in range(len(CHECK_VD))]
+    for index, vd in enumerate(CHECK_VD):
+        runs.spice(agreement_runs[index], agreement_deck(vd, index))
     runs.spice("model_frontend", frontend_deck())
     runs.spice("model_noise", noise_deck())
 
@@ -482,13 +481,16 @@ def bench(runs, folder, seed):
                                                                     for end in (0, -1)]
              for side in "pn"}
     dwell_ns = [RING_DWELL_NS] * len(RING_LEVELS_VD) + [RAIL_DWELL_NS] * RAIL_LEVELS
-    runs.spice("model_rings", rings_deck(sinks["p"], sinks["n"], dwell_ns))
+    ring_runs = [f"model_rings_{index}" for index in range(len(dwell_ns))]
+    for index, dwell in enumerate(dwell_ns):
+        runs.spice(ring_runs[index], rings_deck(sinks["p"][index], sinks["n"][index], dwell, index))
 
     noise_log = runs.finish("model_noise")
     probes = probe_currents(noise_log)
     terms, kappa, noise_gain = noise_terms(model_fit.read_raw(os.path.join(folder, "model_noise.raw")), probes)
 
-    runs.finish("model_rings")
+    for name in ring_runs:
+        runs.finish(name)
     levels = {"p": [], "n": []}
     rail_levels = {"p": [], "n": []}
     for index, dwell in enumerate(dwell_ns):
@@ -512,9 +514,16 @@ def bench(runs, folder, seed):
     # corner with no block gives no figure, so its row reads as not measured.
     corner = os.environ.get("SIGNOFF_CORNER", "")
     bands = None
+    word_runs = [("model_words", PARAMETERS), ("model_words_quiet", QUIET_PARAMETERS)]
     if corner in lock_bands.pull_blocks(os.path.join(ROOT, PULL)):
         bands = lock_bands.widest(lock_bands.all_bands(lock_bands.read_tuning(os.path.join(folder, PARAMETERS)),
                                                        lock_bands.read_pull(os.path.join(ROOT, PULL), corner)))
+        # The same tone with the pull in the rings' frequency, for the sndr_with_pull row.
+        with open(os.path.join(folder, PARAMETERS)) as source, open(os.path.join(folder, PULL_PARAMETERS), "w") as out:
+            out.write(source.read())
+            out.write(f"# The clock's pull at {corner}, from {PULL}.\n")
+            out.write("\n".join(lock_bands.pull_lines(os.path.join(ROOT, PULL), corner)) + "\n")
+        word_runs.append(("model_words_pull", PULL_PARAMETERS))
 
     # MODEL WITH THE RTL
     build = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model_tb.vvp"), "-s", "model_tb"]
@@ -522,12 +531,13 @@ def bench(runs, folder, seed):
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise RecordError("iverilog failed: " + build.stderr.strip())
-    for name, parameters in (("model_words", PARAMETERS), ("model_words_quiet", QUIET_PARAMETERS)):
+    for name, parameters in word_runs:
         runs.start(name, ["vvp", "-n", "model_tb.vvp", f"+megring_params={parameters}",
                           f"+megring_seed={seed}", f"+megring_words={name}.txt"])
 
     # AGREEMENT
-    runs.finish("model_agreement")
+    for name in agreement_runs:
+        runs.finish(name)
     agreement = [complete(read_record(os.path.join(folder, f"model_agreement_{index}.dat")), "model_agreement",
                           AGREEMENT_NS * 1e-9) for index in range(len(CHECK_VD))]
     measured = model_fit.transistor_steps(agreement, AGREEMENT_WINDOW_S)
@@ -540,6 +550,9 @@ def bench(runs, folder, seed):
     quiet = words_of(runs, "model_words_quiet", os.path.join(folder, "model_words_quiet.txt"))
     sndr, _, _ = model_fit.sndr(words)
     sndr_quiet, snr_quiet, sdr_quiet = model_fit.sndr(quiet)
+    sndr_pull = None
+    if len(word_runs) > 2:
+        sndr_pull, _, _ = model_fit.sndr(words_of(runs, "model_words_pull", os.path.join(folder, "model_words_pull.txt")))
 
     # NOISE SHARES
     # Against the signal in states a clock, as the model adds each term.
@@ -566,6 +579,8 @@ def bench(runs, folder, seed):
                     (f"step_error_{label}_pct", error)]
     if bands is not None:
         figures += [(name, float(value)) for name, value in bands.items()]
+    if sndr_pull is not None:
+        figures.append(("sndr_with_pull_db", sndr_pull))
     figures += [
         ("model_sndr_noise_free_db", sndr_quiet),
         ("model_share_quantization_db", snr_quiet),
@@ -604,12 +619,11 @@ def bench(runs, folder, seed):
         ("schematic_noise_total_nv_rthz", nv * math.sqrt(model_fit.equivalent_density(white, flicker))),
         ("schematic_noise_gain_per_v", noise_gain),
         ("cpu_frontend_s", runs.cpu["model_frontend"]),
-        ("cpu_rings_s", runs.cpu["model_rings"]),
+        ("cpu_rings_s", sum(runs.cpu[name] for name in ring_runs)),
         ("cpu_noise_s", runs.cpu["model_noise"]),
-        ("cpu_agreement_s", runs.cpu["model_agreement"]),
-        ("cpu_ngspice_s", sum(runs.cpu[name] for name in
-                              ("model_frontend", "model_rings", "model_noise", "model_agreement"))),
-        ("cpu_icarus_s", runs.cpu["model_words"] + runs.cpu["model_words_quiet"]),
+        ("cpu_agreement_s", sum(runs.cpu[name] for name in agreement_runs)),
+        ("cpu_ngspice_s", sum(runs.cpu[name] for name in ["model_frontend", "model_noise"] + ring_runs + agreement_runs)),
+        ("cpu_icarus_s", sum(runs.cpu[name] for name, _ in word_runs)),
     ]
     return figures
 

@@ -97,14 +97,24 @@ def test_no_fit_point_lands_on_an_agreement_level():
     assert np.all(model_fit.clear_of_checks(model_bench.RING_LEVELS_VD))
 
 
-def test_agreement_deck_runs_each_level_from_its_operating_point(monkeypatch, tmp_path):
+def test_agreement_decks_run_each_level_from_its_operating_point(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.setenv(name, str(tmp_path / name))
-    deck = model_bench.agreement_deck()
-    levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("alter vinsrc dc")]
+    decks = [model_bench.agreement_deck(vd, index) for index, vd in enumerate(model_bench.CHECK_VD)]
+    levels = [line.split()[-1] for deck in decks for line in deck.splitlines() if line.startswith("vinsrc vinsrc 0")]
     assert [float(level) for level in levels] == pytest.approx([0.61, 0.7, 0.79])
-    assert deck.count("tran 20p 80n") == 3
-    assert all(f"model_agreement_{index}.dat" in deck for index in range(3))
+    assert all(deck.count(f"tran {model_bench.MAX_STEP} 80n") == 1 for deck in decks)
+    assert all(f"model_agreement_{index}.dat" in deck for index, deck in enumerate(decks))
+
+
+def test_ring_decks_hold_one_level_each(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    decks = [model_bench.rings_deck(50e-6 + index * 1e-6, 70e-6 - index * 1e-6, dwell, index)
+             for index, dwell in enumerate((80.0, 130.0))]
+    assert "isinkp sinkp 0 5.000000e-05" in decks[0] and "isinkn sinkn 0 6.900000e-05" in decks[1]
+    assert f"tran {model_bench.MAX_STEP} 130n" in decks[1] and "model_rings_1.dat" in decks[1]
+    assert all(deck.count("\ntran ") == 1 for deck in decks)
 
 
 def test_parameter_file_names_its_generator(tmp_path, monkeypatch):
