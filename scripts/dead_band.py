@@ -52,8 +52,12 @@ def clock_edges(record):
 
 
 def ring_phase(record, ring, start):
-    """Edge times of the ring's 15 taps after start, and the ring's phase in states at each, unwrapped. A tap's
-    edge that enters its ones enters state tap + 1, and its other edge state tap + 16, odd taps being inverted."""
+    """Edge times of the ring's 15 taps after start, in the order of the ring's phase, and that phase in states.
+    A tap's edge that enters its ones enters state tap + 1, and its other edge state tap + 16, odd taps being
+    inverted.
+
+    The edges are ordered by state and not by time, because the counters load tap 0's buffer and at ss_cold its
+    falling edge comes a few picoseconds after tap 1's rising edge, which follows it in the ring."""
     time = column(record, "time")
     level = 0.5 * float(np.median(column(record, "supply")))
     times, labels = [], []
@@ -65,16 +69,26 @@ def ring_phase(record, ring, start):
             entering = rising == (tap % 2 == 0)
             times.append(edges)
             labels.append(np.full(len(edges), (tap + 1 + (0 if entering else STAGES)) % STATES))
+    turns = times[0]
     times = np.concatenate(times)
     labels = np.concatenate(labels)
-    if len(times) < 2 * STATES:
-        raise RecordError(f"ring {ring}: {len(times)} tap edges after {start * 1e9:.0f} ns")
-    order = np.argsort(times)
-    times, labels = times[order], labels[order]
-    steps = np.diff(labels) % STATES
-    if np.any(steps != 1):
-        raise RecordError(f"ring {ring}: tap edges out of order at {times[1:][steps != 1][0] * 1e9:.3f} ns")
-    return times, labels[0] + np.arange(len(times), dtype=float)
+    if len(turns) < 3:
+        raise RecordError(f"ring {ring}: {len(turns)} turns after {start * 1e9:.0f} ns")
+
+    # Whole turns from a line through tap 0's rising edges, then each edge's state from its label
+    slope, intercept = np.polyfit(turns, np.arange(len(turns)), 1)
+    coarse = 1.0 + STATES * (slope * times + intercept)
+    states = labels + STATES * np.round((coarse - labels) / STATES)
+    order = np.argsort(states, kind="stable")
+    times, states = times[order], states[order]
+    if np.any(np.diff(states) != 1):
+        place = times[1:][np.diff(states) != 1][0]
+        raise RecordError(f"ring {ring}: a tap edge missing or doubled near {place * 1e9:.3f} ns")
+    spacing = (times[-1] - times[0]) / (len(times) - 1)
+    if np.any(np.diff(times) < -0.5 * spacing):
+        place = times[1:][np.diff(times) < -0.5 * spacing][0]
+        raise RecordError(f"ring {ring}: tap edges out of order near {place * 1e9:.3f} ns")
+    return times, states
 
 
 def clock_samples(record, ring, settle=SETTLE_S):
@@ -88,7 +102,7 @@ def clock_samples(record, ring, settle=SETTLE_S):
     mean_hz = (states[-1] - states[0]) / (times[-1] - times[0]) / STATES
     clock = clock_edges(record)
     period = (clock[-1] - clock[0]) / (len(clock) - 1)
-    first = np.searchsorted(times, clock) - STAGES
+    first = np.searchsorted(np.sort(times), clock) - STAGES
     clock = clock[(first >= 0) & (first + STATES <= len(times))]
     first = first[(first >= 0) & (first + STATES <= len(times))]
     if len(clock) < MINIMUM_CLOCKS + 1:

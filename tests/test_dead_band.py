@@ -116,6 +116,14 @@ def test_tap_delays_do_not_read_as_pull():
     assert pulls["n"]["fits"]["odd"]["pull15_hz"] == pytest.approx(PULL_N[2], rel=0.03)
 
 
+def test_tap_zero_late_past_tap_one():
+    """The counters' load on tap 0 at ss_cold puts its edges just after tap 1's."""
+    delays = np.zeros(15)
+    delays[0] = 1.1 / (30.0 * IDLE_HZ)
+    _, pulls = dead_band.measure(corner_runs({"p": PULL_P, "n": PULL_N}, offsets_s=delays))
+    assert pulls["p"]["fits"]["even"]["pull15_hz"] == pytest.approx(PULL_P[2], rel=0.03)
+
+
 def test_larger_parity_goes_to_the_model():
     weak = (PULL_P[0], PULL_P[1], 0.3 * PULL_P[2], PULL_P[3])
     runs = [("even", record(LEVELS_V[0], {"p": PULL_P, "n": PULL_N})),
