@@ -202,7 +202,10 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - convert as one 32-clock word from reset, power over 0.15 us, offset samples of 0.15 us and the start-up
        ramp of 0.2 us, each checked against its longer run. The tuning sweep keeps its 1.2 us, because the
        shorter ones moved linearity by more than a tenth of its margin. The extraction's parallel fingers are
-       merged, which halves the core's devices. valid is left to the rtl bench.
+       merged, which halves the core's devices. valid is left to the rtl bench. Later, convert and startup run
+       with an 80 ps largest step where their figures held (the frequency benches keep 20 ps), the offset and
+       tuning benches run each level from its own operating point (two 50 ns and eleven 80 ns levels), and the
+       model bench runs its levels side by side.
      - The README's CPU table from the final CI run.
    * - 25
      - medium

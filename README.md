@@ -255,13 +255,35 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 - **Model fault at tt only.** The model fault swaps the core's pins in megring_analog and is caught by one model
   bench run at tt (`make model-agreement`), because rerunning the model bench at every corner would not fit the
   CPU budget once the counters made convert dearer.
+- **Largest time step.** ngspice takes a transient's print step as its largest step, and at 20 ps that cap, not
+  the ring edges, set the whole converter's step. convert, startup and cpu run at 80 ps, where the ring edges
+  set it (convert at ss_cold 1,456 CPU-s against 3,071, startup's figure unchanged to 0.02%), because their
+  checks compare the logic with the same simulated rings or time the first wavefront. The benches that measure
+  frequency, tuning, offset, power, the model bench's block runs and the dead band, keep 20 ps: on the old offset
+  bench one mismatch sample read 3.4303 mV at 10 ps, 3.4246 at 20, 2.735 at 40 and 2.248 at 80 (scratch runs,
+  doc/failures.md).
+- **Offset from two operating points.** The offset bench runs vd = 0 and +0.05 V as two 50 ns transients, each
+  from its own operating point. The stepped run read the gain 28% low (104 against 145 MHz/V), because the ring
+  bias's stacks were still settling after the step, and so read every offset 39% high.
+- **Sampling lead.** convert_check.py reads the rings at the one lead before the clock's mid-swing at which the
+  taps best match the sampled taps, which the convert record now holds (about 110 ps at tt, 160 ps at ss_cold and
+  60 ps at ff_hot), instead of the typical Liberty's 0.11 ns at every corner.
+- **SNDR with the clock's pull.** The model bench converts the tone a third time with the pull of make dead-band
+  in the rings' frequency, for the project row sndr_with_pull (at least 58 dB). Each ring takes the larger of its
+  even and odd k/15 fits at every k, so the figure leans low. The specification's sndr row stays on the model
+  without the pull.
+- **Model bench runs side by side.** Each ring level and each agreement level is a deck of its own, so the model
+  bench's block runs take the time of one level, which shortens the model fault's two runs.
 - **Planted circuit fault.** The mirror's resistor fault no longer reaches a simulation now that the core is
   extracted, so the circuit fault is the bias's cascode-gate resistor drawn ten times too short, which the IF
   margin rows catch.
 - **Measurement.** The tuning and offset benches take each ring's frequency from every rising and falling edge
-  of its 15 nodes over whole periods, with vd averaged at the pins over the same periods. Each tuning step
-  overdrives the source for 20 ns so the pins land within the step (scripts/tuning_stimulus.py writes the steps),
-  and the sweep starts two steps below full scale so every measured step carries the same ring-bias lag.
+  of its 15 nodes over whole periods, with vd averaged at the pins over the same periods. Both run each input
+  level as a transient of its own from its operating point: the tuning bench's eleven levels 80 ns each, the
+  offset bench's two 50 ns each. The sweep stepped every 100 ns that the tuning bench ran before read the
+  differential quadratic at a tenth to a half of the settled levels' (0.18 against 1.51 MHz/V^2 at tt), and so
+  read the linearity at 0.012% of span at tt and 0.040% at ff_hot against 0.041% and 0.051% settled
+  (doc/failures.md). The linearity row at ff_hot is therefore missed and listed in signoff/pending.
 
 ## CPU
 

@@ -27,7 +27,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **IF 11 to 54 mV inside triode at every corner, while the pair kept 0.36 to 0.45 V.** x sat near vdd - 0.11 V. The cascode-gate replica M5 became a 4/0.5 device at a higher current density than the cascode, with 15 kOhm above it, so x sits near vdd - 0.28 V (0.80 V at ss_cold). M5's extra Vsg grows with temperature as IF's saturation voltage does, which holds IF's margin at ff_hot without costing the pair at ss_cold. IF became 160 fingers of 10/1 over 625 ohm (0.1 V), and its replica runs at four times iref. The frontend bench (DC, schematic) now reads IF 0.063 / 0.066 / 0.055 V, cascode at least 0.069 V, tail 0.112 / 0.073 / 0.150 V and the pair 10.8 / 9.0 / 9.1 Ut at tt / ss_cold / ff_hot. On the same bench the first cut read IF -0.024 / -0.010 / -0.053 V.
 - **Linearity split, first-cut sizes.** The front end alone (frontend bench, DC) read 0.032 / 0.045 / 0.031% of span at tt / ss_cold / ff_hot, with a compressive cubic of -16.7 / -12.1 / -22.2 uA/V3. One ring's odd part against its own current (ringsplit bench, `make split`) read 0.0014 to 0.018%, so the front end bends and the rings do not.
-- **Linearity 0.097% at ff_hot after the headroom resize alone.** The vin pin settles through 10 kOhm and about 3 pF in 31 to 33 ns, and the pin's capacitive current inside each step's measurement window read as curvature (a transient cubic of -30.8 uA/V3 against -21.5 at DC). Each tuning step now overdrives the source for 20 ns, from scripts/tuning_stimulus.py, so the pins land within the step.
+- **Linearity 0.097% at ff_hot after the headroom resize alone.** The vin pin settles through 10 kOhm and about 3 pF in 31 to 33 ns, and the pin's capacitive current inside each step's measurement window read as curvature (a transient cubic of -30.8 uA/V3 against -21.5 at DC). Each tuning step then overdrove the source for 20 ns so the pins landed within the step. The tuning bench now runs each level from its own operating point (below).
 - **Linearity 0.054% at ff_hot with the overdriven steps.** The front end's cubic was the main term, and the vin-side tail fed about 6.5 uA/V into ring N alone (a 4.5% uneven split), which each ring's own curvature (f goes as I to the 0.83) turned into a differential quadratic of +1.2 to +1.8 MHz/V2. The tails went to 60 uA with 72 mV of degeneration, and the pair to 320/6. On the schematic the tuning bench then read 0.0052 / 0.0137 / 0.0311% with 136.1 / 107.6 / 144.5 MHz/V. At ss_cold the front end's own quadratic cancels the rings' part, so the 0.050% of the front end alone becomes 0.014% overall, which depends on the rings' curvature.
 - **Tuning bench shortening refused.** With 75 ns steps the tt linearity moved by 0.0071% against an allowed 0.0043, and a 40 ps maximum step moved it from 0.0069 to 0.0223%. The bench keeps its 1.2 us.
 - **Start-up independent of the ramp.** Without a charge path, a 0.2 us ramp left the ring current near zero at 0.3 us at tt and ss_cold. R2 became a 400 kOhm rhigh, and M8 and M9 charge the bias lines while iref sits a threshold above vbn. At DC they carry 0.09 / 0.07 / 12.7 nA against about 44 uA in M4, because R2 carries no DC current, so vbn equals iref and M8 and M9 sit at Vgs = 0. The bias keeps its single operating point. The 400 kOhm makes vbn slow to recover from a disturbance (about 20 us), seen only as a 0.3 mV common-mode drift over the tuning sweep.
@@ -43,6 +43,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 - **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state.
 - **One clock 3 states off in the convert bench at tt with the extracted core.** The reference read the taps at the buffered clock's mid-swing, but a flip-flop takes D about one setup time earlier. Shifting the reference on that record showed every one of its 30 steps matching exactly at 100 ps early, and a spread of 60 to 120 ps early keeping every step within one state, against 10 exact steps and one off by 3 at the mid-swing. The first clean-clone CI run of the extracted core then missed the function row at tt (1 clock) and ss_cold (3 clocks). On its records the steps match exactly at 100 ps early at tt, near 150 ps at ss_cold and near 75 ps at ff_hot, which follows the flip-flop's setup time over corners. The check now reads the taps 0.11 ns early at every corner, the sampler's setup time with the sharpest slews in the kit's typical Liberty, which leaves no clock off by more than 2 states on those records at any of the three corners (at most 1 at tt, 2 at ss_cold and ff_hot).
+- **Two clocks 3 states off in the convert bench at ss_cold with the counters (clean-clone CI run of commit 9ae08b3).** The check still read the taps 0.11 ns early at every corner. A scratch run at ss_cold with the sampled taps written into the record showed the taps matching the samplers' bits best 160 ps early there, and the two clocks were those where a state boundary lay between 110 and 160 ps before the edge. The check now takes one lead a run, the middle of the leads on a 10 ps grid from -200 to +500 ps at which the taps' levels best match the sampled taps, and fails where the best match lies at an end of the grid. The convert record now holds the sampled taps. On that scratch record the check reads 0 clocks off at 160 ps, with 4 sampled tap bits differing from the taps there.
 - **The convert check refused a real ngspice record.** wrdata prints nine digits, so close time points repeat. Equal times are now accepted and only decreasing time fails.
 - **An inverted sampling clock went almost unseen by the check's tests (9 errors).** The dither of the synthetic rings was too small. It was widened to +-4 states, which gives 37 errors.
 - **Removing the step window went unnoticed by the check's tests.** A case with steps of 15 to 16 states after the first word was added. That case (a true step of 16) is overrange for the fixed window below and now folds to -14, so it stays in the tests as a listed expected failure. The full-scale and +-15 cases cover the window instead.
@@ -73,6 +74,10 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **A tuning sweep with input steps through 10 kOhm read settling as curvature.** The pair's gate capacitance and the source resistance give a tail that the first step, settled at the operating point, did not share. The sweep now starts one step below full scale, vd is read at the pins over the same whole ring periods as each frequency, and each ring gets its own line.
 - **A stepped agreement run read 0.63% of full scale off the model at ff_hot.** After a 90 mV step of vin the rings were still moving 75 ns later. The agreement's transistor side now runs each of the three levels from its own operating point, which settles in about 30 ns at the same CPU cost.
 - **The counters took convert at tt to 3,419 CPU-seconds, over the 2,400 allowed a run.** The 16 flip-flops of the counters and their samplers made each time point 1.75 times as dear (cpu bench, 50 ns at tt: 139 s before them, 244 s with them), although the time points grew by only 6%, and holding the counters still saved only 11%, so the flip-flops' devices, not their switching, set the cost. KLU cut it by 15% and KLU with a relative tolerance of 1e-3 by 26% (181 s). The convert, power and cpu decks now use both, because the convert check compares the logic with the same simulated rings and power is judged to 5%.
+
+- **The stepped tuning sweep under-read the differential quadratic.** Eleven levels each run from their own operating point for 80 ns (scratch runs, extracted core) read a differential quadratic of 1.51 MHz/V^2 at tt and 1.39 at ff_hot, against 0.18 and 0.72 from the sweep stepped every 100 ns, while the cubic and the gain agreed (-10.7 against -8.5 MHz/V^3 and 145.26 against 145.37 MHz/V at tt). The model's fit, from the front end's DC sweep and ring levels run from their own operating points, holds 1.53 and 1.38 MHz/V^2. With the quadratic, the linearity reads 0.041% of span at tt and 0.051% at ff_hot against 0.05, where the stepped sweep read 0.012% and 0.040%. What in the stepped sweep hides the even order was not found. The tuning bench now runs each level from its own operating point, and the linearity row at ff_hot stays in signoff/pending until the even-order correction is built.
+- **The print step of 20 ps was every transient's largest step.** ngspice takes the print step as its largest step when the tran line gives none, and the cpu bench (50 ns at tt) took 2,553 steps at reltol 1e-3 and 2,544 at 2e-3, so the cap and not the ring edges set the step. At 80 ps it took 722 steps and 77 CPU-s against 161, and at 100 and 150 ps about 655 steps and 82 to 84 CPU-s, where the ring edges set the step (cpu bench variants, scratch runs). convert at ss_cold fell from 3,071 to 1,456 CPU-s with no clock off, and start-up at ss_cold from 871 to 454 CPU-s at 0.083267 us against 0.083251. Those two benches and the cpu bench now run at 80 ps. The benches that measure frequency keep 20 ps: at 80 ps the tuning bench read 0.0487% of span at ff_hot against 0.0400%, and the model bench at ss_cold fitted a differential cubic of -0.47 MHz/V^3 against -6.66, which took its SNDR from 59.40 to 60.33 dB. Power keeps 20 ps as well: 1.1425 mW at 80 ps against 1.1371 mW (scratch runs, extracted core).
+- **The model bench stopped at ss_cold (clean-clone CI run of commit 9ae08b3).** The rail sweep printed vd = -0.1 V a hair below the bound, so the rail table held -0.1 V twice, and the model refused a table that does not rise. Sweep points within a microvolt of a bound are now left out, and the same bench at ss_cold reads 59.40 dB (scratch run).
 
 ## Noise and SNDR
 
