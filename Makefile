@@ -128,10 +128,14 @@ build/model/model_tb.vvp: $(RTL) model/megring_model.sv benches/model_tb.sv
 # A missed row still leaves the parameters, while a run that fails otherwise stops the target.
 model-params: netlists layout core-netlist
 	@mkdir -p build
-	signoff sim signoff/megring.toml model --corner tt --out build/model-params > build/model-params.log 2>&1 \
+	MEGRING_MODEL_JOBS=$(MODEL_JOBS) signoff sim signoff/megring.toml model --corner tt --out build/model-params > build/model-params.log 2>&1 \
 	  || grep -q ", missed on the" build/model-params.log || { tail -20 build/model-params.log; exit 1; }
 	@head -1 build/model-params.log
 	cp build/model-params/spec/model/tt/megring_model.params $(MODEL_PARAMS)
+
+# A lone model bench runs its block runs side by side on up to this many cores. Under signoff run it runs them
+# one at a time, as one of signoff's jobs.
+MODEL_JOBS ?= 8
 
 # MODEL AGREEMENT AT TT
 # The model bench once at tt, for the fault that swaps the core's pins in megring_analog, which only the
@@ -139,7 +143,7 @@ model-params: netlists layout core-netlist
 # fails unless that row is met.
 model-agreement: netlists layout core-netlist
 	@mkdir -p build
-	@signoff sim signoff/megring.toml model --corner tt --out build/model-agreement > build/model-agreement.log 2>&1 || true
+	@MEGRING_MODEL_JOBS=$(MODEL_JOBS) signoff sim signoff/megring.toml model --corner tt --out build/model-agreement > build/model-agreement.log 2>&1 || true
 	@sed -n 's/^model tt: //p' build/model-agreement.log | tr ',' '\n' | sed 's/^ *//' | grep -E 'step' || true
 	@grep '^row model_agreement,' build/model-agreement.log || { tail -5 build/model-agreement.log; echo "model-agreement: no line for the row" >&2; exit 1; }
 	@grep -q '^row model_agreement, met' build/model-agreement.log

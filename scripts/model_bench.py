@@ -310,36 +310,63 @@ write model_noise.raw
 
 # RUNS
 class Runs:
-    def __init__(self, folder):
+    """The bench's simulations, at most jobs of them at once, each started in the order asked. Under signoff run
+    the bench is one of signoff's parallel jobs, so it runs one simulation at a time by default, while
+    MEGRING_MODEL_JOBS lets a lone run (the model fault's command) use more cores."""
+
+    def __init__(self, folder, jobs=1):
         self.folder = folder
-        self.processes = {}
+        self.jobs = max(1, jobs)
+        self.waiting = []           # (name, argv) not started yet
+        self.processes = {}         # name: (process, log) started and not reaped
+        self.ended = {}             # name: (exit status, cpu seconds) reaped and not finished
         self.cpu = {}
 
     def start(self, name, argv):
-        log = open(os.path.join(self.folder, f"{name}.log"), "w")
-        self.processes[name] = (subprocess.Popen(argv, cwd=self.folder, stdout=log, stderr=subprocess.STDOUT), log)
+        self.waiting.append((name, argv))
+        self._fill()
+
+    def _fill(self):
+        while self.waiting and len(self.processes) < self.jobs:
+            name, argv = self.waiting.pop(0)
+            log = open(os.path.join(self.folder, f"{name}.log"), "w")
+            self.processes[name] = (subprocess.Popen(argv, cwd=self.folder, stdout=log, stderr=subprocess.STDOUT), log)
 
     def spice(self, name, deck):
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
             handle.write(deck)
         self.start(name, ["ngspice", "-b", f"{name}.sp"])
 
-    def finish(self, name):
+    def _reap_one(self):
+        pids = {process.pid: name for name, (process, _) in self.processes.items()}
+        while True:
+            pid, status, usage = os.wait4(-1, 0)
+            if pid in pids:
+                break
+        name = pids[pid]
         process, log = self.processes.pop(name)
-        _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         log.close()
-        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        self.ended[name] = (process.returncode, usage.ru_utime + usage.ru_stime)
+        self._fill()
+
+    def finish(self, name):
+        if name not in self.ended and name not in self.processes and all(name != job for job, _ in self.waiting):
+            raise RecordError(f"{name} was never started")
+        while name not in self.ended:
+            self._reap_one()
+        returncode, self.cpu[name] = self.ended.pop(name)
         path = os.path.join(self.folder, f"{name}.log")
         with open(path) as handle:
             text = handle.read()
         failed = [line for line in text.splitlines()
                   if line.lstrip().lower().startswith(("error", "fatal")) or "aborted" in line.lower()]
-        if process.returncode != 0 or failed:
-            raise RecordError(f"{name} failed (exit {process.returncode}): " + "; ".join(failed[:3]) + f", see {path}")
+        if returncode != 0 or failed:
+            raise RecordError(f"{name} failed (exit {returncode}): " + "; ".join(failed[:3]) + f", see {path}")
         return text
 
     def stop_all(self):
+        self.waiting.clear()
         for process, log in self.processes.values():
             process.kill()
             process.wait()
@@ -452,7 +479,11 @@ def main():
         if not os.path.isfile(os.environ.get(name, "")):
             raise RecordError(f"{name} is not a file")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    runs = Runs(folder)
+    try:
+        jobs = int(os.environ.get("MEGRING_MODEL_JOBS") or 1)
+    except ValueError:
+        raise RecordError("MEGRING_MODEL_JOBS is not a whole number") from None
+    runs = Runs(folder, jobs)
     try:
         figures = bench(runs, folder, seed)
     finally:
@@ -466,11 +497,11 @@ def main():
 
 
 def bench(runs, folder, seed):
+    runs.spice("model_frontend", frontend_deck())
+    runs.spice("model_noise", noise_deck())
     agreement_runs = [f"model_agreement_{index}" for index in range(len(CHECK_VD))]
     for index, vd in enumerate(CHECK_VD):
         runs.spice(agreement_runs[index], agreement_deck(vd, index))
-    runs.spice("model_frontend", frontend_deck())
-    runs.spice("model_noise", noise_deck())
 
     # FRONT END AND RINGS
     runs.finish("model_frontend")

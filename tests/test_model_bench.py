@@ -139,3 +139,25 @@ def test_parameter_file_names_its_generator(tmp_path, monkeypatch):
     assert float(values["kappa2_p_s"]) == 0.0
     assert float(values["white_v2_hz"]) == 0.0
     assert float(values["idle_p_hz"]) == 93e6
+
+
+# RUNS
+def test_runs_keep_to_their_jobs_and_finish_in_any_order(tmp_path):
+    runs = model_bench.Runs(str(tmp_path), jobs=2)
+    for index in range(4):
+        runs.start(f"job{index}", [sys.executable, "-c", f"import time; time.sleep(0.2); print('done {index}')"])
+        assert len(runs.processes) <= 2
+    assert len(runs.waiting) == 2
+    assert "done 3" in runs.finish("job3")
+    for index in range(3):
+        assert f"done {index}" in runs.finish(f"job{index}")
+    assert set(runs.cpu) == {f"job{index}" for index in range(4)}
+
+
+def test_runs_report_a_failed_or_unknown_job(tmp_path):
+    runs = model_bench.Runs(str(tmp_path))
+    runs.start("bad", [sys.executable, "-c", "print('error: no circuit'); raise SystemExit(3)"])
+    with pytest.raises(RecordError, match="exit 3"):
+        runs.finish("bad")
+    with pytest.raises(RecordError, match="never started"):
+        runs.finish("other")

@@ -272,8 +272,10 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   in the rings' frequency, for the project row sndr_with_pull (at least 58 dB). Each ring takes the larger of its
   even and odd k/15 fits at every k, so the figure leans low. The specification's sndr row stays on the model
   without the pull.
-- **Model bench runs side by side.** Each ring level and each agreement level is a deck of its own, so the model
-  bench's block runs take the time of one level, which shortens the model fault's two runs.
+- **Model bench levels.** Each ring level and each agreement level is a deck of its own. Under `signoff run` the
+  bench is one of signoff's jobs and runs them one at a time, while `make model-agreement` (the model fault's
+  command) and `make model-params` run them side by side on up to MODEL_JOBS cores (8), so the fault's two runs
+  take the time of one level each. Nine simulations a corner at once had slowed the whole CI run.
 - **Planted circuit fault.** The mirror's resistor fault no longer reaches a simulation now that the core is
   extracted, so the circuit fault is the bias's cascode-gate resistor drawn ten times too short, which the IF
   margin rows catch.
