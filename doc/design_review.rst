@@ -129,7 +129,9 @@ built yet, the row says so, and that part is listed in signoff/pending.
        ring's frequency against its own current (`make split`). The front end bent (0.031% alone at ff_hot)
        and the rings did not (0.0014 to 0.018%), so the tails went to 60 uA over 72 mV of degeneration and the
        pair to 320/6. A settling error of the bench itself was removed by overdriving each tuning step
-       (doc/failures.md).
+       (doc/failures.md). Later the tuning bench ran each level from its own operating point, which reads a
+       differential quadratic that the stepped sweep had hidden: 0.051% of span at ff_hot, missed and listed in
+       signoff/pending until the even-order correction is built.
      - linearity row at every corner (tuning bench, extracted core), the frontend bench's linearity figure, and
        `make split`.
    * - 17

@@ -28,19 +28,21 @@ iref ──► bias┴──────────────────┘ 
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| sndr, at least 58 dB | 60.38 | 59.40 | 60.40 | model fitted from the extracted core, noise terms estimated from .noise, model bench |
-| sndr_margin (project row), at least 60 dB | 60.38 | 59.40 (missed, in signoff/pending) | 60.40 | model, model bench |
-| sndr_typical, stretch 64 dB | 60.38 (missed, gates nothing) | | | model, model bench |
+| sndr, at least 58 dB | 60.40 | 59.40 | 60.40 | model fitted from the extracted core, noise terms estimated from .noise, model bench |
+| sndr_margin (project row), at least 60 dB | 60.40 | 59.40 (missed, in signoff/pending) | 60.40 | model, model bench |
+| sndr_with_pull (project row), at least 58 dB | 58.74 | 59.09 | 57.64 (missed, in signoff/pending) | model with the clock's pull of make dead-band, model bench |
+| sndr_typical, stretch 64 dB | 60.40 (missed, gates nothing) | | | model, model bench |
 | model_agreement, at most 0.3% of full scale | 0.0734 | 0.0582 | 0.0697 | model against the extracted core, model bench |
-| linearity, at most 0.05% of span | 0.0117 | 0.0099 | 0.0400 | extracted core, tuning bench |
-| tuning_gain, 98 to 182 MHz/V | 145.3 | 114.3 | 158.5 | extracted core, tuning bench |
-| offset_sigma, at most 7 mV | 3.28 (30 samples, mean -0.09) | | | extracted core with the kit's mismatch, offset bench |
+| linearity, at most 0.05% of span | 0.0410 | 0.0420 | 0.0510 (missed, in signoff/pending) | extracted core, tuning bench, each level from its operating point |
+| tuning_gain, 98 to 182 MHz/V | 145.2 | 114.3 | 158.2 | extracted core, tuning bench |
+| offset_sigma, at most 7 mV | 2.37 (30 samples, mean -0.07) | | | extracted core with the kit's mismatch, offset bench |
 | startup, at most 0.3 us | 0.031 | 0.083 | 0 (clean before 90%) | extracted core, startup bench |
-| power, at most 1.2 mW | 1.080 | | | extracted core, power bench |
-| function, 0 clocks off by more than 2 states | 0 of 30 | 0 of 30 | 0 of 30 | extracted core, convert bench |
-| function_typical, at most 0.5% of full scale | 0 (one word) | (0.0233) | (0.0174) | extracted core, convert bench, judged at tt only |
-| logic_bench, logic_coverage, logic_reset | 0 failures, 12,419 checked, 0 unknown outputs | | | RTL with the model, rtl bench in Icarus, no corners |
-| flow_violations, flow_setup, flow_hold | 0 violations, 4.110 ns setup, 0.095 ns hold | | | stock OpenROAD flow, slow and fast Liberty with a 5% derate, no transistor corners |
+| power, at most 1.2 mW | 1.137, of which vddd 0.134 | | | extracted core with the counters, power bench |
+| function, 0 clocks off by more than 2 states | 0 of 30 | 0 of 30 | 0 of 30 | extracted core with the counters, convert bench; samplers' lead 110, 170 and 60 ps |
+| function_typical, at most 0.5% of full scale | 0 (one word) | (0.0058) | | extracted core, convert bench, judged at tt only |
+| dead_band_mv (project row), at most 0.1 mV | 1.81 at vd = +75.4 mV | 0.59 at +95.0 mV | 2.24 at +79.5 mV | model with the pull of make dead-band (missed at every corner, in signoff/pending) |
+| logic_bench, logic_coverage, logic_reset | 0 failures, 26,713 checked, 0 unknown outputs | | | RTL with the model, rtl bench in Icarus, no corners |
+| flow_violations, flow_setup, flow_hold | 0 violations, 3.151 ns setup, 0.097 ns hold | | | stock OpenROAD flow, slow and fast Liberty with a 5% derate, no transistor corners |
 | ring_match, at most 0.35% (megring_core configuration) | 0.0017 | 0.0008 | 0.0067 | extracted core, core bench |
 | reset_edges, at most 0 ring edges under reset | 0 | 0 | 0 | extracted core, startup bench |
 | margin_if_p / margin_if_n, at least 0.05 V | 0.061 / 0.060 | 0.061 / 0.061 | 0.058 / 0.058 | schematic, frontend bench (DC) |
@@ -51,44 +53,32 @@ iref ──► bias┴──────────────────┘ 
 | margin_cascode_p_low / margin_cascode_n_low at 1.08 V, worst of 0 C and 100 C, at least 0.05 V | 0.107 / 0.106 | 0.055 / 0.054 | 0.157 / 0.156 | schematic, frontend bench (DC) at tt, ss and ff |
 | margin_tail_low at 1.08 V, worst of 0 C and 100 C, at least 0.05 V | 0.096 | 0.056 | 0.134 | schematic, frontend bench (DC) at tt, ss and ff |
 
-The figures come from the final clean-clone run of `.ci/run`, on commit 84deba4 (`make check`, reports in
-build/signoff/megring/report.json and build/signoff/megring_core/report.json). The run before it, on 10cb676
-with the same design, gave the same figures. megring ends with SIGNOFF OPEN, because sndr_margin, the project's
-own 60 dB row, is missed at ss_cold and listed in signoff/pending. Every row of the specification and every
-other project row is met at every corner. megring_core ends with SIGNOFF PASS: it is DRC clean, matches 342
-devices and 37 ports in LVS, and carries 7,598 fF of extracted wiring over 76,704 um2. "Extracted core" means
-megring_core from its layout, with megring_bias and megring_vi from their schematics, which are not drawn. The
-margins come from the schematic leaves, because extraction adds only capacitance and leaves the DC operating
-point alone. The _low margin rows run the frontend bench at 1.08 V, 0 C and 100 C at each process corner
-through signoff's `at` key, and IF is tightest at ff, 100 C while the cascodes are tightest at ss, 100 C.
+The figures come from the clean-clone runs of `.ci/run` on commits 9e1de76 and 4a7c9e2 (`make check`, reports
+in build/signoff/megring/report.json and build/signoff/megring_core/report.json), which differ only in how the
+model bench schedules its simulations and gave the same figures. megring ends with SIGNOFF OPEN: every row that
+it misses is listed in signoff/pending, and every other row of the specification and of the project is met at
+every corner. The specification's linearity row is missed at ff_hot since the tuning bench runs
+each level from its own operating point (Changes from the plan). megring_core ends with SIGNOFF PASS: it is DRC
+clean, matches 342 devices and 37 ports in LVS, and carries 7,598 fF of extracted wiring over 76,704 um2.
+"Extracted core" means megring_core from its layout, with megring_bias and megring_vi from their schematics,
+which are not drawn. The margins come from the schematic leaves, because extraction adds only capacitance and
+leaves the DC operating point alone. The _low margin rows run the frontend bench at 1.08 V, 0 C and 100 C at each
+process corner through signoff's `at` key, and IF is tightest at ff, 100 C while the cascodes are tightest at
+ss, 100 C. The fastest ring with the pair fully steered is 139.08 MHz at ff, 1.32 V, 0 C (136.83 at tt), 22.7%
+under the 180 MHz that the counters' four turns allow (extracted core, `make steered`, a single run).
 
 The four planted faults are caught in that run:
-- the bias's cascode-gate resistor drawn ten times too short fails margin_if_p (-0.016 to -0.022 V);
-- the core's xp and xn swapped on its instance in megring_analog fails model_agreement, because the model bench
-  wires its own blocks (73.6 to 101.8% of full scale);
-- the step window's sign rule reading a zero step as positive fails logic_bench (140 failures);
+- the bias's cascode-gate resistor drawn ten times too short fails margin_if_p;
+- the core's xp and xn swapped on its instance in megring_analog fails model_agreement in one model bench run at
+  tt (`make model-agreement`), because the model bench wires its own blocks;
+- the decoder reading counter A over counter B's range (counter select OR) fails logic_bench;
 - one IF finger of mirror P drawn into xn fails LVS.
 
-Only SIGNOFF PASS is signed off. The open items in signoff/pending are sndr_margin at ss_cold, the step-sign and
-overrange limits of the fixed step window, which wait for the ring cycle counter, the dead band that
-`make dead-band` found likely at tt (doc/dead_band.md), the gain at the ss, 1.08 V, 100 C crossing
-(doc/crossings.md), and the calibration and correction, which are not built yet.
-
-### Ring cycle counters (single runs at tt, before the final CI run)
-
-The table above is from the CI run on 84deba4, before the counters. With the counters and the new decoder the
-single runs at tt read as follows. The final CI run of this work had not ended when these notes were written.
-
-| Figure | Value | Source |
-|---|---|---|
-| function, clocks off by more than 2 states | 0 of 30, counter_errors 0 | extracted core with counters, convert bench (KLU, reltol 1e-3), 2,458 CPU-s |
-| function_typical | 0.0116% of full scale | the same run |
-| power | 1.1371 mW, of which vddd 0.134 mW | extracted core with counters, power bench, 683 CPU-s |
-| sndr, model_agreement | 60.38 dB, 0.0734% | model bench at tt, unchanged |
-| dead_band_mv (project row, at most 0.1 mV) | 1.81 mV at vd = +75.4 mV, missed, in signoff/pending | model with the pull of make dead-band |
-| rtl bench | 0 failures in 26,713 checks, 0 wrong steps, 0 unknown outputs | RTL with the model in Icarus |
-| stock flow | 0 violations, setup 4.161 ns, hold 0.109 ns | megring_dsp with the counter decoder |
-| fastest ring, pair fully steered | 139.08 MHz at ff, 1.32 V, 0 C (136.83 at tt) | extracted core, steered bench |
+Only SIGNOFF PASS is signed off. The open items in signoff/pending are the linearity at ff_hot and the
+sndr_margin at ss_cold, which wait for the even-order correction; the dead band and the SNDR with the clock's
+pull, which wait for the return apart (doc/dead_band.md); the dead band's two long runs, which were not run; the
+gain at the ss, 1.08 V, 100 C crossing (doc/crossings.md); the unequal tap states, which the model does not hold;
+the calibration and correction, which are not built yet; and the CI run's time.
 
 ## Linearity split
 
@@ -289,30 +279,34 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 
 ## CPU
 
-CPU-seconds are ngspice's own analysis time from the final CI run (commit 84deba4), with the two configurations
-running side by side on eight cores. The whole converter (megring_adc with the extracted core) costs about 2,200
-CPU-seconds a simulated microsecond at tt, set by the ring edges.
+CPU-seconds are ngspice's own analysis time from the final clean-clone CI run (commit 4a7c9e2), with the two
+configurations and the tests running side by side on eight cores. The whole converter (megring_adc with the
+counters and the extracted core) at an 80 ps largest step costs about 1,600 to 2,200 CPU-seconds a simulated
+microsecond.
 
 | Bench | Holds | Simulated | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | megring_analog | 1.3 us | 752 s | 792 s | 723 s |
-| offset | megring_analog | 0.15 us a sample | 2,469 s for 30 samples | | |
-| startup | megring_analog | 2 x 0.55 us | 776 s | 774 s | 741 s |
-| power | megring_adc | 0.19 us | 471 s | | |
-| convert | megring_adc with megring_dsp | 0.665 us | 1,482 s | 1,388 s | 1,499 s |
-| model | frontend DC, rings at four currents, .noise, three agreement runs, and two 4096-word model runs in Icarus | | 300 s and 46 s in Icarus | 324 s and 48 s | 306 s and 46 s |
-| frontend | bias, vi, mirrors, ring biases, at the corner and at 1.08 V, 0 C and 100 C | DC sweep | under 1 s for the nine | | |
-| core (megring_core configuration) | extracted core with bias and vi | 0.1 us | 367 s for the three | | |
-| faults | the model fault reruns the model bench at the three corners | | 695 s and 118 s in Icarus | | |
-| rtl | RTL with the model in Icarus | 12,419 checks | about 4 s | | |
-| flow | megring_dsp through the stock OpenROAD flow | | 174 CPU-s | | |
+| tuning | megring_analog | 11 levels of 80 ns | 779 s | 803 s | 803 s |
+| offset | megring_analog | 2 levels of 50 ns a sample | 2,671 s for 30 samples (at most 145) | | |
+| startup | megring_analog | 2 x 0.55 us, 80 ps step | 810 s | 595 s | 832 s |
+| power | megring_adc | 0.19 us | 787 s | | |
+| convert | megring_adc with megring_dsp | 0.665 us, 80 ps step | 1,236 s | 1,035 s | 1,449 s |
+| model | frontend DC, rings at six levels, .noise, three agreement levels, and three 4096-word model runs in Icarus | | 710 s and 173 s in Icarus | 703 s and 164 s | 750 s and 178 s |
+| frontend | bias, vi, mirrors, ring biases, at the corner and at 1.08 V, 0 C and 100 C | DC sweep | under 1 s each | | |
+| core (megring_core configuration) | extracted core with bias and vi | 0.12 us | 159 s | 168 s | 171 s |
+| faults | the model fault runs the model bench at tt twice (clean and patched) on up to eight cores | | not logged by signoff | | |
+| rtl | RTL with the model in Icarus | 26,713 checks | | | |
+| flow | megring_dsp through the stock OpenROAD flow | | | | |
 
-The simulations of the run add up to about 13,900 CPU-seconds of ngspice and 260 of Icarus, and the whole of
-`.ci/run` took 44 minutes 17 seconds of wall time from a clean clone. The longest single run is convert at
-ff_hot, 1,499 s. The run before it (commit 10cb676, the same design with the two configurations run one after
-the other) took 45 minutes 22 seconds and about 13,000 CPU-seconds of ngspice. Against the previous design the
-tuning sweep grew by 0.1 us and the model's ring levels each start from their own operating point, which adds
-about 55 s a corner.
+The simulations that the run's logs show add up to about 14,000 CPU-seconds of ngspice (11,803 in the benches,
+2,162 in the model bench and 498 in the core configuration) and 515 of Icarus. The model fault's two runs keep no
+log in the run; a lone model bench at tt takes about 700 of ngspice and 170 of Icarus, which puts the whole run
+near 16,500 to 17,000 CPU-seconds, over the 16,000 allowed. The longest single run is convert at ff_hot,
+1,449 s. `.ci/run` took 50 minutes from a clean clone, over the 45 allowed: signoff starts the benches in the
+order of the specification's rows, so convert, whose row comes late, starts 18 minutes in and ends 42 minutes
+in, and the faults take 7.5 minutes after it. The run before it (commit 9e1de76, the same design with the model
+bench's nine simulations a corner run at once) took 51.5 minutes and about 18,900 CPU-seconds in its logs,
+tuning 1,284 to 1,350 CPU-s a corner there. Both stay listed in signoff/pending (ci_time).
 
 ## Documents
 

@@ -75,28 +75,32 @@ saturated negative word with over high. Gain and offset are not trimmed on the c
 
 ## Results
 
-The figures come from the clean-clone CI run on commit 84deba4 (`make check`). megring_core ends with SIGNOFF
-PASS, and megring ends with SIGNOFF OPEN, because the project's own 60 dB SNDR row is missed at ss_cold. Every
-row of the specification is met. "Extracted" means megring_core simulated from its layout, with megring_bias and
-megring_vi from their schematics. The specification's limits are in the first column.
+The figures come from the clean-clone CI runs on commits 9e1de76 and 4a7c9e2 (`make check`), which gave the
+same figures, and the curves from the second. megring_core ends with SIGNOFF PASS, and megring ends with SIGNOFF
+OPEN, with every row it misses listed as open: the specification's linearity at ff_hot, and the project's own
+rows for SNDR margin, SNDR with the clock's pull and the dead band.
+"Extracted" means megring_core simulated from its layout, with megring_bias and megring_vi from their
+schematics. The specification's limits are in the first column.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | SNDR, -1 dBFS, 390 kHz band (at least 58 dB) | 60.4 | 59.4 | 60.4 | model fitted from the extracted core, noise from .noise estimates |
 | SNDR, project row (at least 60 dB) | 60.4 | 59.4, missed | 60.4 | model |
+| SNDR with the clock's pull, project row (at least 58 dB) | 58.7 | 59.1 | 57.6, missed | model with the pull of make dead-band |
 | SNDR at typical, stretch (64 dB) | 60.4, missed | | | model |
 | model against transistors, mean step at -0.09, 0, +0.09 V (at most 0.3% of full scale) | 0.0734 | 0.0582 | 0.0697 | model and extracted |
-| deviation from a straight line over full scale (at most 0.05% of span) | 0.0117 | 0.0099 | 0.0400 | extracted |
-| differential tuning gain (98 to 182 MHz/V) | 145.3 | 114.3 | 158.5 | extracted |
-| input offset sigma before trim, 30 samples (at most 7 mV) | 3.28 | | | extracted, the kit's mismatch |
+| deviation from a straight line over full scale (at most 0.05% of span) | 0.0410 | 0.0420 | 0.0510, missed | extracted, each level from its operating point |
+| differential tuning gain (98 to 182 MHz/V) | 145.2 | 114.3 | 158.2 | extracted |
+| input offset sigma before trim, 30 samples (at most 7 mV) | 2.37 | | | extracted, the kit's mismatch |
 | start-up after the supply reaches 90% (at most 0.3 us) | 0.031 | 0.083 | 0 | extracted |
 | ring edges while rst_n is low (at most 0) | 0 | 0 | 0 | extracted |
-| power of the analog blocks and samplers (at most 1.2 mW) | 1.080 | | | extracted |
-| clocks whose step is off by more than 2 states, 30 clocks (at most 0) | 0 | 0 | 0 | extracted, with the logic |
-| decimated word against the rings' own phase (at most 0.5% of full scale) | 0 | 0.0233 | 0.0174 | extracted, with the logic, judged at tt |
+| power of the analog blocks, counters and samplers (at most 1.2 mW) | 1.137 | | | extracted |
+| clocks whose step is off by more than 2 states, 30 clocks (at most 0) | 0 | 0 | 0 | extracted, with the counters and the logic |
+| decimated word against the rings' own phase (at most 0.5% of full scale) | 0 | 0.0058 | | extracted, with the logic, judged at tt |
+| widest lock band of vd, project row (at most 0.1 mV) | 1.81, missed | 0.59, missed | 2.24, missed | model with the pull of make dead-band |
 | headroom of IF, cascodes and tails at 1.08 V, 0 C and 100 C (at least 0.05 V) | 0.058 | 0.054 | 0.055 | schematic, DC, worst of the three devices |
-| logic bench: failures, words and steps checked, unknown outputs after reset | 0, 12,419, 0 | | | RTL with the model |
-| stock OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5% derate | 0, 4.110 ns, 0.095 ns | | | megring_dsp routed |
+| logic bench: failures, words and steps checked, unknown outputs after reset | 0, 26,713, 0 | | | RTL with the model |
+| stock OpenROAD flow: routing violations, setup and hold slack at slow and fast Liberty with 5% derate | 0, 3.151 ns, 0.097 ns | | | megring_dsp routed |
 
 megring_dsp routes to 0 violations in the kit's stock flow at 40% utilisation. The core measures
 111.6 x 687.6 um (76,704 um2).
@@ -137,11 +141,12 @@ band. The shares are the SNDR that each term would leave alone.
 
 | SNDR share (dB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| quantization (model, noise off) | 72.9 | 68.8 | 72.6 |
+| quantization (model, noise off) | 72.7 | 68.8 | 72.5 |
 | distortion (model, noise off) | 66.2 | 65.0 | 65.9 |
 | ring jitter (estimate from .noise) | 68.8 | 67.3 | 70.0 |
 | front end and ring bias (estimate from .noise) | 62.7 | 62.4 | 62.5 |
 | SNDR of the model with every term | 60.4 | 59.4 | 60.4 |
+| the same with the clock's pull in the rings (sndr_with_pull) | 58.7 | 59.1 | 57.6 |
 
 The ring jitter comes from .noise of one stage at its switching point, as a white-FM term of 0.89 to 0.94 fs
 (kappa squared), or about 0.012 states rms a clock. The ring bias's stacks carry nine times the gate of the first
@@ -153,6 +158,9 @@ quadratic, which the planned even-order correction is to remove.
 
 - **SNDR margin.** The model clears 58 dB by 1.4 dB at ss_cold but misses the project's own 60 dB there, and
   its noise terms are estimates. The distortion share is led by the differential quadratic.
+- **Linearity.** With every tuning level settled from its own operating point, the deviation from a straight
+  line is 0.051% of span at ff_hot against 0.05%, led by a differential quadratic of 1.39 MHz/V^2 that the
+  model's fit also holds. The even-order correction planned with the calibration is to remove it.
 - **Crossing.** At ss, 1.08 V, 100 C the tuning gain is 95.5 MHz/V against 98 to 182, because the ring's own
   df/dI falls with temperature at the slow corner (doc/crossings.md). Headroom, linearity and start-up hold
   there.
@@ -164,5 +172,6 @@ quadratic, which the planned even-order correction is to remove.
   lock bands at tt, the widest 1.81 mV of vd at vd = +75.4 mV, where ring P runs at twice the clock, against
   the 0.1 mV that linearity allows. A steady input inside a band reads a flat value. The samplers, counters and
   clock buffers have their own supply pin (vddd), and their return apart from the rings' comes with the drawn
-  macro. The same pull added to the model's tone takes its SNDR at tt from 60.4 to 58.7 dB (scratch run), and
-  the SNDR rows above are from the model without it.
+  macro. The same pull in the model's rings takes the tone's SNDR to 58.7, 59.1 and 57.6 dB at tt, ss_cold
+  and ff_hot (the sndr_with_pull row), below 58 dB at ff_hot. Each ring takes its even-k fit at every k there,
+  so the figure leans low. The specification's SNDR rows above are from the model without the pull.

@@ -149,7 +149,17 @@ pull15 in kHz. The converter with the counters and vddd apart pulls harder than 
 with about a quarter more flip-flops on the clock. Its own lead does not take the digital return current off the
 rings, because that current still flows in the one vss lead that the rings share, as design review finding 34
 expects. With vddd apart the widest band is 1.81 mV at tt, 0.59 mV at ss_cold and 2.24 mV at ff_hot, over the
-0.1 mV row. The second vss pin with its own lead that finding 34 asks for is not in megring_adc yet.
+0.1 mV row. The second vss pin with its own lead that finding 34 asks for is not in megring_adc yet. A scratch
+copy of megring_adc with a second ground pin (vssd) for the samplers, the counters and their decoupling, fed
+through its own 2 nH lead, was started at tt at vd = -22.9 and +22.9 mV and stopped after about 25 minutes for
+the CI run, so it has no figures.
+
+### SNDR with the pull
+
+The model bench converts the specification's tone a third time with the corner's block of the pull file in the
+rings (the project row sndr_with_pull, at least 58 dB). In the CI run on commit 9e1de76 it reads 58.74 dB at tt,
+59.09 at ss_cold and 57.64 at ff_hot, against 60.40, 59.40 and 60.40 without the pull. Each ring takes its
+larger fit, near even k, at every k, so these figures lean low, most at ff_hot, whose fit is the weakest.
 
 ### Long runs
 

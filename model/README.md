@@ -20,7 +20,9 @@ pull15_rad), with theta the ring's phase in cycles (phase / 30) at the last risi
 added in advance() and not in the tuning, so a ring held near k/15 of the clock can lock there as the
 transistor rings do. All terms are zero unless a parameter file sets them. `make dead-band` fits them on
 transistors at each corner into model/megring_pull.params (doc/dead_band.md), whose blocks are not a
-parameter file themselves: scripts/lock_bands.py gives a corner's block as parameter lines.
+parameter file themselves: scripts/lock_bands.py gives a corner's block as parameter lines. The model bench
+converts its tone once more with the corner's block added to its parameter file (megring_model_pull.params in
+the run's folder) for the sndr_with_pull row, and its specification SNDR stays without the pull.
 
 ## Rail table
 
@@ -75,7 +77,9 @@ The agreement levels vd = -0.09, 0 and +0.09 V are kept out of every fit.
   between vi and the core.
 - Bias and core with both pair currents forced by sinks at four levels, one transient a level from its own
   operating point, give each ring's frequency against its pair current, from the crossing times of its 15
-  nodes over whole periods. The ring bias's stacks settle too slowly for stepped levels.
+  nodes over whole periods. The ring bias's stacks settle too slowly for stepped levels. Each level is a deck
+  of its own; the bench runs them one at a time under signoff run and side by side for `make model-agreement`
+  and `make model-params`.
 - Each ring's cubic in vd is the least-squares cubic of its frequency curve taken through its pair current.
 
 The noise terms are estimates from .noise of the schematic leaves, because ngspice has no periodic noise
