@@ -31,7 +31,8 @@ def save(figure, path, source):
 def tuning_curves(folder):
     curves = {}
     for corner in CORNERS:
-        vd_p, ring_p, vd_n, ring_n, gain_hz_v, deviation = tuning_curve(tuning_levels(os.path.join(folder, "tuning", corner)))
+        records = tuning_levels(os.path.join(folder, "tuning", corner))
+        vd_p, ring_p, vd_n, ring_n, gain_hz_v, deviation = tuning_curve(records)
         span = gain_hz_v * FULL_SCALE_V
         vd = 0.5 * (vd_p + vd_n)
         curves[corner] = (vd, (ring_p - ring_n) / 1e6, 100.0 * deviation / span)

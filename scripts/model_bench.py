@@ -582,7 +582,7 @@ def bench(runs, folder, seed):
     sndr, _, _ = model_fit.sndr(words)
     sndr_quiet, snr_quiet, sdr_quiet = model_fit.sndr(quiet)
     sndr_pull = None
-    if len(word_runs) > 2:
+    if bands is not None:
         sndr_pull, _, _ = model_fit.sndr(words_of(runs, "model_words_pull", os.path.join(folder, "model_words_pull.txt")))
 
     # NOISE SHARES

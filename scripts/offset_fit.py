@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
 """Input-referred offset from the rings' frequencies at two input levels, one record a level."""
 
-import os
-import sys
-
-from ringmeas import RecordError, one_level, read_record, report, run, signoff_dir
+from ringmeas import RecordError, one_level, report_record
 
 # Each level runs from its own operating point, and the rings settle from their start in about 15 ns,
 # so the last 35 ns of a 50 ns run are averaged.
 WINDOW_S = 35e-9
 RECORDS = ("offset_0.dat", "offset_1.dat")
-
 
 
 def measure(records, window=WINDOW_S):
@@ -36,11 +32,5 @@ def measure(records, window=WINDOW_S):
     }
 
 
-def main():
-    folder = signoff_dir(sys.argv)
-    for name, value in measure([read_record(os.path.join(folder, name)) for name in RECORDS]).items():
-        report(name, value)
-
-
 if __name__ == "__main__":
-    run(main)
+    report_record(measure, RECORDS)

@@ -177,9 +177,14 @@ def signoff_dir(argv):
 
 
 def report_record(measure, record_name):
-    """Run a measurement on the record in the bench's folder and print its figures."""
+    """Run a measurement on the record in the bench's folder and print its figures. Given a tuple of names,
+    the measurement gets the list of their records."""
     def main():
         folder = signoff_dir(sys.argv)
-        for name, value in measure(read_record(os.path.join(folder, record_name))).items():
+        if isinstance(record_name, tuple):
+            records = [read_record(os.path.join(folder, name)) for name in record_name]
+        else:
+            records = read_record(os.path.join(folder, record_name))
+        for name, value in measure(records).items():
             report(name, value)
     run(main)

@@ -2,16 +2,14 @@
 """Tuning gain and straight-line deviation of the two rings' frequency difference, from one record a level."""
 
 import os
-import sys
 
 import numpy as np
 
-from ringmeas import RecordError, line_fit, one_level, read_record, report, run, signoff_dir
+from ringmeas import RecordError, line_fit, one_level, read_record, report_record
 
 FULL_SCALE_V = 0.2      # span of vd, -0.1 to +0.1 V
-LEVELS = 11             # tuning_0.dat .. tuning_10.dat
+RECORDS = tuple(f"tuning_{index}.dat" for index in range(11))
 WINDOW_S = 45e-9        # whole periods at the end of each 80 ns level
-
 
 
 def curve(records, window=WINDOW_S):
@@ -46,13 +44,8 @@ def measure(records, window=WINDOW_S):
 
 
 def read_levels(folder):
-    return [read_record(os.path.join(folder, f"tuning_{index}.dat")) for index in range(LEVELS)]
-
-
-def main():
-    for name, value in measure(read_levels(signoff_dir(sys.argv))).items():
-        report(name, value)
+    return [read_record(os.path.join(folder, name)) for name in RECORDS]
 
 
 if __name__ == "__main__":
-    run(main)
+    report_record(measure, RECORDS)

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import offset_fit  # noqa: E402
-from ringmeas import RecordError  # noqa: E402
+from ringmeas import RecordError, read_record  # noqa: E402
 
 SUPPLY = 1.2
 STEP = 10e-12
@@ -92,4 +92,4 @@ def test_missing_record(tmp_path):
     level_path = tmp_path / "offset_0.dat"
     level_path.write_text("time vstep\n0 0\n")
     with pytest.raises(RecordError):
-        offset_fit.measure([offset_fit.read_record(str(tmp_path / name)) for name in offset_fit.RECORDS])
+        offset_fit.measure([read_record(str(tmp_path / name)) for name in offset_fit.RECORDS])
