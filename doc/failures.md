@@ -75,6 +75,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **A stepped agreement run read 0.63% of full scale off the model at ff_hot.** After a 90 mV step of vin the rings were still moving 75 ns later. The agreement's transistor side now runs each of the three levels from its own operating point, which settles in about 30 ns at the same CPU cost.
 - **The counters took convert at tt to 3,419 CPU-seconds, over the 2,400 allowed a run.** The 16 flip-flops of the counters and their samplers made each time point 1.75 times as dear (cpu bench, 50 ns at tt: 139 s before them, 244 s with them), although the time points grew by only 6%, and holding the counters still saved only 11%, so the flip-flops' devices, not their switching, set the cost. KLU cut it by 15% and KLU with a relative tolerance of 1e-3 by 26% (181 s). The convert, power and cpu decks now use both, because the convert check compares the logic with the same simulated rings and power is judged to 5%.
 
+- **The offset bench read every offset 39% high.** Its step from vd = 0 to +0.05 V read the gain at 104 MHz/V against the tuning bench's 145, because the ring bias's stacks were still settling 100 ns after the step, and the offset is the rings' difference divided by that gain (sample 1: 3.42 mV stepped against 2.47 mV settled). The bench now runs the two levels as 50 ns transients, each from its own operating point (80 ns levels read the same to 0.1%), and the sigma of 30 samples is 2.37 mV against 3.28 (final CI runs).
 - **The stepped tuning sweep under-read the differential quadratic.** Eleven levels each run from their own operating point for 80 ns (scratch runs, extracted core) read a differential quadratic of 1.51 MHz/V^2 at tt and 1.39 at ff_hot, against 0.18 and 0.72 from the sweep stepped every 100 ns, while the cubic and the gain agreed (-10.7 against -8.5 MHz/V^3 and 145.26 against 145.37 MHz/V at tt). The model's fit, from the front end's DC sweep and ring levels run from their own operating points, holds 1.53 and 1.38 MHz/V^2. With the quadratic, the linearity reads 0.041% of span at tt and 0.051% at ff_hot against 0.05, where the stepped sweep read 0.012% and 0.040%. What in the stepped sweep hides the even order was not found. The tuning bench now runs each level from its own operating point, and the linearity row at ff_hot stays in signoff/pending until the even-order correction is built.
 - **The print step of 20 ps was every transient's largest step.** ngspice takes the print step as its largest step when the tran line gives none, and the cpu bench (50 ns at tt) took 2,553 steps at reltol 1e-3 and 2,544 at 2e-3, so the cap and not the ring edges set the step. At 80 ps it took 722 steps and 77 CPU-s against 161, and at 100 and 150 ps about 655 steps and 82 to 84 CPU-s, where the ring edges set the step (cpu bench variants, scratch runs). convert at ss_cold fell from 3,071 to 1,456 CPU-s with no clock off, and start-up at ss_cold from 871 to 454 CPU-s at 0.083267 us against 0.083251. Those two benches and the cpu bench now run at 80 ps. The benches that measure frequency keep 20 ps: at 80 ps the tuning bench read 0.0487% of span at ff_hot against 0.0400%, and the model bench at ss_cold fitted a differential cubic of -0.47 MHz/V^3 against -6.66, which took its SNDR from 59.40 to 60.33 dB. Power keeps 20 ps as well: 1.1425 mW at 80 ps against 1.1371 mW (scratch runs, extracted core).
 - **The model bench stopped at ss_cold (clean-clone CI run of commit 9ae08b3).** The rail sweep printed vd = -0.1 V a hair below the bound, so the rail table held -0.1 V twice, and the model refused a table that does not rise. Sweep points within a microvolt of a bound are now left out, and the same bench at ss_cold reads 59.40 dB (scratch run).
