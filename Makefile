@@ -154,18 +154,21 @@ cpu: netlists
 	signoff sim signoff/megring.toml cpu --corner tt
 
 # CROSSINGS
-# Outside CI. Each block's shortest benches at the crossings of the specified ranges, and the tuning
-# bench on five mismatch samples at tt. doc/crossings.md is written from the runs. A row missed at a crossing
-# is a result for the table, while a run that fails otherwise stops the target.
+# Outside CI. Each block's shortest benches at the crossings of the specified ranges, the model bench at the
+# two crossings at 1.08 V and 100 C, and the tuning bench on five mismatch samples at tt. doc/crossings.md is
+# written from the runs. A row missed at a crossing is a result for the table, while a run that fails otherwise
+# stops the target.
 CROSSINGS := ss_hot_low ff_hot_low ss_cold_rbest ff_hot_rworst sf_typical fs_typical
 CROSSING_BENCHES := frontend tuning startup
+HOT_LOW_CROSSINGS := ss_hot_low ff_hot_low
 
 crossings: $(CROSSINGS:%=build/crossings/%/spec/values.csv) build/crossings/tt_mismatch/spec/values.csv
 	$(PYTHON) scripts/crossings_table.py build/crossings > doc/crossings.md
 
 build/crossings/%/spec/values.csv: netlists rtl layout core-netlist
 	@mkdir -p build/crossings
-	signoff sim crossings/megring_crossings.toml $(CROSSING_BENCHES) --corner $* --out build/crossings/$* -j 2 \
+	signoff sim crossings/megring_crossings.toml $(CROSSING_BENCHES) $(if $(filter $*,$(HOT_LOW_CROSSINGS)),model) \
+	  --corner $* --out build/crossings/$* -j 2 \
 	  > build/crossings/$*.log 2>&1 || grep -q ", missed on the" build/crossings/$*.log || { tail -20 build/crossings/$*.log; exit 1; }
 
 build/crossings/tt_mismatch/spec/values.csv: netlists rtl layout core-netlist
