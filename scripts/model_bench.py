@@ -167,6 +167,13 @@ vsinkn xn sinkn 0
 isinkp sinkp 0 {sink_p:.6e}
 isinkn sinkn 0 {sink_n:.6e}
 
+* TAIL GATES
+* The pair and its tails at vd = 0, drains on a source of their own, so that vbn carries the tails' gate
+* leakage as in the converter.
+xvi vpair vpair vbn vdrain vdrain 0 megring_vi
+vpair vpair 0 0.7
+vdrain vdrain 0 {{vdd - 0.25}}
+
 * DRIVE
 * Supply through 1 Ohm with the converter's 2.4 pF of decoupling, rst_n high from the start.
 vsup vsupply 0 {{vdd}}

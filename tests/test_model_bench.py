@@ -115,6 +115,9 @@ def test_ring_decks_hold_one_level_each(monkeypatch, tmp_path):
     assert "isinkp sinkp 0 5.000000e-05" in decks[0] and "isinkn sinkn 0 6.900000e-05" in decks[1]
     assert f"tran {model_bench.MAX_STEP} 130n" in decks[1] and "model_rings_1.dat" in decks[1]
     assert all(deck.count("\ntran ") == 1 for deck in decks)
+    # the tails' gates load vbn as in the converter, while the pair's drains stay off the rings
+    tails = [line for line in decks[0].splitlines() if line.startswith("xvi ")]
+    assert len(tails) == 1 and tails[0].split()[3] == "vbn" and "xp" not in tails[0].split()
 
 
 def test_parameter_file_names_its_generator(tmp_path, monkeypatch):
