@@ -78,23 +78,24 @@ C {lab_pin.sym} 740 40 0 0 {name=l14 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 800 80 0 0 {name=l15 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 840 -160 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 840 40 0 1 {name=l17 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M1 l=40u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X ad=11.4p as=13.2p pd=63.8u ps=76.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/rppd.sym} 0 90 0 0 {name=R1 w=4e-6 l=48.99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rhigh.sym} -120 -120 0 0 {name=R2 w=0.5e-6 l=135e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 0 0 0 {name=M1 l=25u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=8.8p pd=43.8u ps=52.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/rppd.sym} 0 90 0 0 {name=R1 w=4e-6 l=61.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} -120 -120 0 0 {name=R2 w=0.5e-6 l=33.75e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -120 90 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 T {M1 is the tail reference, 10 fingers of the
-tails' 6/40, so each tail carries 6 x iref.
-R1 3.2 kohm is 6 x the tail degeneration,
-so 32 mV at iref.
-R2 400 kohm (rhigh) and C1 0.6 pF filter
-bench noise off vbn. R2 carries no DC current.
-While M1 takes less than iref, iref sits a
-Vth or more over vbn and turns on M8 and M9.} -240 220 0 0 0.2 0.2 {}
+tails' 4/25, so each tail carries 6 x iref.
+R1 4.0 kohm is 6 x the tail degeneration,
+so 40 mV at iref.
+R2 100 kohm (rhigh), C1 0.6 pF and the tails'
+gate filter bench noise off vbn. R2 carries no DC
+current. While M1 takes less than iref, iref sits a
+Vth or more over vbn and turns on M8 and M9.
+400 kohm left vbn 1 uA to return from an overshoot.} -240 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -250 0 0 {name=R3 w=2e-6 l=11.18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -160 0 0 {name=M2 l=1u w=440u ng=44 m=1 model=sg13_lv_pmos spiceprefix=X ad=83.6p as=86.6p pd=456.72u ps=477.32u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 -60 0 0 {name=M3 l=0.5u w=320u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X ad=60.8p as=63.8p pd=332.16u ps=352.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 40 0 0 {name=M4 l=40u w=252u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X ad=47.88p as=49.68p pd=267.96u ps=280.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=R4 w=4e-6 l=11.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 40 0 0 {name=M4 l=25u w=168u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X ad=31.92p as=33.12p pd=183.96u ps=192.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/rppd.sym} 400 120 0 0 {name=R4 w=4e-6 l=14.58e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {M2 is IF in 44 fingers of 10/1 under its
 own cascode M3 (32 fingers of 10/0.5), so it
 sees the same source-drain voltage as IF.
@@ -106,8 +107,8 @@ here pulls the 3,700 um2 of IF gate on vbp
 down in time at start-up.} 280 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 -250 0 0 {name=R5 w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -160 0 0 {name=M5 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 40 0 0 {name=M6 l=40u w=60u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X ad=11.4p as=13.2p pd=63.8u ps=76.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/rppd.sym} 800 120 0 0 {name=R6 w=4e-6 l=48.99e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 40 0 0 {name=M6 l=25u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X ad=7.6p as=8.8p pd=43.8u ps=52.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/rppd.sym} 800 120 0 0 {name=R6 w=4e-6 l=61.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {R5 8.6 kohm drops 86 mV at iref. M5 as a
 diode, 4/0.5 at 2.5 uA/um against the cascode's
 0.125, puts vbpc one larger Vsg under x3, so x
@@ -126,8 +127,8 @@ N 1140 40 1160 40 {lab=iref}
 N 1200 -20 1200 10 {lab=vbpc}
 N 1200 70 1200 100 {lab=vbn}
 N 1200 40 1240 40 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -160 0 0 {name=M8 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.68p as=0.68p pd=4.68u ps=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 40 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=0.34p as=0.34p pd=2.68u ps=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -160 0 0 {name=M8 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=2.72p as=2.72p pd=16.68u ps=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 40 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X ad=1.36p as=1.36p pd=8.68u ps=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1140 -160 0 0 {name=l18 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1200 -220 0 1 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1200 -100 0 1 {name=l20 sig_type=std_logic lab=vbn}
@@ -136,11 +137,13 @@ C {lab_pin.sym} 1140 40 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1200 -20 0 1 {name=l23 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1200 100 0 1 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1240 40 0 1 {name=l25 sig_type=std_logic lab=vss}
-T {At power-up vbn carries about 44,000 um2 of
+T {At power-up vbn carries about 18,000 um2 of
 tail and reference gate and vbp about 3,700 um2 of IF gate.
-M8 (2/1) and M9 (1/1) pull vbp and vbpc down
+M8 (8/1) and M9 (4/1) pull vbp and vbpc down
 into vbn while iref stands over vbn, and that
 charge brings vbn up, so start-up does not wait
 for iref alone. At DC R2 carries no current, so
 iref equals vbn, M8 and M9 sit at Vgs = 0 and
-the reference's one operating point is left.} 1080 220 0 0 0.2 0.2 {}
+the reference's one operating point is left.
+They still leak about 70 nA into vbn at ff, 100 C,
+which adds 0.7% to the reference's current.} 1080 220 0 0 0.2 0.2 {}

@@ -58,21 +58,22 @@ transconductance, since gm R is large, and the
 gain over corners follows rppd. The typical gain
 sits near 145 MHz/V, so the signal stands over
 the noise of the mirrors and rings behind it.} 520 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M3 l=40u w=360u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X ad=68.4p as=70.2p pd=382.8u ps=395.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 60 0 1 {name=M4 l=40u w=360u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X ad=68.4p as=70.2p pd=382.8u ps=395.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {Tails, 60 fingers of 6/40 against 10 in the
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 60 0 0 {name=M3 l=25u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X ad=45.6p as=46.8p pd=262.8u ps=271.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 60 0 1 {name=M4 l=25u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X ad=45.6p as=46.8p pd=262.8u ps=271.4u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {Tails, 60 fingers of 4/25 against 10 in the
 bias reference, so 60 uA each. The pair swings
 y = +-0.15 of its tail, which keeps its cubic
 small where gm R is lowest (ff_hot). The vin-side
 drain follows vin, so the tail's output conductance
 adds a current to ring N alone, which the rings'
 curvature turns into a differential quadratic.
-40 um cuts that conductance by a third against
-10 um, and more than any degeneration that fits.} 520 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=4e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R3 w=4e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {520 ohm, 31 mV of tail degeneration. At 40 um
+25 um cuts that split against 10 um more than any
+degeneration that fits. A longer tail puts more
+gate on vbn, which the bias charges at start-up.} 520 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R2 w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 150 0 0 {name=R3 w=4e-6 l=10e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {650 ohm, 39 mV of tail degeneration. At 25 um
 the tail's own Vds buys more output resistance
 than degeneration does, so the headroom goes to
-Vds. The tail keeps 0.058 V beyond its edge at
-ss, 1.08 V, 100 C.} 520 190 0 0 0.2 0.2 {}
+Vds. The tail keeps 0.055 V beyond its edge at
+ss, 1.08 V, 100 C.} 520 210 0 0 0.2 0.2 {}
