@@ -272,3 +272,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
        where ring P runs at twice the clock, and stays in signoff/pending with the pull's runs at ss_cold not
        finished. The samplers, counters and clock buffers now have their own supply pin (vddd). The two 4 us
        transistor runs (`make dead-band-long`) are not run yet, about 22,700 CPU-seconds each.
+   * - 41
+     - high
+     - SNDR 56.66 dB at ss, 1.08 V, 100 C: the vin-side tail's conductance splits the signal unevenly.
+     - Tails of 6/40 over 31 mV.
+     - sndr_hot_low row (model bench, `make crossings`).

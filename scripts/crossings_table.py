@@ -64,7 +64,9 @@ def markdown(root):
     lines = ["# Crossings", "",
              "Written by scripts/crossings_table.py from the runs of `make crossings`. Rerun both to renew it.", "",
              "megring_core is simulated from its extraction in every run. signoff labels the runs schematic because",
-             "megring_bias and megring_vi are not drawn. Mismatch samples are listed with their bench's own figures.", "",
+             "megring_bias and megring_vi are not drawn. Mismatch samples are listed with their bench's own figures.",
+             "The tuning bench runs each of its levels from its own operating point, as in CI, and the model bench runs",
+             "at the two crossings at 1.08 V and 100 C.", "",
              "| Crossing | Row | Where | Value | Unit | Netlist |", "|---|---|---|---|---|---|"]
     missed = []
     for crossing in CROSSINGS:

@@ -208,7 +208,9 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 - **Bias start-up path.** megring_bias has no self-bias loop, so it has one operating point. The start-up row
   with a 0.2 us ramp needs the bias lines charged faster than the 10 uA reference can charge the tails' and IF's
   gates, so M8 and M9 conduct from vbp and vbpc into vbn while iref sits above vbn, and carry nanoamperes once R2
-  (400 kOhm, no DC current) brings iref and vbn together.
+  (100 kOhm, no DC current) brings iref and vbn together. The 25 um tails put about 18,000 um2 of gate on vbn,
+  so M8 and M9 are 8/1 and 4/1, and R2 is small enough that an overshoot of vbn returns through a few uA. Start-up
+  takes up to 0.24 us at ss, 1.08 V, 100 C, against 0.08 us with the 10 um tails (doc/failures.md).
 - **Ring-bias stacks at nine times their gate.** The 1/f of the ring bias's static stacks led the input noise,
   so the NMOS diode, its vsp copy and the PMOS diode became twelve, twelve and nine units in series at the old
   W/L, current density, unit length and finger width (900, 630 and 648 um2 of gate). The starve devices keep
@@ -222,11 +224,19 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
   from 15 to 8.6 kOhm, which puts x near vdd - 0.24 V (0.84 V at ss_cold). The ring bias has no input resistor,
   so the mirror drives vsn directly, and its ports are vsn vsp vdd vss. The margin rows hold at 1.08 V, 0 C and
   100 C at every process corner, with IF tightest at ff and the cascodes at ss.
-- **Degeneration and tails.** The tails carry 60 uA over 86 mV of degeneration, and the pair is 320/6, to bring
-  linearity at ff_hot within its limit and even out the signal split between the rings. The resistor between the
-  pair's sources is 8.4 kOhm, which centres the typical gain near 145 MHz/V. It was 9.2 kOhm until the IF
-  degeneration was cut, and the higher gain lifts the signal over the noise of the mirrors, ring biases and
-  stages behind the pair.
+- **Degeneration and tails.** The tails carry 60 uA in 60 fingers of 4/25 over 39 mV of degeneration, and the
+  pair is 320/6. The vin-side tail's drain follows vin, so its output conductance adds a current to ring N alone,
+  and each ring's own curvature turns that uneven split into a differential quadratic, largest at 1.08 V and
+  100 C. Against 10 um tails the 25 um channel cuts the split by 8 to 20% and the differential quadratic by 22 to
+  37% (model bench at the three corners and both crossings at 1.08 V and 100 C), more than any degeneration that
+  fits under the tail at ss, 1.08 V, 100 C, and it took the model's SNDR there from 56.66 to 58.24 dB. Longer tails
+  did more, but their gate on vbn slowed the bias at start-up (doc/failures.md). The resistor between the pair's
+  sources is 8.4 kOhm, which centres the typical gain near 145 MHz/V and lifts the signal over the noise of the
+  mirrors, ring biases and stages behind the pair.
+- **Tail gates in the model's ring levels.** The tails' gates leak at ff, 100 C through the bias's 400 kOhm R2,
+  which moves vbn by about 0.6 mV. The model bench's ring levels replace the pair by current sinks,
+  so they also hold the pair and tails at vd = 0 with the drains on a source of their own, and vbn carries the
+  same leakage as in the converter.
 - **Headroom margins.** The margin rows come from the frontend bench, a DC sweep of bias, vi, both mirrors and
   both ring biases from their schematics, because the extracted core has no device names for the tuning bench's
   old operating-point probes. Extraction adds only capacitance, so the DC operating point is the same.

@@ -89,4 +89,40 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **Attempt 2 (kept): twice the vsp branch's current at the same density.** The copy stack keeps four units, now 17.5/1 with 2 fingers, and the PMOS diode keeps three units, now 48/0.5 with 4 fingers. The branch carries 70 uA, which halves its relative white and 1/f noise, and the stacks still track the diode. The model bench then read 58.5 dB at ss_cold and 59.4 dB at ff_hot, with the agreement within 0.011% (scratch runs, extracted core). The power budget takes the extra 2 x 35 uA.
 - **Nine times the ring bias's static gate.** The NMOS diode and its vsp copy became twelve units each (75/1 and 52.5/1) and the PMOS diode nine units of 144/0.5, at the old W/L, density and finger widths, with the starve devices unchanged. With the 625 ohm IF, the ring bias's 1/f fell from 41.3 to 13.9 nV/rtHz (diodes) and from 57.0 to 19.2 (vsp branches) at ss_cold, and the model read 59.89 dB there (scratch run on the old extracted core).
 - **SNDR at ss_cold 59.09 dB after the IF degeneration cut, against 59.3 aimed for.** The model's distortion share, led by the differential quadratic from the vin-side tail's current, was 65.6 dB and the front end's 61.7 dB. The resistor between the pair's sources went from 9.2 to 8.4 kOhm, which centres the typical gain near 145 MHz/V (the specification's typical is 140) and lifts the signal over every noise behind the pair. The tail degeneration went from 72 to 86 mV, which cuts the vin-side tail's common-mode current from 7.3 to 6.6 uA/V at ss_cold (frontend bench, DC) and keeps the tail 0.056 V beyond its edge at ss, 1.08 V, 100 C. The model then read 60.38 / 59.40 / 60.40 dB at tt / ss_cold / ff_hot (scratch runs, extracted core). The project's sndr_margin row asks 60 dB and stays open at ss_cold until the even-order correction is built.
-
+- **SNDR 56.66 dB at ss, 1.08 V, 100 C against 58 (model bench at the crossing, extracted core).** The differential
+  quadratic there was 2.19 MHz/V^2 (1.38 to 1.53 at the three corners), and the distortion share 59.9 dB. Taking
+  the model's composition apart, the rings' own curvature gave +2.82 MHz/V^2 and the pair currents' quadratic
+  -0.65. The curvature term comes from an uneven split: the vin-side tail's drain follows vin at 0.8 V/V, and its
+  output conductance (about 7 uS at 10 um, 6.0 at 20 um and 5.0 at 40 um, DC runs of the tail alone at ss, 100 C)
+  drew about 6 uA/V more into ring N than ring P gave up, at every corner. Each ring's curvature then turned that
+  into a quadratic, largest where the rings bend most, at low supply and heat. The gain of 95.7 MHz/V there lowers
+  the other shares as well. Four attempts were run. The first two ran the model bench at the crossing with the core
+  from its schematic and 8.5 fF of estimated wire on every ring node, which reads 56.79 dB on the landed design,
+  and the last two ran the benches on the extracted core:
+  - Attempt 1, tails of 60 fingers of 8/20 at the same W/L and degeneration: 57.53 dB, with the split cut by 18%.
+  - Attempt 2, starve devices 1.5 times wider (26.4/0.5 and 7.5/1): the distortion share rose to 64.1 dB, but
+    the vsp branches' input-referred noise rose from 29 to 44 nV/rtHz, the jitter share fell by 1 dB, and the
+    gain rose to 124 and 176 MHz/V at the crossing and tt, which would have to be centred again. 57.73 dB before
+    centring, and the core would have to be drawn again, so it was left out.
+  - Attempt 3, tails of 60 fingers of 6/40 over 520 ohm (31 mV), with the bias reference at the same finger. A DC
+    scan of tail length, width and degeneration showed that at long channels the tail's Vds buys more output
+    resistance than degeneration does. The model bench with the extracted core read 58.50 dB at ss, 1.08 V,
+    100 C and 59.69 at ff, 1.08 V, 100 C, and linearity fell to 0.030 / 0.029 / 0.046% of span at tt / ss_cold /
+    ff_hot (tuning bench). Start-up failed at every corner and crossing, though: vbn then carried about 44,000
+    um2 of tail and reference gate, which the reference charges with a time constant of its gate capacitance
+    over its own gm, and M8 held IF's gate low meanwhile, so the rings ran at 300 to 540 uA until 0.5 to 1 us
+    and had no clean wavefront by 0.35 us (startup bench, extracted core). A start-up NMOS from vdd into vbn,
+    gated by iref, latched vbn at 0.7 V (scratch run), and wider M8 and M9 only moved the time.
+  - Attempt 4, kept: tails of 60 fingers of 4/25 over 650 ohm (39 mV), about 18,000 um2 on vbn with the
+    reference. The split falls to 4.9 to 6.1 uA/V over the corners, and the tail keeps 0.055 V beyond its edge at
+    ss, 1.08 V, 100 C. Start-up alone then took 0.32 and 0.34 us at ff and ss, 1.08 V, 100 C, so M8 and M9 became
+    four times wider and R2 fell from 400 to 100 kOhm, because with 400 kOhm an overshoot of vbn could only
+    return through about 1 uA. The model bench with the extracted core reads 58.24 dB at ss, 1.08 V, 100 C and
+    59.38 at ff, 1.08 V, 100 C, and start-up takes 0.087 to 0.243 us at the three corners and five crossings
+    (startup bench, single runs), against 0.031 to 0.084 us before.
+- **Model agreement 0.34% of full scale at ff, 1.08 V, 100 C with 40 um tails (scratch run, schematic core).** The
+  tails' 29,000 um2 of gate leaked about 3 nA at ff, 100 C through the bias's 400 kOhm R2, which moves vbn by 1.2 mV
+  and IF with it. The model's ring levels replace the pair by current sinks, so their vbn carried no tail gate, and
+  the model read the mean step 0.45% under the transistors' there. The ring-level decks now hold the pair and tails
+  at vd = 0 with their drains on a source of their own, and the same run reads 0.0043%. With the 25 um tails that
+  were kept, the leakage moves vbn by 0.58 mV at ff, 100 C (DC operating points of the bias with and without vi).

@@ -77,7 +77,8 @@ The agreement levels vd = -0.09, 0 and +0.09 V are kept out of every fit.
   between vi and the core.
 - Bias and core with both pair currents forced by sinks at four levels, one transient a level from its own
   operating point, give each ring's frequency against its pair current, from the crossing times of its 15
-  nodes over whole periods. The ring bias's stacks settle too slowly for stepped levels. Each level is a deck
+  nodes over whole periods. The pair and its tails sit beside them at vd = 0 with their drains on a source of
+  their own, so that vbn carries the tails' gate leakage as in the converter. The ring bias's stacks settle too slowly for stepped levels. Each level is a deck
   of its own; the bench runs them one at a time under signoff run and side by side for `make model-agreement`
   and `make model-params`.
 - Each ring's cubic in vd is the least-squares cubic of its frequency curve taken through its pair current.
