@@ -196,6 +196,31 @@ def whole_phases(record, times, states, release):
     return phases, rises, falls
 
 
+# EDGE ORDER OF TAPS 0 AND 1
+def tap_order(record, start):
+    """Least time from each of tap 0's edges to the nearest opposite edge of tap 1, over both rings.
+
+    Tap 1 rises as tap 0 falls and falls as tap 0 rises, each a stage later. A negative time puts tap 1's
+    edge first, and a sample in between reads the two taps out of order.
+    """
+    least = np.inf
+    for ring in RINGS:
+        rising0, falling0 = tap_edges(record, f"t{ring}0", start)
+        rising1, falling1 = tap_edges(record, f"t{ring}1", start)
+        for edges0, edges1 in ((falling0, rising1), (rising0, falling1)):
+            if len(edges0) == 0 or len(edges1) == 0:
+                raise CheckError(f"ring {ring.upper()}: no edges of taps 0 and 1 after the first sample")
+            nearest = np.abs(edges1[None, :] - edges0[:, None]).argmin(axis=1)
+            gaps = edges1[nearest] - edges0
+            # an edge near either end of the record may have its partner outside it
+            period = np.median(np.diff(edges0)) if len(edges0) > 1 else np.inf
+            gaps = gaps[np.abs(gaps) < period / 4]
+            if len(gaps) == 0:
+                raise CheckError(f"ring {ring.upper()}: no edge of tap 1 within a quarter turn of tap 0's")
+            least = min(least, float(np.min(gaps)))
+    return least
+
+
 # SAMPLED COUNTERS
 JOHNSON = {(0, 0): 0, (0, 1): 1, (1, 1): 2, (1, 0): 3}
 
@@ -362,6 +387,7 @@ def check(record):
         "advance_max": advance,
         "sample_lead_ps": lead * 1e12,
         "sampled_tap_mismatches": mismatches,
+        "tap_order_ps": tap_order(record, samples[0]) * 1e12,
     }
 
 
@@ -380,6 +406,7 @@ def main(argv):
     print(f"advance_max = {result['advance_max']}")
     print(f"sample_lead_ps = {result['sample_lead_ps']:.0f}")
     print(f"sampled_tap_mismatches = {result['sampled_tap_mismatches']}")
+    print(f"tap_order_ps = {result['tap_order_ps']:.1f}")
     return 0
 
 

@@ -25,7 +25,7 @@ FIRST_ADVANCE_N = 22        # from the park to state 7.5 at edge 0
 FULL_SCALE = 17203
 STEP_BITS = 8
 FIGURES = ("clocks", "words", "state_errors", "word_error_pct", "counter_errors", "advance_max", "sample_lead_ps",
-           "sampled_tap_mismatches")
+           "sampled_tap_mismatches", "tap_order_ps")
 JOHNSON_BITS = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
 
 
@@ -110,12 +110,13 @@ def counts(phase, drop_first_b=False):
 def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n=FIRST_ADVANCE_N,
                 ring_n_advance=RING_N_ADVANCE, step_scale=1, data_scale=1, output_shift=0, step_errors=(),
                 word_errors=(), counter_errors=(), drop_first_b=False, swap_rings=False,
-                invert_clock=False, supply=VDD, park=PARK, sample_lead=0.0):
+                invert_clock=False, supply=VDD, park=PARK, sample_lead=0.0, tap0_delay=0.0):
     """Write convert.dat for two ideal rings, their counters and a dsp that answers exactly; return the truth.
 
     Both rings sit at the park until rst_n rises, and at edge 0 ring N sits first_advance_n states on
     and ring P first_phase states ahead of it. counter_errors holds (ring, counter, edge, error) added
-    to a sampled count. The sampled taps are the taps' levels sample_lead before each edge.
+    to a sampled count. The sampled taps are the taps' levels sample_lead before each edge. tap0_delay
+    holds tap 0 of both rings that much behind its ring.
     """
     if pattern is None:
         pattern = step_pattern(clocks)
@@ -163,6 +164,7 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n
         low, high = np.ceil(park), np.ceil(knot_phases[-1])
         for offset in (-TAP_RAMP / 2, TAP_RAMP / 2):
             corners.append(np.interp(np.arange(low, high) + offset, knot_phases[1:], knots[1:]))
+            corners.append(corners[-1] + tap0_delay)
     grid = np.unique(np.concatenate([np.ravel(c) for c in corners]))
     grid = grid[(grid >= 0) & (grid <= stop)]
 
@@ -185,6 +187,9 @@ def make_record(folder, clocks=140, pattern=None, first_phase=4, first_advance_n
     reset = np.interp(grid, [RELEASE - 50e-12, RELEASE + 50e-12], [0.0, supply])
     taps_n = [level * supply / VDD for level in tap_levels(ring_phase(knots_n, "n"))]
     taps_p = [level * supply / VDD for level in tap_levels(ring_phase(knots_p, "p"))]
+    if tap0_delay:
+        for taps in (taps_n, taps_p):
+            taps[0] = np.interp(grid - tap0_delay, grid, taps[0])
     if swap_rings:
         taps_p, taps_n = taps_n, taps_p
 
@@ -241,6 +246,8 @@ def reference(folder):
 def assert_clean(figures, truth):
     steps, words = compared(truth)
     lead = figures.pop("sample_lead_ps")
+    # ideal rings hold each state at least 20 ns / 66 clocks apart
+    assert figures.pop("tap_order_ps") > 250
     assert figures == {"clocks": len(steps), "words": len(words), "state_errors": 0, "word_error_pct": 0.0,
                        "counter_errors": 0, "advance_max": truth["advance_max"], "sampled_tap_mismatches": 0}
     assert abs(lead) <= 20
@@ -275,6 +282,15 @@ def test_whole_phase_counts_every_turn(clean):
     folder, _ = clean
     _, phases = reference(folder)
     assert np.all(np.diff(phases["n"]) == RING_N_ADVANCE)
+
+
+@pytest.mark.parametrize("delay_ps", [0, 300, 400])
+def test_tap_order_reads_a_late_tap_0(tmp_path, delay_ps):
+    # both rings advance 57 states a clock, so each state lasts 20 ns / 57
+    make_record(tmp_path, pattern=np.zeros(139, dtype=np.int64), tap0_delay=delay_ps * 1e-12)
+    code, figures, _ = run_check(tmp_path)
+    assert code == 0
+    assert figures["tap_order_ps"] == pytest.approx(PERIOD / RING_N_ADVANCE * 1e12 - delay_ps, abs=5)
 
 
 def test_constant_step_gives_a_gain_of_1024(tmp_path):
