@@ -277,3 +277,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - SNDR 56.66 dB at ss, 1.08 V, 100 C: the vin-side tail's conductance splits the signal unevenly.
      - Tails of 6/40 over 31 mV.
      - sndr_hot_low row (model bench, `make crossings`).
+   * - 42
+     - medium
+     - Tap 0's counter load delayed its edges past tap 1's on ring N at ss_cold, reading 3 states off.
+     - Each counter takes tap 0 through a kit buf_1 beside its sampler.
+     - tap_order row (convert bench).

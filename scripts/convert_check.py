@@ -197,8 +197,9 @@ def whole_phases(record, times, states, release):
 
 
 # EDGE ORDER OF TAPS 0 AND 1
-def tap_order(record, start):
-    """Least time from each of tap 0's edges to the nearest opposite edge of tap 1, over both rings.
+def tap_order(record, start, stop):
+    """Least time from each of tap 0's edges between start and stop to the nearest opposite edge of tap 1,
+    over both rings.
 
     Tap 1 rises as tap 0 falls and falls as tap 0 rises, each a stage later. A negative time puts tap 1's
     edge first, and a sample in between reads the two taps out of order.
@@ -208,6 +209,7 @@ def tap_order(record, start):
         rising0, falling0 = tap_edges(record, f"t{ring}0", start)
         rising1, falling1 = tap_edges(record, f"t{ring}1", start)
         for edges0, edges1 in ((falling0, rising1), (rising0, falling1)):
+            edges0 = edges0[edges0 <= stop]
             if len(edges0) == 0 or len(edges1) == 0:
                 raise CheckError(f"ring {ring.upper()}: no edges of taps 0 and 1 after the first sample")
             nearest = np.abs(edges1[None, :] - edges0[:, None]).argmin(axis=1)
@@ -387,7 +389,7 @@ def check(record):
         "advance_max": advance,
         "sample_lead_ps": lead * 1e12,
         "sampled_tap_mismatches": mismatches,
-        "tap_order_ps": tap_order(record, samples[0]) * 1e12,
+        "tap_order_ps": tap_order(record, samples[0], samples[-1]) * 1e12,
     }
 
 

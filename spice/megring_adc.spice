@@ -11,8 +11,9 @@ xanalog vin vref iref rst_n
 + vdd vss megring_analog
 
 * COUNTERS
-* Clocked from tap 0's buffer, which keeps every ring node's load equal. Counters and samplers sit on vddd,
-* so their switching current stays off the rings' supply.
+* Clocked from tap 0's buffer through each counter's own input buffer, which keeps every ring node's load equal
+* and tap 0's nearly equal to the other taps'. Counters and samplers sit on vddd, so their switching current stays
+* off the rings' supply.
 xcountp tp0 rst_n countpa1 countpa0 countpb1 countpb0 vddd vss megring_counter
 xcountn tn0 rst_n countna1 countna0 countnb1 countnb0 vddd vss megring_counter
 
@@ -37,9 +38,10 @@ xcdecd3 vddd vss cap_cmim w=20u l=20u m=1
 * WIRE LOADS
 * Estimated: the clock runs about 100 um from its pin to the two samplers.
 cwclk clk vss 20f
-* Estimated: each counter sits beside its sampler, about 20 um from tap 0 and from each sampler input.
-cwcountp tp0 vss 3f
-cwcountn tn0 vss 3f
+* Estimated: each counter's input buffer sits at tap 0's sampler input, about 3 um of wire. The counter
+* sits beside its sampler, about 20 um from each sampler input.
+cwcountp tp0 vss 0.5f
+cwcountn tn0 vss 0.5f
 cwcountpa1 countpa1 vss 3f
 cwcountpa0 countpa0 vss 3f
 cwcountpb1 countpb1 vss 3f

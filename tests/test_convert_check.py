@@ -246,8 +246,8 @@ def reference(folder):
 def assert_clean(figures, truth):
     steps, words = compared(truth)
     lead = figures.pop("sample_lead_ps")
-    # ideal rings hold each state at least 20 ns / 66 clocks apart
-    assert figures.pop("tap_order_ps") > 250
+    # ideal rings hold each state for 20 ns over the largest advance a clock
+    assert figures.pop("tap_order_ps") > 0.9 * PERIOD / (truth["advance_max"] + 1) * 1e12
     assert figures == {"clocks": len(steps), "words": len(words), "state_errors": 0, "word_error_pct": 0.0,
                        "counter_errors": 0, "advance_max": truth["advance_max"], "sampled_tap_mismatches": 0}
     assert abs(lead) <= 20

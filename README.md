@@ -39,6 +39,7 @@ iref ──► bias┴──────────────────┘ 
 | startup, at most 0.3 us | 0.031 | 0.083 | 0 (clean before 90%) | extracted core, startup bench |
 | power, at most 1.2 mW | 1.137, of which vddd 0.134 | | | extracted core with the counters, power bench |
 | function, 0 clocks off by more than 2 states | 0 of 30 | 0 of 30 | 0 of 30 | extracted core with the counters, convert bench; samplers' lead 110, 170 and 60 ps |
+| tap_order (project row), at least 0 ps from an edge of tap 0 to tap 1's opposite edge | 59.1 | 37.2 | 92.2 | extracted core with the counters, convert bench (single runs of `signoff sim` before the CI run) |
 | function_typical, at most 0.5% of full scale | 0 (one word) | (0.0058) | | extracted core, convert bench, judged at tt only |
 | dead_band_mv (project row), at most 0.1 mV | 1.81 at vd = +75.4 mV | 0.59 at +95.0 mV | 2.24 at +79.5 mV | model with the pull of make dead-band (missed at every corner, in signoff/pending) |
 | logic_bench, logic_coverage, logic_reset | 0 failures, 26,713 checked, 0 unknown outputs | | | RTL with the model, rtl bench in Icarus, no corners |
@@ -247,7 +248,9 @@ mismatch with the whole gate area, which was not checked with a sampled run of t
 - **Ring cycle counters.** The fixed step window of the first cut, with its sign rule for a residue of 15, is
   gone. Each ring's two Johnson counters (megring_counter) are clocked from tap 0's buffer output, never from a
   ring node, so every ring node keeps the same load, and they sit with the samplers on their own supply pin
-  (vddd), which the benches feed through a lead of its own. The decoder (megring_ringphase) learns the offset
+  (vddd), which the benches feed through a lead of its own. Each counter takes tap 0 through a kit buf_1 beside
+  tap 0's sampler flip-flop, so tap 0 carries 2.8 fF more than the other taps and its edges keep their order
+  with tap 1's (the tap_order row). The decoder (megring_ringphase) learns the offset
   between counters A and B wherever both have settled, and until then takes an advance only where both of its
   phases came through one counter, so a ring locked to the clock in one counter's range from reset still gives
   words. The model parks its rings at state 15.5 as the transistors park at 15, counts both counters, and beyond

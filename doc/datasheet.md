@@ -50,9 +50,10 @@ iref ──► bias┴──────────────────┘ 
 | word rate | | 1.5625 | | MS/s |
 
 The taps hold each ring's phase only within one turn, so each ring also carries two 2-bit Johnson counters
-(kit flip-flops on vddd), clocked by tap 0's buffered output: counter A on its rising edge, where the ring's
-state goes from 0 to 1, and counter B on its falling edge, from 15 to 16. Four more flip-flops a ring sample the
-counter bits with the taps. The logic reads counter A for states 8 to 22 and counter B otherwise, so the counter
+(kit flip-flops on vddd), clocked by tap 0's buffered output through a kit buffer beside tap 0's sampler, which
+keeps tap 0's load near the other taps': counter A on its rising edge, where the ring's state goes from 0 to 1,
+and counter B on its falling edge, from 15 to 16. Four more flip-flops a ring sample the counter bits with the
+taps. The logic reads counter A for states 8 to 22 and counter B otherwise, so the counter
 it reads has settled at least seven states before the sample and holds for seven more. The offset between the
 two counters is learned wherever both have settled (states 3 to 13 and 18 to 28), never assumed from reset,
 because a ring parks at state 15 and B may miss its first edge. Each ring's phase is then known mod 120 states
@@ -96,6 +97,7 @@ schematics. The specification's limits are in the first column.
 | ring edges while rst_n is low (at most 0) | 0 | 0 | 0 | extracted |
 | power of the analog blocks, counters and samplers (at most 1.2 mW) | 1.137 | | | extracted |
 | clocks whose step is off by more than 2 states, 30 clocks (at most 0) | 0 | 0 | 0 | extracted, with the counters and the logic |
+| least time from an edge of tap 0 to tap 1's opposite edge, project row (at least 0 ps) | 59.1 | 37.2 | 92.2 | extracted, with the counters (single convert runs) |
 | decimated word against the rings' own phase (at most 0.5% of full scale) | 0 | 0.0058 | | extracted, with the logic, judged at tt |
 | widest lock band of vd, project row (at most 0.1 mV) | 1.81, missed | 0.59, missed | 2.24, missed | model with the pull of make dead-band |
 | headroom of IF, cascodes and tails at 1.08 V, 0 C and 100 C (at least 0.05 V) | 0.058 | 0.054 | 0.055 | schematic, DC, worst of the three devices |

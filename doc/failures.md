@@ -41,7 +41,8 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 
 ## Logic and its check
 
-- **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state.
+- **Decode bubbles on tap 0 away from its own transitions.** Under the decode rule, such a bubble mirrors the state (7 reads as 24). A metastable sampler cannot cause it, because tap 0 is stable in those states, so the rule was kept. Bubbles on taps 1 to 14 in every state, and on tap 0 at its own transitions, stay within one state while tap 0's edges keep their order with tap 1's (the next note).
+- **Tap 0's edges after tap 1's on ring N at ss_cold.** A run of 54 clocks with 2 nH package leads, outside the benches, read 2 of 108 ring advances 3 states off against the rings' own phase, while the convert bench, whose reference decodes the same taps, saw none. Tap 0 alone also drove its counter's inverter, two clock pins and 3 fF of wire, 11.5 fF over the other taps' 17.5 fF, which delayed its edges by about 55 ps. The state between tap 0's fall and tap 1's rise is one of the narrow ones, 36 to 57 ps on ring N at ss_cold, vd = -0.09 V, so tap 1 rose 12.9 ps before tap 0 fell there (convert bench; 20.6 ps at tt). The convert check now reads the least such time as the tap_order row. Scratch runs of megring_adc at ss_cold, vd = -0.09 V (200 ns, 1 Ohm leads) read the gap on ring N against 36 to 57 ps for the other narrow states: tap 0's output inverter 1.66, 2.0 and 2.2 times wider gave 26.3, 26.5 and 23.7 ps, because its larger gate slows the weak first inverter; each counter's clock through its own inverter pair gave 19.4 ps, and with tap 0's inverter 1.33 times wider 41.5 ps, which needs the core drawn again. A kit buf_1 at tap 0's sampler input, driving the counter's clock wire, leaves 2.8 fF on tap 0 and gives 39.2 ps on ring N and 61.8 ps on ring P, with no change to the core, so it was kept. The same scratch runs at vd = -0.09 and +0.09 V read that gap at 29.5 ps or more at the three corners and the seven crossings of `make crossings` (least at ff, 1.08 V, 100 C, where the other narrow states read 30.8 ps or more), against -25.4 ps at ss, 1.08 V, 100 C and -16.0 ps at ss, 1.08 V, 0 C with rppd best before the change. At ff, 1.32 V, 0 C and vd = -0.09 V the scratch run with KLU and a relative tolerance of 1e-3 stopped on a time step too small at 180 ns, so that point ran with Sparse and 1e-4 (84.8 ps). The convert bench then reads tap_order 59.1, 37.2 and 92.2 ps at tt, ss_cold and ff_hot (single runs).
 - **One clock 3 states off in the convert bench at tt with the extracted core.** The reference read the taps at the buffered clock's mid-swing, but a flip-flop takes D about one setup time earlier. Shifting the reference on that record showed every one of its 30 steps matching exactly at 100 ps early, and a spread of 60 to 120 ps early keeping every step within one state, against 10 exact steps and one off by 3 at the mid-swing. The first clean-clone CI run of the extracted core then missed the function row at tt (1 clock) and ss_cold (3 clocks). On its records the steps match exactly at 100 ps early at tt, near 150 ps at ss_cold and near 75 ps at ff_hot, which follows the flip-flop's setup time over corners. The check now reads the taps 0.11 ns early at every corner, the sampler's setup time with the sharpest slews in the kit's typical Liberty, which leaves no clock off by more than 2 states on those records at any of the three corners (at most 1 at tt, 2 at ss_cold and ff_hot).
 - **Two clocks 3 states off in the convert bench at ss_cold with the counters (clean-clone CI run of commit 9ae08b3).** The check still read the taps 0.11 ns early at every corner. A scratch run at ss_cold with the sampled taps written into the record showed the taps matching the samplers' bits best 160 ps early there, and the two clocks were those where a state boundary lay between 110 and 160 ps before the edge. The check now takes one lead a run, the middle of the leads on a 10 ps grid from -200 to +500 ps at which the taps' levels best match the sampled taps, and fails where the best match lies at an end of the grid. The convert record now holds the sampled taps. On that scratch record the check reads 0 clocks off at 160 ps, with 4 sampled tap bits differing from the taps there.
 - **The convert check refused a real ngspice record.** wrdata prints nine digits, so close time points repeat. Equal times are now accepted and only decreasing time fails.
