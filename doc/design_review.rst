@@ -130,8 +130,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
        and the rings did not (0.0014 to 0.018%), so the tails went to 60 uA over 72 mV of degeneration and the
        pair to 320/6. A settling error of the bench itself was removed by overdriving each tuning step
        (doc/failures.md). Later the tuning bench ran each level from its own operating point, which reads a
-       differential quadratic that the stepped sweep had hidden: 0.051% of span at ff_hot, missed and listed in
-       signoff/pending until the even-order correction is built.
+       differential quadratic that the stepped sweep had hidden: 0.051% of span at ff_hot. The tails then went
+       to 4/25 over 39 mV (finding 41), and ff_hot reads 0.042%.
      - linearity row at every corner (tuning bench, extracted core), the frontend bench's linearity figure, and
        `make split`.
    * - 17
@@ -174,8 +174,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - Each ring carries two 2-bit Johnson counters on its buffered tap 0 (A on the rising and B on the falling
        edge), sampled with the taps, and the decoder forms each ring's phase mod 120, so the step is exact from
        vin = 0 V to vdd. The sinc2 runs 18 bits wide, data saturates at +-32,767, and over is raised for every
-       word whose mean step passes 14 states. The fastest ring with the pair fully steered runs at 139.1 MHz at
-       ff, 1.32 V, 0 C, 22.7% under the 180 MHz that the counters allow (steered bench, extracted core).
+       word whose mean step passes 14 states. The fastest ring with the pair fully steered runs at 137.8 MHz at
+       ff, 1.32 V, 0 C, 23.4% under the 180 MHz that the counters allow (steered bench, extracted core).
      - rtl bench: the worst part with full-scale steps both ways (0 wrong steps in 2,046 clocks), the worst part
        ramped past +0.1 V (0 wrong steps), ramps to vin = 0 V and to vdd with the rail table (0 wrong steps,
        words saturated and over high), steps from -118 to +118 states, and over at exactly +-14,336 and
@@ -187,8 +187,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
      - The 8 Ut rule holds at the three corners. That crossing is judged on its measured linearity and gain, with
        the margins printed beside them.
      - tuning and frontend benches at the ff, 1.08 V, 100 C crossing (`make crossings`, doc/crossings.md):
-       linearity 0.035% of span and 138.6 MHz/V with the pair at 1.9 Ut, so the crossing holds on its measured
-       figures.
+       linearity 0.060% of span and 149.5 MHz/V with the pair at 2.8 Ut, and the linearity row fails at that
+       crossing (signoff/pending).
    * - 23
      - medium
      - Start-up was set by iref charging about 5,000 um2 of gate on vbn from the start of the ramp, so a ramp under
@@ -241,8 +241,8 @@ built yet, the row says so, and that part is listed in signoff/pending.
        resistor, a cascode twice as wide, and 400 ohm of IF degeneration, because the path alone came about
        30 mV short (doc/failures.md).
      - `make split` (the README's table at tt, ss_cold, ff_hot and ss, 1.08 V, 100 C), the tuning_gain and
-       power rows, the margin rows at 1.08 V, 0 C and 100 C at every process corner, and sndr_margin, which
-       stays in signoff/pending at ss_cold until the even-order correction is built.
+       power rows, the margin rows at 1.08 V, 0 C and 100 C at every process corner, and sndr_margin, met at
+       ss_cold by 0.02 dB since the 25 um tails (finding 41).
    * - 28
      - high
      - Calibration switch distortion. A 2/0.13 um gate in series with the pair at ss, 1.08 V, 0 C runs from 7.1
@@ -268,15 +268,16 @@ built yet, the row says so, and that part is listed in signoff/pending.
        current off the rings' supply.
      - model bench: the dead_band_mv row, the widest lock band of the model's rings under the pull that
        `make dead-band` fits on transistors at each corner (first and fifteenth harmonics of each ring's phase
-       at the clock edge, with a package lead on every supply pin). At tt it reads 1.81 mV at vd = +75.4 mV,
-       where ring P runs at twice the clock, and stays in signoff/pending with the pull's runs at ss_cold not
-       finished. The samplers, counters and clock buffers now have their own supply pin (vddd). The two 4 us
-       transistor runs (`make dead-band-long`) are not run yet, about 22,700 CPU-seconds each.
+       at the clock edge, with a package lead on every supply pin). At tt it reads 1.81 mV at vd = +82.7 mV,
+       where ring P runs at twice the clock, and stays in signoff/pending. The samplers, counters and clock
+       buffers now have their own supply pin (vddd). The two 4 us transistor runs (`make dead-band-long`) are
+       not run yet, about 22,700 CPU-seconds each.
    * - 41
      - high
      - SNDR 56.66 dB at ss, 1.08 V, 100 C: the vin-side tail's conductance splits the signal unevenly.
-     - Tails of 6/40 over 31 mV.
-     - sndr_hot_low row (model bench, `make crossings`).
+     - Tails of 60 fingers of 4/25 over 39 mV, and a stronger start-up path in the bias.
+     - sndr_hot_low row (model bench, `make crossings`): 58.24 dB with the model's 30 equal states; with the
+       measured tap states it fails (signoff/pending).
    * - 42
      - medium
      - Tap 0's counter load delayed its edges past tap 1's on ring N at ss_cold, reading 3 states off.

@@ -121,8 +121,11 @@ from the model's tuning.
 ### Bands
 
 From scripts/lock_bands.py on the model bench's tuning (model/megring_tt.params at tt, the model bench runs of
-this work at ss_cold and ff_hot) and model/megring_pull.params. Only the k/15 bands are listed. The second-order
-bands between them are 0.03 to 0.05 mV wide at tt.
+this work at ss_cold and ff_hot) and model/megring_pull.params, on the design before its tails went to 25 um.
+Only the k/15 bands are listed. The second-order bands between them are 0.03 to 0.05 mV wide at tt. With the
+25 um tails the model bench of the CI run on commit 874a77a, with the same pull, reads the widest band at 1.81 mV
+at vd = +82.7 mV at tt, 0.59 mV at +94.5 mV at ss_cold and 2.24 mV at +97.0 mV at ff_hot; the other columns
+were not read again.
 
 | Corner | Widest band (mV) | Where | Band nearest vd = 0 | k/15 bands of ring P (mV) | k/15 bands of ring N (mV) |
 |---|---|---|---|---|---|
@@ -157,9 +160,10 @@ the CI run, so it has no figures.
 ### SNDR with the pull
 
 The model bench converts the specification's tone a third time with the corner's block of the pull file in the
-rings (the project row sndr_with_pull, at least 58 dB). In the CI run on commit 9e1de76 it reads 58.74 dB at tt,
-59.09 at ss_cold and 57.64 at ff_hot, against 60.40, 59.40 and 60.40 without the pull. Each ring takes its
-larger fit, near even k, at every k, so these figures lean low, most at ff_hot, whose fit is the weakest.
+rings (the project row sndr_with_pull, at least 58 dB). In the CI run on commit 874a77a it reads 58.67 dB at tt,
+59.77 at ss_cold and 58.47 at ff_hot, against 60.81, 60.02 and 60.73 without the pull. Each ring takes its
+larger fit, near even k, at every k, so these figures lean low, most at ff_hot, whose fit is the weakest. The
+pull was fitted before the tails went to 25 um.
 
 ### Long runs
 

@@ -81,7 +81,7 @@ Each note gives what failed, its cause and the fix. Figures are schematic simula
 - **The print step of 20 ps was every transient's largest step.** ngspice takes the print step as its largest step when the tran line gives none, and the cpu bench (50 ns at tt) took 2,553 steps at reltol 1e-3 and 2,544 at 2e-3, so the cap and not the ring edges set the step. At 80 ps it took 722 steps and 77 CPU-s against 161, and at 100 and 150 ps about 655 steps and 82 to 84 CPU-s, where the ring edges set the step (cpu bench variants, scratch runs). convert at ss_cold fell from 3,071 to 1,456 CPU-s with no clock off, and start-up at ss_cold from 871 to 454 CPU-s at 0.083267 us against 0.083251. Those two benches and the cpu bench now run at 80 ps. The benches that measure frequency keep 20 ps: at 80 ps the tuning bench read 0.0487% of span at ff_hot against 0.0400%, and the model bench at ss_cold fitted a differential cubic of -0.47 MHz/V^3 against -6.66, which took its SNDR from 59.40 to 60.33 dB. Power keeps 20 ps as well: 1.1425 mW at 80 ps against 1.1371 mW (scratch runs, extracted core).
 - **The model bench stopped at ss_cold (clean-clone CI run of commit 9ae08b3).** The rail sweep printed vd = -0.1 V a hair below the bound, so the rail table held -0.1 V twice, and the model refused a table that does not rise. Sweep points within a microvolt of a bound are now left out, and the same bench at ss_cold reads 59.40 dB (scratch run).
 
-- **CI took 85 minutes with the counters (clean-clone run of commit 94388c6).** convert cost about 2,500 CPU-seconds a corner, signoff starts the benches in the order of the specification's rows so convert started about 20 minutes in whatever the configuration's bench order, and the model bench stopped at ss_cold. With the 80 ps step, the settled offset and tuning levels and the rail table mended, the run on 9e1de76 took 51.5 minutes, and the model bench's nine simulations a corner at once had crowded its first minutes (tuning 1,284 to 1,350 CPU-s a corner against 641 alone). With the model bench running one simulation at a time under signoff run, the run on 4a7c9e2 took 50 minutes, still over 45 (signoff/pending, ci_time).
+- **CI took 85 minutes with the counters (clean-clone run of commit 94388c6).** convert cost about 2,500 CPU-seconds a corner, signoff starts the benches in the order of the specification's rows so convert started about 20 minutes in whatever the configuration's bench order, and the model bench stopped at ss_cold. With the 80 ps step, the settled offset and tuning levels and the rail table mended, the run on 9e1de76 took 51.5 minutes, and the model bench's nine simulations a corner at once had crowded its first minutes (tuning 1,284 to 1,350 CPU-s a corner against 641 alone). With the model bench running one simulation at a time under signoff run, the run on 4a7c9e2 took 50 minutes, still over 45. The run on 874a77a took 33.7 minutes (README, CPU).
 
 ## Noise and SNDR
 
